@@ -1,0 +1,100 @@
+* Detector bench: peak_det and comparator on a growing, then falling tank swing
+
+* What is measured and how:
+* - Start in power-down with vpk charged to 0.9 V (.ic); vpk_pd_v is vpk at the end of it.
+* - Release at 10 ns. The tank swing A grows 4.5 mV/ns from 15 ns (0.45 V at 115 ns, 0.5 V at
+*   126 ns, the ff_hot stress peak), holds, then falls to 0.05 V by 160 ns.
+* - det_amp_v: A (the known envelope) at the first rise of DET through VDD/2.
+* - det_low_after_drop: 1 if DET rose and is below VDD/2 all through 190 to 200 ns (vpk falls
+*   only as fast as the bleed lets it, 8 mV/ns).
+* - vth_v, vrep_v, vpk_v: means over 110 to 115 ns (vpk at A = 0.43 to 0.45 V).
+* - fol_vgs/vgd/vgb_max_v: the follower's peak stress over the run (TANK less vpk, less its
+*   drain, and TANK itself, the bulk at VSS).
+* - Power-down again at 205 ns: det_pd_max_v is the highest DET in both power-down spells,
+*   idd_ua the mean current of both blocks over 5 to 9.5 ns (first spell, from the operating point).
+* - iact_pk_ua, iact_cmp_ua: mean currents of each block over 100 to 115 ns.
+
+.param famp=2.5e9 fck=625e6
+
+* supplies: one for each block under test, one for the bench
+vdd vdd 0 {vdd}
+vddpk vddpk 0 {vdd}
+vddcmp vddcmp 0 {vdd}
+ehalf vhalf 0 vdd 0 0.5
+
+* tank: sine about VDD with a PWL envelope, through 100 ohm
+venv env 0 pwl(0 0 15n 0 126n 0.5 140n 0.5 160n 0.05 240n 0.05)
+btank tsrc 0 v = {vdd} + v(env)*sin(2*pi*famp*time)
+rtank tsrc tank 100
+
+* power-down: PD high 0-10 ns and from 185 ns, through a kit inverter
+vpdn pdn 0 pwl(0 0 10n 0 10.1n {vdd} 205n {vdd} 205.1n 0)
+xipd pd pdn vdd 0 sg13g2_inv_1
+
+* IDET: 10 uA with 1 Mohm in parallel, off in power-down
+iidet vdd idet pwl(0 0 10n 0 11n 10u 205n 10u 206n 0)
+ridet vdd idet 1meg
+
+* CK4: 625 MHz through a kit NOR that holds it low in power-down
+vckn ckn 0 pulse({vdd} 0 0.3n 50p 50p {0.5/fck-50p} {1/fck})
+xnck ck4 ckn pd vdd 0 sg13g2_nor2_1
+
+* blocks under test
+xpk vddpk 0 tank idet pd vpk vth peak_det
+xcmp vddcmp 0 vpk vth ck4 pd det comparator
+
+* DET load: a kit inverter
+xidet detb det vdd 0 sg13g2_inv_1
+
+.ic v(vpk)=0.9
+.save v(det) v(env) v(vpk) v(vth) v(xpk.vrep) v(tank) v(xpk.hpk) v(vhalf) i(vddpk) i(vddcmp)
+.tran 5p 225n
+
+.control
+run
+let vh = v(vhalf)[0]
+* first DET rise after release, and the envelope there
+let t_det_s = -1
+meas tran t_det_s when v(det)=v(vhalf) rise=1 from=10n
+if t_det_s > 0
+  meas tran det_amp_v find v(env) at=t_det_s
+end
+* DET after the drop
+meas tran det_drop_max_v max v(det) from=190n to=200n
+let det_low_after_drop = 0
+if t_det_s > 0
+  if det_drop_max_v < vh
+    let det_low_after_drop = 1
+  end
+end
+print det_low_after_drop
+* levels
+meas tran vth_v avg v(vth) from=110n to=115n
+meas tran vrep_v avg v(xpk.vrep) from=110n to=115n
+meas tran vpk_v avg v(vpk) from=110n to=115n
+meas tran vpk_pd_v find v(vpk) at=9.9n
+* power-down: DET low, supply current
+meas tran det_pd1 max v(det) from=0 to=10n
+meas tran det_pd2 max v(det) from=207n to=225n
+let det_pd_max_v = max(det_pd1, det_pd2)
+print det_pd_max_v
+meas tran ipk_pd avg i(vddpk) from=5n to=9.5n
+meas tran icmp_pd avg i(vddcmp) from=5n to=9.5n
+let idd_ua = -(ipk_pd + icmp_pd)*1e6
+print idd_ua
+* active currents
+meas tran ipk_act avg i(vddpk) from=100n to=115n
+meas tran icmp_act avg i(vddcmp) from=100n to=115n
+let iact_pk_ua = -ipk_act*1e6
+let iact_cmp_ua = -icmp_act*1e6
+print iact_pk_ua iact_cmp_ua
+* follower stress
+let vgs = v(tank) - v(vpk)
+let vgd = v(tank) - v(xpk.hpk)
+meas tran fol_vgs_max_v max vgs
+meas tran fol_vgd_max_v max vgd
+meas tran fol_vgb_max_v max v(tank)
+write det.raw v(det) v(env) v(vpk) v(vth) v(xpk.vrep) v(tank)
+.endc
+
+.end

@@ -1,0 +1,76 @@
+grebe-tank core frequency stability over supply and temperature
+* Same circuit as osc.sp (bias, core, detector and converter on the tank), released from
+* power-down in each run and left 50 ns to settle; the process corner is the run's own.
+* Six runs, each written to its own raw file: the corner's own supply and temperature,
+* then 1.2 V 27 C (the reference), then 1.08/1.32 V with -40/105 C, which the deck sets
+* itself. grebe.fstab takes each frequency from the rising crossings of TANK - VDD over
+* the last quarter of the run (52.5-70 ns) and prints dev_pct, the worst
+* |f - f(1.2 V, 27 C)| / f(1.2 V, 27 C) of the other five, in percent.
+
+vdd VDD 0 {vdd}
+
+* tank: 5 nH || 940 ohm (Q = 12 at 2.5 GHz), TANK to VDD
+ltank TANK VDD 5n
+rtank TANK VDD 940
+
+* reference: 50 uA into the pin with 1 Mohm across the source
+iref VDD IREF dc 50u
+rref VDD IREF 1meg
+
+* release: inverter input falls at 2 ns with 100 ps edges, so PD_N rises; the 1.08 V
+* high level is a valid high over the whole supply range
+vpdin pdn_in 0 pulse(1.08 0 2n 100p 100p 1u 2u)
+xpdinv PD_N pdn_in VDD 0 sg13g2_inv_1
+
+* blocks
+xbias VDD 0 IREF PD_N vtg vbg idet pd pdb fs bias
+xcore VDD 0 TANK vbg vtg pd fs osc_core
+
+* TANK loads: detector and converter, converter output into a kit inverter
+xdet VDD 0 TANK idet pd vpk vth peak_det
+xs2c VDD 0 TANK pd ck sine2cmos
+xckload ckb ck VDD 0 sg13g2_inv_1
+
+.save v(TANK) v(VDD)
+
+.control
+* the corner's own point
+tran 5p 70n 0 10p
+write fstab0.raw v(vdd) v(tank)
+destroy all
+
+* reference, 1.2 V 27 C
+alter vdd dc=1.2
+option temp=27
+tran 5p 70n 0 10p
+write fstab1.raw v(vdd) v(tank)
+destroy all
+
+* low supply, cold
+alter vdd dc=1.08
+option temp=-40
+tran 5p 70n 0 10p
+write fstab2.raw v(vdd) v(tank)
+destroy all
+
+* low supply, hot
+alter vdd dc=1.08
+option temp=105
+tran 5p 70n 0 10p
+write fstab3.raw v(vdd) v(tank)
+destroy all
+
+* high supply, cold
+alter vdd dc=1.32
+option temp=-40
+tran 5p 70n 0 10p
+write fstab4.raw v(vdd) v(tank)
+destroy all
+
+* high supply, hot
+alter vdd dc=1.32
+option temp=105
+tran 5p 70n 0 10p
+write fstab5.raw v(vdd) v(tank)
+.endc
+.end

@@ -1,0 +1,92 @@
+grebe-tank core loop gain at the operating point
+* The core (osc_loop) runs at its operating point with bias, tank and the real TANK loads.
+* The loop is opened between the divider node (fb) and M1's gate (g1) with a Tian probe:
+* a 0 V series source vx (fb to g1) and a shunt current source ix into fb, in two .ac runs.
+* Loop gain L (positive-feedback sign, L = 1 at the oscillation threshold), general return ratio:
+*   Lv = v(fb)/v(g1) with vx = 1, ix = 0;  Li = 1 - 1/i(vx) with vx = 0, ix = 1
+*   L = (Lv Li - 1) / (Lv + Li - 2)
+* M1's gate load stays on g1, so the loop keeps it. Prints margin = |L| where the phase of L
+* crosses zero, and f0_ghz = that frequency.
+
+vdd VDD 0 {vdd}
+
+* tank: 5 nH || 940 ohm (Q = 12 at 2.5 GHz), TANK to VDD
+ltank TANK VDD 5n
+rtank TANK VDD 940
+
+* reference: 50 uA into the pin with 1 Mohm across the source
+iref VDD IREF dc 50u
+rref VDD IREF 1meg
+
+* PD_N held high (running) through a kit inverter
+vpdin pdn_in 0 dc 0
+xpdinv PD_N pdn_in VDD 0 sg13g2_inv_1
+
+* blocks; osc_loop is the inner core of osc_core
+.include cells/osc_core.spice
+xbias VDD 0 IREF PD_N vtg vbg idet pd pdb fs bias
+xcore VDD 0 TANK g1 fb vbg vtg pd fs osc_loop
+
+* TANK loads: detector and converter, converter output into a kit inverter
+xdet VDD 0 TANK idet pd vpk vth peak_det
+xs2c VDD 0 TANK pd ck sine2cmos
+xckload ckb ck VDD 0 sg13g2_inv_1
+
+* loop probe
+vx fb g1 dc 0 ac 0
+ix 0 fb dc 0 ac 0
+
+.control
+op
+echo "op: vbg $&v(vbg) vbgr $&v(xbias.xref.vbgr) vtg $&v(vtg) nref $&v(xbias.xref.nref) nb $&v(xbias.xref.nb) na $&v(xbias.xref.na) ncm $&v(xbias.xref.ncm) pd $&v(pd) pdb $&v(pdb) fs $&v(fs) iref $&v(IREF)"
+echo "op: tail $&v(xcore.tail) g1 $&v(g1) g2 $&v(xcore.g2) tank $&v(TANK) idet $&v(idet)"
+let ib = -i(vdd)
+echo "op: supply current $&ib A"
+* run 1: voltage injection
+alter vx acmag=1
+alter ix acmag=0
+ac lin 1601 1.5g 3.5g
+let lv = v(fb)/v(g1)
+* run 2: current injection
+alter vx acmag=0
+alter ix acmag=1
+ac lin 1601 1.5g 3.5g
+let li = 1 - 1/i(vx)
+let lg = (ac1.lv*li - 1)/(ac1.lv + li - 2)
+let lre = real(lg)
+let lim = imag(lg)
+let fr = real(frequency)
+* zero phase: imag(L) changes sign while real(L) > 0; interpolate linearly
+let n = length(lg)
+let k = 1
+let found = 0
+while k < n
+  let a = lim[k-1]
+  let b = lim[k]
+  if (found = 0) & (a*b <= 0) & (lre[k] > 0)
+    let t = a/(a-b)
+    let f0 = fr[k-1] + t*(fr[k]-fr[k-1])
+    let mre = lre[k-1] + t*(lre[k]-lre[k-1])
+    let found = 1
+  end
+  let k = k + 1
+end
+if found = 1
+  let f0_ghz = f0/1e9
+  let margin = mre
+  echo "margin = $&margin"
+  echo "f0_ghz = $&f0_ghz"
+else
+  echo "loop: no zero-phase crossing of L in the sweep"
+end
+* hand estimate: L = gm R_eff C1 / (2 (C1 + C2)), gm of one pair device at its op
+let gm1 = @n.xcore.xm1.nsg13_lv_nmos[gm]
+let gm2 = @n.xcore.xm2.nsg13_lv_nmos[gm]
+let ro2 = 1/@n.xcore.xm2.nsg13_lv_nmos[gds]
+let lvm = mag(ac1.lv[800])
+let lim25 = mag(li[800])
+let lgm = mag(lg[800])
+let f25 = fr[800]/1e9
+echo "check: gm1 $&gm1 gm2 $&gm2 ro2 $&ro2 ohm; at $&f25 GHz |Lv| $&lvm |Li| $&lim25 |L| $&lgm"
+.endc
+.end

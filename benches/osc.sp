@@ -1,0 +1,49 @@
+grebe-tank core oscillation after release from power-down
+* Bias, core, detector and converter on the tank; PD_N rises at 2 ns through a kit inverter.
+* No kick and no .ic: the oscillation must start from the release edge alone.
+* grebe.osc reads osc.raw: swing_v, the mean peak amplitude of TANK about VDD per period, and
+* f_ghz, from the rising crossings of TANK - VDD, both over the last quarter (60-80 ns).
+* Stress on M2 over 60-80 ns: peak Vds (TANK - tail), Vgd (TANK - g2), Vdb (TANK - VSS).
+
+vdd VDD 0 {vdd}
+
+* tank: 5 nH || 940 ohm (Q = 12 at 2.5 GHz), TANK to VDD
+ltank TANK VDD 5n
+rtank TANK VDD 940
+
+* reference: 50 uA into the pin with 1 Mohm across the source
+iref VDD IREF dc 50u
+rref VDD IREF 1meg
+
+* release: inverter input falls at 2 ns with 100 ps edges, so PD_N rises
+vpdin pdn_in 0 pulse({vdd} 0 2n 100p 100p 1u 2u)
+xpdinv PD_N pdn_in VDD 0 sg13g2_inv_1
+
+* blocks
+xbias VDD 0 IREF PD_N vtg vbg idet pd pdb fs bias
+xcore VDD 0 TANK vbg vtg pd fs osc_core
+
+* TANK loads: detector and converter, converter output into a kit inverter
+xdet VDD 0 TANK idet pd vpk vth peak_det
+xs2c VDD 0 TANK pd ck sine2cmos
+xckload ckb ck VDD 0 sg13g2_inv_1
+
+.save v(TANK) v(VDD) v(xcore.xloop.tail) v(xcore.xloop.g2)
+
+.control
+tran 5p 80n 0 10p
+* swing and frequency come from grebe.osc, which reads osc.raw (last quarter of the run)
+write osc.raw v(vdd) v(tank)
+* M2 stress over 60-80 ns
+let t = time
+let w60 = (t ge 60n) & (t le 80n)
+let vds2 = v(TANK) - v(xcore.xloop.tail)
+let vgd2 = v(TANK) - v(xcore.xloop.g2)
+let vdsmax = vecmax(vds2*w60)
+let vgdmax = vecmax(vgd2*w60)
+let vdbmax = vecmax(v(TANK)*w60)
+echo "vds_m2_max_v = $&vdsmax"
+echo "vgd_m2_max_v = $&vgdmax"
+echo "vdb_m2_max_v = $&vdbmax"
+.endc
+.end

@@ -1,0 +1,49 @@
+* grebe-tank supply current in power-down
+
+* PD_N held low, the reference source off with its 1 Mohm kept, the sequencer as kit
+* cells in reset. Currents are averaged over the second half of a 400 ns transient,
+* from the macro's own supply (idd_ua) and into the IREF pin (iref_ua).
+
+.include cells/grebe_tank.spice
+.include build/rtl/wake_seq.spice
+
+* macro supply and external tank
+vdd VDD 0 {vdd}
+ltank VDD TANK 5n
+rtank VDD TANK 940
+
+* bench supply for the source, the driver and the loads
+vaux AUX 0 {vdd}
+
+* reference source off, its 1 Mohm kept
+iref AUX IREF_SRC dc 0
+rref AUX IREF_SRC 1meg
+viref IREF_SRC IREF 0
+
+* PD_N held low through a kit inverter
+vpd pd_req 0 {vdd}
+xpd PD_N pd_req AUX 0 sg13g2_inv_1
+
+* macro
+xdut VDD 0 IREF PD_N TANK CLK_OUT READY grebe_tank
+
+* output loads
+xlclk clk_load CLK_OUT AUX 0 sg13g2_inv_1
+clclk CLK_OUT 0 20f
+xlrdy rdy_load READY AUX 0 sg13g2_inv_1
+clrdy READY 0 20f
+
+.tran 1n 400n
+.save i(vdd) i(viref)
+
+.control
+run
+meas tran idd_avg avg i(vdd) from=200n to=400n
+meas tran iref_avg avg i(viref) from=200n to=400n
+let idd_ua = -idd_avg * 1e6
+let iref_ua = iref_avg * 1e6
+print idd_ua
+print iref_ua
+.endc
+
+.end

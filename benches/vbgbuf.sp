@@ -1,0 +1,119 @@
+grebe-tank VBG buffer loop stability
+* The bias's reference and VBG buffer (bias_ref) drive the real core (osc_core, tank on TANK)
+* at their operating point, with FS held high (fast start: boosted buffer, gate switches on)
+* and held low (running). FS and PD come through kit inverters from DC levels.
+* The loop is opened between the buffer's output (VBG) and its feedback input (vfb) with a
+* Tian probe: 0 V series source vx (VBG to vfb) and a shunt current source ix into VBG, two
+* .ac runs; general return ratio as in loop.sp, then T = -L (negative feedback).
+* Prints pm_fs_deg and pm_run_deg: 180 + phase of T where |T| falls through 1.
+
+vdd VDD 0 {vdd}
+
+* tank: 5 nH || 940 ohm, TANK to VDD
+ltank TANK VDD 5n
+rtank TANK VDD 940
+
+* reference: 50 uA into the pin with 1 Mohm across the source
+iref VDD IREF dc 50u
+rref VDD IREF 1meg
+
+* control: PD low, PDB high; FS from an inverter whose input is set per run
+vpdin pdin 0 dc {vdd}
+xpdinv pd pdin VDD 0 sg13g2_inv_1
+xpdbinv pdb pd VDD 0 sg13g2_inv_1
+* fsin = VDD + vfsin: FS low with vfsin = 0, high with vfsin = -VDD
+vfsin fsin VDD dc 0
+xfsinv fs fsin VDD 0 sg13g2_inv_1
+
+* blocks; bias_ref is the inner part of bias
+.include cells/bias.spice
+xref VDD 0 IREF vtg VBG vfb idet pd pdb fs bias_ref
+xcore VDD 0 TANK VBG vtg pd fs osc_core
+* detector as the load on idet
+xdet VDD 0 TANK idet pd vpk vth peak_det
+
+* loop probe
+vx VBG vfb dc 0 ac 0
+ix 0 VBG dc 0 ac 0
+
+.control
+* FS low (running)
+op
+echo "op: FS $&v(fs) VBG $&v(VBG) vbgr $&v(xref.vbgr) g2 $&v(xcore.xloop.g2)"
+alter vx acmag=1
+alter ix acmag=0
+ac dec 40 10k 10g
+let lv = v(VBG)/v(vfb)
+alter vx acmag=0
+alter ix acmag=1
+ac dec 40 10k 10g
+let li = 1 - 1/i(vx)
+let tg = -(ac1.lv*li - 1)/(ac1.lv + li - 2)
+let tm = mag(tg)
+let tp = cph(tg)*180/pi
+let fr = real(frequency)
+let n = length(tm)
+let k = 1
+let found = 0
+while k < n
+  if (found = 0) & (tm[k-1] >= 1) & (tm[k] < 1)
+    let u = (tm[k-1] - 1)/(tm[k-1] - tm[k])
+    let fu = fr[k-1] + u*(fr[k] - fr[k-1])
+    let phu = tp[k-1] + u*(tp[k] - tp[k-1])
+    let found = 1
+  end
+  let k = k + 1
+end
+let t0 = tm[0]
+if found = 1
+  let pm = 180 + phu
+  let pm = pm - 360*floor((pm + 180)/360)
+  let fum = fu/1e6
+  echo "check: FS low: dc loop gain $&t0, unity gain at $&fum MHz"
+  echo "pm_run_deg = $&pm"
+else
+  echo "vbgbuf: no unity-gain crossing with FS low"
+end
+* FS high (fast start)
+setplot op1
+let vneg = -v(VDD)
+alter vfsin dc=$&vneg
+op
+echo "op: FS $&v(fs) VBG $&v(VBG) vbgr $&v(xref.vbgr) g2 $&v(xcore.xloop.g2)"
+
+alter vx acmag=1
+alter ix acmag=0
+ac dec 40 10k 10g
+let lv = v(VBG)/v(vfb)
+alter vx acmag=0
+alter ix acmag=1
+ac dec 40 10k 10g
+let li = 1 - 1/i(vx)
+let tg = -(ac3.lv*li - 1)/(ac3.lv + li - 2)
+let tm = mag(tg)
+let tp = cph(tg)*180/pi
+let fr = real(frequency)
+let n = length(tm)
+let k = 1
+let found = 0
+while k < n
+  if (found = 0) & (tm[k-1] >= 1) & (tm[k] < 1)
+    let u = (tm[k-1] - 1)/(tm[k-1] - tm[k])
+    let fu = fr[k-1] + u*(fr[k] - fr[k-1])
+    let phu = tp[k-1] + u*(tp[k] - tp[k-1])
+    let found = 1
+  end
+  let k = k + 1
+end
+let t0 = tm[0]
+if found = 1
+  let pm = 180 + phu
+  let pm = pm - 360*floor((pm + 180)/360)
+  let fum = fu/1e6
+  echo "check: FS high: dc loop gain $&t0, unity gain at $&fum MHz"
+  echo "pm_fs_deg = $&pm"
+else
+  echo "vbgbuf: no unity-gain crossing with FS high"
+end
+.endc
+.end

@@ -1,0 +1,157 @@
+* Core bias and fast start
+
+.subckt bias VDD VSS IREF PD_N VTG VBG IDET PD PDB FS
+
+* reference, VBG buffer and detector mirror; the buffer's feedback input (VFB) joins VBG
+xref VDD VSS IREF VTG VBG VBG IDET PD PDB FS bias_ref
+
+* power-down buffer
+* PD high in power-down, PDB its complement (high when running); PMOS L 0.2 um: the off
+* PMOS of PDB's inverter leaks a quarter of L 0.13 um at ff_hot
+xmpdi_n PD PD_N VSS VSS sg13_lv_nmos w=1u l=0.13u
+xmpdi_p PD PD_N VDD VDD sg13_lv_pmos w=2u l=0.13u
+xmpdbi_n PDB PD VSS VSS sg13_lv_nmos w=1u l=0.13u
+xmpdbi_p PDB PD VDD VDD sg13_lv_pmos w=3u l=0.2u
+
+* fast-start timer
+* FS = not(PD or ctb): high from release until ct, precharged to VDD in power-down and
+* discharged by a fifth of a tail unit (10 uA, a mirror of VTG), falls through the
+* inverter's trip point (about VDD/2): width = bias start + C (VDD - trip) / 10 uA; the
+* slow bias start at ss_cold and its low VDD offset each other (15, 19, 13 ns at tt,
+* ss_cold, ff_hot); ct stays at VSS while running, so FS cannot run again before a power-down
+* 0.21 pF: C VDD / (2 x 10 uA) = 13 ns at 1.2 V; ss_cold needs about 19 ns for g1 to reach VBG
+xcfs ct VSS cap_cmim w=12u l=12u
+* precharge in power-down
+xmpc_ct ct PDB VDD VDD sg13_lv_pmos w=1u l=0.13u
+* timer sink: a fifth of a tail unit, with its footer at the tail's density
+xmtm ct VTG tmf VSS sg13_lv_nmos w=3.2u l=0.5u
+xmtmf tmf PDB VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+* threshold inverter, trip near VDD/2
+xmcti_n ctb ct VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xmcti_p ctb ct VDD VDD sg13_lv_pmos w=1.5u l=0.2u
+* FS = NOR(ctb, PD); drives the core's gate switches and the buffer's boost switch (60 fF);
+* series PMOS at L 0.2 um: the one off in power-down leaks a quarter of L 0.13 um
+xmfs_n1 FS ctb VSS VSS sg13_lv_nmos w=1u l=0.13u
+xmfs_n2 FS PD VSS VSS sg13_lv_nmos w=1u l=0.13u
+xmfs_p1 fsx PD VDD VDD sg13_lv_pmos w=4u l=0.2u
+xmfs_p2 FS ctb fsx VDD sg13_lv_pmos w=4u l=0.2u
+
+* wire loads
+* with the cmim bottom plate (xcfs) to substrate
+xcw_ct ct VSS cparasitic c=5f
+xcw_ctb ctb VSS cparasitic c=2f
+xcw_tmf tmf VSS cparasitic c=1f
+xcw_fsx fsx VSS cparasitic c=1f
+xcw_fs FS VSS cparasitic c=2f
+xcw_pd PD VSS cparasitic c=3f
+xcw_pdb PDB VSS cparasitic c=3f
+.ends bias
+
+.subckt bias_ref VDD VSS IREF VTG VBG VFB IDET PD PDB FS
+* VFB, the buffer's feedback input, stands apart from its output VBG so that the vbgbuf
+* bench can open the loop there with the input's load kept; bias joins the two.
+
+* reference switch
+* NMOS: the pin sits at VTG (0.3 to 0.45 V) while running; three in series, so the stack
+* holds the ff_hot leakage with the pin pulled to VDD by the source's 1 Mohm to 0.03 uA
+* (R5, limit 0.05); L 0.25 um: L 0.13 um leaks least but its higher Vth (halo) puts the
+* pin above 1 V at ss_cold, L 0.5 um leaks 0.07 uA as a pair; pin 0.56 V at ss_cold
+xmsw1 nsw1 PDB IREF VSS sg13_lv_nmos w=10u l=0.25u ng=2
+xmsw2 nsw2 PDB nsw1 VSS sg13_lv_nmos w=10u l=0.25u ng=2
+xmsw3 VTG PDB nsw2 VSS sg13_lv_nmos w=10u l=0.25u ng=2
+
+* cascoded reference diode
+* wide-swing: IREF into the cascode's drain (VTG); the cascode is a replica of the pair at
+* its density and L (2 x 400u/0.18u / 20) with its gate on vbgr, so the reference's Vds
+* (nref) is the core's tail node; bottom: one tail unit (tail/ref = 20)
+xmrep VTG vbgr nref VSS sg13_lv_nmos w=40u l=0.18u ng=8
+xmref nref VTG nfr VSS sg13_lv_nmos w=16u l=0.5u ng=2
+* footer: one finger of the core's tail footer (3 um a unit), so the reference sees the
+* tail's footer drop and I_B does not move with it
+xmfoot_ref nfr PDB VSS VSS sg13_lv_nmos w=3u l=0.13u
+
+* gate bias replica
+* 50 uA into a pair replica (40u/0.18u, same density) on 4.4 kohm: vbgr = Vgs(pair) + 0.22 V,
+* so the tail keeps Vdsat + 50 mV with one side carrying all of I_B; 50 uA charges vbgr
+* within 3 ns of release
+xmrep2 vbgr vbgr nr2 VSS sg13_lv_nmos w=40u l=0.18u ng=8
+xrr2 nr2 VSS VSS rhigh w=1u l=3.2u b=0
+
+* VBG buffer, input stage
+* current-mirror OTA, one high-impedance node (VBG), so the gate caps on VBG make its
+* dominant pole in both FS states; 5 uA a side standing, 155 uA a side while FS runs; the pair is
+* wide so that its sources stay above the boost devices' Vdsat
+xmia na VFB ncm VSS sg13_lv_nmos w=32u l=0.5u ng=4
+xmib nb vbgr ncm VSS sg13_lv_nmos w=32u l=0.5u ng=4
+xmla na na VDD VDD sg13_lv_pmos w=8u l=0.2u ng=2
+xmlb nb nb VDD VDD sg13_lv_pmos w=8u l=0.2u ng=2
+* a fifth of a tail unit: 10 uA
+xmit ncm VTG nfi VSS sg13_lv_nmos w=3.2u l=0.5u
+* footer at the tail's density: in power-down it stops the input pair's leakage into ncm
+xmfoot_it nfi PDB VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+* six units more while FS runs (300 uA): the output then sources up to 1.2 mA
+xmit_sw ncm FS nits VSS sg13_lv_nmos w=20u l=0.13u ng=4
+xmitb1 nits VTG VSS VSS sg13_lv_nmos w=16u l=0.5u ng=2
+xmitb2 nits VTG VSS VSS sg13_lv_nmos w=16u l=0.5u ng=2
+xmitb3 nits VTG VSS VSS sg13_lv_nmos w=16u l=0.5u ng=2
+xmitb4 nits VTG VSS VSS sg13_lv_nmos w=16u l=0.5u ng=2
+xmitb5 nits VTG VSS VSS sg13_lv_nmos w=16u l=0.5u ng=2
+xmitb6 nits VTG VSS VSS sg13_lv_nmos w=16u l=0.5u ng=2
+
+* VBG buffer, output
+* B = 4: side b sources 4 i_b into VBG, side a sinks 4 i_a through an NMOS mirror
+xmpo VBG nb VDD VDD sg13_lv_pmos w=32u l=0.2u ng=8
+xmpa2 nd na VDD VDD sg13_lv_pmos w=8u l=0.2u ng=2
+xmnd nd nd VSS VSS sg13_lv_nmos w=4u l=0.2u
+xmno VBG nd VSS VSS sg13_lv_nmos w=16u l=0.2u ng=4
+* 1 pF: holds the output pole low with FS off, where RB1 hides C1 and C2
+xcvbg VBG VSS cap_cmim w=26u l=26u
+
+* detector current
+* two fifths of a unit (20 uA) into a wide-swing cascoded PMOS mirror, 2:1 out of IDET and
+* 2:5 into the gate bias replica
+xmdn pb VTG nfd VSS sg13_lv_nmos w=6.4u l=0.5u
+* footer at the tail's density: in power-down pb is at VDD, and xmdn alone leaked 0.25 uA
+* at ff_hot
+xmfoot_dn nfd PDB VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+* 10 kohm x 20 uA = 0.2 V: Vsd of the mirror devices, under |Vth| so the cascodes saturate
+xrdet pa pb VSS rhigh w=0.5u l=3.6u b=0
+xmp1 pc1 pa VDD VDD sg13_lv_pmos w=4u l=0.5u ng=2
+xmp1c pa pb pc1 VDD sg13_lv_pmos w=4u l=0.5u ng=2
+xmp2 pc2 pa VDD VDD sg13_lv_pmos w=2u l=0.5u
+xmp2c IDET pb pc2 VDD sg13_lv_pmos w=2u l=0.5u
+xmp3 pc3 pa VDD VDD sg13_lv_pmos w=10u l=0.5u ng=5
+xmp3c vbgr pb pc3 VDD sg13_lv_pmos w=10u l=0.5u ng=5
+
+* power-down
+* reference, tail gates and VBG at VSS; buffer and detector mirror gates at VDD
+xmpd_vbgr vbgr PD VSS VSS sg13_lv_nmos w=1u l=0.13u
+xmpd_vtg VTG PD VSS VSS sg13_lv_nmos w=1u l=0.13u
+xmpd_vbg VBG PD VSS VSS sg13_lv_nmos w=1u l=0.13u
+xmpu_na na PDB VDD VDD sg13_lv_pmos w=1u l=0.13u
+xmpu_nb nb PDB VDD VDD sg13_lv_pmos w=1u l=0.13u
+xmpd_nd nd PD VSS VSS sg13_lv_nmos w=1u l=0.13u
+xmpu_pa pa PDB VDD VDD sg13_lv_pmos w=1u l=0.13u
+xmpu_pb pb PDB VDD VDD sg13_lv_pmos w=1u l=0.13u
+
+* wire loads
+* with the cmim bottom plate (xcvbg) to substrate
+xcw_vbgr vbgr VSS cparasitic c=3f
+xcw_nref nref VSS cparasitic c=3f
+xcw_nsw1 nsw1 VSS cparasitic c=2f
+xcw_nsw2 nsw2 VSS cparasitic c=2f
+xcw_nr2 nr2 VSS cparasitic c=2f
+xcw_vtg VTG VSS cparasitic c=10f
+xcw_vbg VBG VSS cparasitic c=10f
+xcw_na na VSS cparasitic c=2f
+xcw_nb nb VSS cparasitic c=2f
+xcw_nd nd VSS cparasitic c=2f
+xcw_ncm ncm VSS cparasitic c=2f
+xcw_nits nits VSS cparasitic c=5f
+xcw_cvbg VBG VSS cparasitic c=10f
+xcw_pa pa VSS cparasitic c=2f
+xcw_pb pb VSS cparasitic c=2f
+xcw_nfr nfr VSS cparasitic c=1f
+xcw_nfi nfi VSS cparasitic c=1f
+xcw_nfd nfd VSS cparasitic c=1f
+.ends bias_ref

@@ -1,0 +1,42 @@
+* grebe-tank macro
+
+* The sequencer wake_seq is defined by the bench: its Yosys netlist of kit cells
+* (build/rtl/wake_seq.spice) or its d_cosim shell (benches/wake_seq_cosim.inc).
+
+.subckt grebe_tank VDD VSS IREF PD_N TANK CLK_OUT READY
+
+* bias and power-down
+xbias VDD VSS IREF PD_N vtg vbg idet pd pdb fs bias
+
+* oscillator core
+xcore VDD VSS TANK vbg vtg pd fs osc_core
+
+* amplitude detector
+xdet VDD VSS TANK idet pd vpk vth peak_det
+xcmp VDD VSS vpk vth ck4 pd det comparator
+
+* clock path
+xs2c VDD VSS TANK pd ck sine2cmos
+xdiv VDD VSS ck pd ck4 div4
+
+* sequencer
+xseq VDD VSS ck4 pd det ready_q wake_seq
+
+* READY and the gate enable leave the sequencer through kit buffers
+xbuf_en en ready_q VDD VSS sg13g2_buf_1
+xbuf_ready READY ready_q VDD VSS sg13g2_buf_2
+
+* output gate
+xgate VDD VSS ck4 en CLK_OUT clk_gate
+
+* estimated wire loads
+xw_ck4 ck4 VSS cparasitic c=8f
+xw_det det VSS cparasitic c=3f
+xw_ready ready_q VSS cparasitic c=3f
+xw_en en VSS cparasitic c=3f
+xw_pd pd VSS cparasitic c=10f
+xw_fs fs VSS cparasitic c=3f
+xw_vtg vtg VSS cparasitic c=5f
+xw_vbg vbg VSS cparasitic c=5f
+xw_idet idet VSS cparasitic c=3f
+.ends grebe_tank

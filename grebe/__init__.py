@@ -1,0 +1,1 @@
+"""Measurements of grebe-tank's benches, read from ngspice raw files."""

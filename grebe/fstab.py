@@ -1,0 +1,41 @@
+"""Frequency drift over supply and temperature from the fstab bench's raw files"""
+
+import os
+import sys
+
+from . import raw
+from .measure import MeasureError, worst
+from .osc import figures as osc_figures
+
+# fstab0 is the corner's own point, fstab1 the 1.2 V, 27 C reference, fstab2-5 the crossings.
+POINTS = ("own", "ref", "1v08_m40c", "1v08_105c", "1v32_m40c", "1v32_105c")
+
+
+def figures(records):
+    """records: raw records in the order of POINTS. Returns dev_pct and each frequency."""
+    if len(records) != len(POINTS):
+        raise MeasureError(f"{len(records)} records, {len(POINTS)} needed")
+    frequency = {point: osc_figures(record)["f_ghz"] for point, record in zip(POINTS, records)}
+    reference = frequency["ref"]
+    deviation = [abs(value - reference) / reference * 100 for point, value in frequency.items() if point != "ref"]
+    values = {"dev_pct": worst(deviation)}
+    values |= {f"f_{point}_ghz": value for point, value in frequency.items()}
+    return values
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        records = [raw.read(os.path.join(folder, f"fstab{index}.raw")) for index in range(len(POINTS))]
+        values = figures(records)
+    except (raw.RawError, MeasureError) as error:
+        print(f"grebe.fstab: no figures: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,41 @@
+"""Swing and frequency of the free-running tank from the osc bench's raw file"""
+
+import os
+import sys
+
+import numpy as np
+
+from . import raw
+from .measure import MeasureError, crossings, envelope, mean_period
+from .wake import vector
+
+# The tank has settled by the last quarter of the run; measure there.
+WINDOW_SHARE = 0.25
+
+
+def figures(record):
+    time = record["time"]
+    vdd, tank = vector(record, "vdd"), vector(record, "tank")
+    start = time[-1] - WINDOW_SHARE * (time[-1] - time[0])
+    edges = crossings(time, tank - vdd, 0.0, rising=True)
+    period = mean_period(edges, start, time[-1], "TANK in the last quarter", least=10)
+    late = edges[edges >= start]
+    _, swing = envelope(time, tank, vdd, late)
+    return {"swing_v": float(np.mean(swing)), "f_ghz": 1e-9 / period}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    path = argv[0] if argv else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "osc.raw")
+    try:
+        values = figures(raw.read(path))
+    except (raw.RawError, MeasureError) as error:
+        print(f"grebe.osc: no figures: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

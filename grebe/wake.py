@@ -1,0 +1,130 @@
+"""Wake-up figures of the whole circuit from the wake bench's raw file"""
+
+import os
+import sys
+
+import numpy as np
+
+from . import raw
+from .measure import MeasureError, amplitude_at, crossings, envelope, first_after, mean_period, worst
+
+# The detector must not fire on a swing below this, so runt decisions are caught.
+LEAST_DET_SWING_V = 0.12
+FINAL_WINDOW_S = 10e-9
+# Gate bias counts as settled within this of its running value.
+SETTLE_V = 0.005
+
+
+def vector(record, name):
+    for key in (name, f"v({name})"):
+        if key in record:
+            return record[key]
+    raise MeasureError(f"the record has no vector {name}")
+
+
+def figures(record):
+    """Every figure of the wake bench, as {name: value}."""
+    time = record["time"]
+    vdd = vector(record, "vdd")
+    half = 0.5 * float(np.median(vdd))
+    pd_n, tank, ready, clk = (vector(record, name) for name in ("pd_n", "tank", "ready", "clk_out"))
+    det, gate = vector(record, "det"), vector(record, "gate")
+
+    releases = crossings(time, pd_n, half, rising=True)
+    downs = crossings(time, pd_n, half, rising=False)
+    if len(releases) < 2:
+        raise MeasureError(f"{len(releases)} power-down releases in the record, 2 needed")
+
+    # tank envelope about the supply
+    tank_edges = crossings(time, tank - vdd, 0.0, rising=True)
+    mids, swing = envelope(time, tank, vdd, tank_edges)
+
+    clk_edges = crossings(time, clk, half, rising=True)
+    ready_rises = crossings(time, ready, half, rising=True)
+    det_rises = crossings(time, det, half, rising=True)
+
+    # final period and ratio over the last window
+    stop = time[-1]
+    final = mean_period(clk_edges, stop - FINAL_WINDOW_S, stop, "CLK_OUT in the final window")
+    tank_period = mean_period(tank_edges, stop - FINAL_WINDOW_S, stop, "TANK in the final window", least=16)
+
+    # each release
+    wake, error, det_swing, ready_swing, settle = [], [], [], [], []
+    for index, release in enumerate(releases):
+        end = first_after(downs, release, "") if np.any(downs > release) else stop
+        t_ready = first_after(ready_rises, release, f"READY after release {index + 1}")
+        if t_ready > end:
+            raise MeasureError(f"READY never rose after release {index + 1}")
+        wake.append(t_ready - release)
+
+        after = clk_edges[clk_edges > t_ready]
+        if len(after) < 2:
+            raise MeasureError(f"CLK_OUT has fewer than two edges after READY of release {index + 1}")
+        error.append(abs(after[1] - after[0] - final) / final * 100)
+
+        t_det = first_after(det_rises, release, f"DET after release {index + 1}")
+        det_swing.append(amplitude_at(t_det, mids, swing))
+        ready_swing.append(amplitude_at(t_ready, mids, swing))
+
+        settle.append(_settling(time, gate, release, t_ready, tank_period) - release)
+
+    # power-down taken while ck4 is high, so the clock gate's reset is exercised
+    ck4 = vector(record, "ck4")
+    taken = downs[downs > releases[0]]
+    if not len(taken):
+        raise MeasureError("the record has no power-down between the releases")
+    if np.any(np.interp(taken, time, ck4) < half):
+        raise MeasureError("power-down came while ck4 was low")
+
+    # edges while READY is low, over the whole record
+    low = np.interp(clk_edges, time, ready) < half
+    early = int(np.count_nonzero(low))
+
+    return {
+        "t_ready_ns": worst(wake) * 1e9,
+        "period_err_pct": worst(error),
+        "ratio": final / tank_period,
+        "early_edges": early,
+        "det_swing_v": worst(det_swing, highest=False),
+        "ready_swing_v": worst(ready_swing, highest=False),
+        "gate_settle_ns": worst(settle) * 1e9,
+    }
+
+
+def _settling(time, gate, start, stop, period):
+    """The last moment in [start, stop] at which the period-averaged gate lies SETTLE_V from its value at stop."""
+    inside = (time >= start) & (time <= stop)
+    t, v = time[inside], gate[inside]
+    if len(t) < 10:
+        raise MeasureError("too few gate samples between release and READY")
+    grid = np.arange(t[0], t[-1], period / 8)
+    level = np.interp(grid, t, v)
+    width = 8
+    average = np.convolve(level, np.ones(width) / width, mode="valid")
+    final = average[-1]
+    outside = np.nonzero(np.abs(average - final) > SETTLE_V)[0]
+    return grid[outside[-1] + width - 1] if len(outside) else start
+
+
+def check(values):
+    """Stop with an error where the detector fired on a runt swing."""
+    if values["det_swing_v"] < LEAST_DET_SWING_V:
+        raise MeasureError(f"DET rose at a swing of {values['det_swing_v']:.3f} V, below {LEAST_DET_SWING_V} V")
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    path = argv[0] if argv else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "wake.raw")
+    try:
+        values = figures(raw.read(path))
+        check(values)
+    except (raw.RawError, MeasureError) as error:
+        print(f"grebe.wake: no figures: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,161 @@
+"""Measurements against synthetic records with known answers"""
+
+import copy
+
+import numpy as np
+import pytest
+
+from grebe import fstab, osc, raw, wake
+from grebe.measure import MeasureError, crossings, worst
+from synthetic import case, sine_record, wake_record, write
+
+
+# sine of known frequency and amplitude
+
+def test_sine_frequency_and_swing(tmp_path):
+    spec = case("sine_tank")
+    values = osc.figures(raw.read(write(tmp_path / "osc.raw", sine_record(spec))))
+    print(f"measured {values['f_ghz']:.5f} GHz, {values['swing_v']:.5f} V")
+    assert values["f_ghz"] == pytest.approx(spec["frequency_hz"] * 1e-9, rel=1e-4)
+    assert values["swing_v"] == pytest.approx(spec["amplitude_v"], rel=5e-3)
+
+
+@pytest.mark.parametrize("factor", [0.5, 2.0])
+def test_sine_factor_of_two_is_seen(tmp_path, factor):
+    spec = case("sine_tank")
+    wrong = dict(spec, frequency_hz=spec["frequency_hz"] * factor, amplitude_v=spec["amplitude_v"] * factor)
+    values = osc.figures(raw.read(write(tmp_path / "osc.raw", sine_record(wrong))))
+    assert values["f_ghz"] != pytest.approx(spec["frequency_hz"] * 1e-9, rel=0.1)
+    assert values["swing_v"] != pytest.approx(spec["amplitude_v"], rel=0.1)
+
+
+# edges and signs
+
+def test_rising_and_falling_edges_are_not_swapped():
+    time = np.linspace(0, 10, 10001)
+    square = np.where((time % 4) < 1, 1.0, 0.0)
+    rising = crossings(time, square, 0.5, rising=True)
+    falling = crossings(time, square, 0.5, rising=False)
+    assert rising[0] == pytest.approx(4.0, abs=2e-3)
+    assert falling[0] == pytest.approx(1.0, abs=2e-3)
+
+
+def test_wake_time_has_the_right_sign_and_size(tmp_path):
+    spec = case("wake_two_releases")
+    values = wake.figures(raw.read(write(tmp_path / "wake.raw", wake_record(spec))))
+    print(values)
+    longest = max(entry["ready_after_s"] for entry in spec["releases"]) * 1e9
+    assert values["t_ready_ns"] == pytest.approx(longest, abs=0.05)
+    assert values["ratio"] == pytest.approx(4.0, rel=1e-3)
+    assert values["early_edges"] == 0
+    assert 0.15 < values["det_swing_v"] < 0.22
+    assert values["ready_swing_v"] == pytest.approx(spec["final_swing_v"], rel=0.02)
+    assert values["period_err_pct"] < 0.5
+    assert 0 < values["gate_settle_ns"] < 30
+
+
+# the worst figure, wherever it stands
+
+@pytest.mark.parametrize("values", [[3.0, 1.0, 2.0], [1.0, 2.0, 3.0]])
+def test_worst_in_either_order(values):
+    assert worst(values) == 3.0
+    assert worst(values, highest=False) == 1.0
+
+
+@pytest.mark.parametrize("slow_first", [True, False])
+def test_slower_release_is_reported_first_or_last(tmp_path, slow_first):
+    spec = copy.deepcopy(case("wake_two_releases"))
+    first, second = spec["releases"]
+    first["ready_after_s"], second["ready_after_s"] = (120e-9, 80e-9) if slow_first else (80e-9, 120e-9)
+    values = wake.figures(raw.read(write(tmp_path / "wake.raw", wake_record(spec))))
+    assert values["t_ready_ns"] == pytest.approx(120, abs=0.05)
+
+
+def test_early_clock_edges_are_counted(tmp_path):
+    spec = case("wake_two_releases")
+    record = wake_record(spec)
+    time, vdd = record["time"], spec["vdd_v"]
+    glitch = (time > 30e-9) & (time < 30.3e-9)
+    record["v(clk_out)"] = np.where(glitch, vdd, record["v(clk_out)"])
+    values = wake.figures(raw.read(write(tmp_path / "wake.raw", record)))
+    assert values["early_edges"] == 1
+
+
+# inputs that must fail
+
+def test_truncated_file_fails(tmp_path):
+    path = write(tmp_path / "osc.raw", sine_record(case("sine_tank")))
+    data = path.read_bytes()
+    path.write_bytes(data[: len(data) - 1000])
+    with pytest.raises(raw.RawError, match="truncated"):
+        raw.read(path)
+    assert osc.main([str(path)]) == 1
+
+
+def test_garbled_file_fails(tmp_path):
+    path = write(tmp_path / "osc.raw", sine_record(case("sine_tank")))
+    data = path.read_bytes().replace(b"No. Points:", b"No. P#ints;", 1)
+    path.write_bytes(data)
+    with pytest.raises(raw.RawError):
+        raw.read(path)
+    assert osc.main([str(path)]) == 1
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(raw.RawError):
+        raw.read(tmp_path / "absent.raw")
+
+
+def test_ready_that_never_rises_fails(tmp_path, capsys):
+    spec = case("wake_two_releases")
+    record = wake_record(spec)
+    record["v(ready)"] = np.zeros_like(record["time"])
+    record["v(clk_out)"] = np.zeros_like(record["time"])
+    path = write(tmp_path / "wake.raw", record)
+    with pytest.raises(MeasureError):
+        wake.figures(raw.read(path))
+    assert wake.main([str(path)]) == 1
+    assert "=" not in capsys.readouterr().out
+
+
+def test_too_few_periods_fail(tmp_path):
+    spec = dict(case("sine_tank"), duration_s=2e-9)
+    with pytest.raises(MeasureError, match="periods"):
+        osc.figures(raw.read(write(tmp_path / "osc.raw", sine_record(spec))))
+
+
+def test_detection_on_a_runt_swing_fails(tmp_path):
+    spec = dict(case("wake_two_releases"), det_threshold_v=0.05)
+    path = write(tmp_path / "wake.raw", wake_record(spec))
+    assert wake.main([str(path)]) == 1
+
+
+def test_power_down_with_ck4_low_fails(tmp_path):
+    record = wake_record(case("wake_two_releases"))
+    record["ck4"] = np.zeros_like(record["time"])
+    with pytest.raises(MeasureError, match="ck4"):
+        wake.figures(raw.read(write(tmp_path / "wake.raw", record)))
+
+
+# frequency drift over supply and temperature
+
+@pytest.mark.parametrize("worst_at", [0, 5])
+def test_drift_picks_the_worst_point_first_or_last(tmp_path, worst_at):
+    spec = case("sine_tank")
+    offsets = [0.002, 0.0, -0.003, 0.001, -0.002, 0.004]
+    offsets[worst_at] = -0.008
+    records = []
+    for index, offset in enumerate(offsets):
+        point = dict(spec, frequency_hz=spec["frequency_hz"] * (1 + offset))
+        records.append(raw.read(write(tmp_path / f"fstab{index}.raw", sine_record(point))))
+    values = fstab.figures(records)
+    print(values)
+    assert values["dev_pct"] == pytest.approx(0.8, abs=0.01)
+    assert values["f_ref_ghz"] == pytest.approx(2.5, rel=1e-4)
+
+
+def test_drift_with_a_missing_record_fails(tmp_path):
+    spec = case("sine_tank")
+    for index in range(5):
+        write(tmp_path / f"fstab{index}.raw", sine_record(spec))
+    assert fstab.main([str(tmp_path)]) == 1
