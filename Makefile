@@ -3,7 +3,7 @@
 PYTHON ?= python3
 KIT := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY := $(KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 export TMPDIR := /tmp
 
@@ -11,7 +11,7 @@ RTL := rtl/wake_seq.sv
 COSIM := build/rtl/wake_seq
 NETLIST := build/rtl/wake_seq.spice
 
-.PHONY: all logic wake sim test pytest signoff clean
+.PHONY: all logic wake sim plots test pytest signoff clean
 
 all: logic wake
 
@@ -31,7 +31,13 @@ $(NETLIST): $(RTL) rtl/synth.tcl rtl/netlist_spice.py
 # one bench at one corner: make sim BENCH=osc CORNER=tt
 wake: BENCH = wake
 wake sim: logic
-	signoff sim signoff/grebe_tank.toml $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)
+	signoff sim signoff/grebe_tank.toml $(BENCH) --corner $(CORNER) --samples 0 --out build/sim/$(BENCH)
+
+# datasheet plots from the last sign-off run
+plots:
+	$(PYTHON) scripts/plot_pvt.py build/signoff/grebe_tank doc/freq_swing_pvt.png
+	$(PYTHON) scripts/plot_wake.py build/signoff/grebe_tank/spec/wake/tt/wake.raw doc/wake_tt.png \
+		"Wake bench at tt (schematic): release, READY, power-down with ck4 high, release again"
 
 test: logic pytest signoff
 

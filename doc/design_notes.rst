@@ -48,6 +48,47 @@ Loop margin 1.92 at ff_hot
 Tank frequency 2.386 GHz at tt
    The larger pair added gate capacitance to C2. C2 was cut from 20 um to 17.6 um square.
 
+The core leaked 2 uA in power-down at ff_hot
+   The 600 um of pair leaked into the floating tail node, and the tail units took it to VSS.
+   Longer L does not help, because the lv NMOS leaks more at long L (5.6 nA/um at L 0.13 um
+   against 35 at 0.5 um, at ff_hot), and the kit has no high-Vt lv device. A footer under the
+   tail units opens in power-down, so the tail units' sources rise and their Vgs goes
+   negative. The core now leaks 0.1 uA.
+
+The footer moved the tail current by 7 %
+   The tail units run in moderate inversion, so a few millivolts of footer drop cost I_B. Every
+   mirror of VTG, the reference diode included, now has a footer at the same current density.
+
+The bias leaked 0.44 uA
+   Most of it was the detector mirror's NMOS, whose drain is pulled to VDD in power-down. It
+   got a footer too, and the PMOS devices that are off in power-down have L 0.2 um.
+
+The reference starved at ss_cold behind a short IREF switch
+   A short lv NMOS has a higher threshold, and the switch's source sits above VTG at -40 C, so
+   the pin rose to 5 V in the bench. The switch is three 10u/0.25u devices in series: the pin
+   sits at 0.56 V at ss_cold and leaks 0.03 uA at ff_hot.
+
+The fast-start pulse spread 2.9:1 over corners
+   The rhigh and MIM one-shot gave 16 ns at tt, 27 ns at ss_cold and 9.5 ns at ff_hot. A timer
+   discharges a precharged MIM with a current mirrored from VTG, so the width follows C/I:
+   15 ns at tt, 19 ns at ss_cold and 13 ns at ff_hot.
+
+Loop margin 1.79 at ff_hot with the new converter
+   The new sine2cmos loads TANK with 2.6 kohm at ff_hot, 24 % of the tank's loss. A longer pair
+   L bought little, because the halo keeps the lv NMOS's ro near 3.5 kohm even at 0.3 um, so
+   the plan's ro2 above 20 Rp is out of reach in this kit. The pair is 400u/0.18u on 20 tail
+   units (I_B = 1.0 mA), C1 is 4.1 pF with C2 trimmed for the frequency (C2/C1 of about 0.15
+   at 2.5 GHz, measured), and CB is 5 pF. The margin is 2.23 at ff_hot.
+
+A larger CB stopped the start at ss_cold
+   With CB of 7.3 pF the gates were still 0.2 V short of VBG when the fast start ended, crept up
+   on RB1 and RB2 for 150 ns, and held the tail in triode. CB is 5 pF, and the fast-start
+   switches are 40u/80u.
+
+The pair replicas in the bias no longer matched the pair
+   With the pair at L 0.18 um and the replicas at 0.13 um, the tail sat 50 mV above the
+   reference node and VBG rose 40 mV. The replicas are 40u/0.18u at the pair's density.
+
 Detector
 --------
 
@@ -89,6 +130,16 @@ CK4 duty 46.4 %
    pull-up and the discharge device were widened against the pull-down stack, for 49.2 % at
    tt.
 
+The push-pull converter
+   Three attempts at the ss_cold start failed before the one that stands. A DC-coupled second
+   stage railed under rectification, so every stage is AC-coupled with its own feedback. A
+   constant-gm reference was slow to start and gave its least current at ss_cold, so the
+   converter takes its current from an rhigh and an NMOS diode, which has one operating point.
+   A self-biased inverter straight after two stages had a gain of 0.56 at ss_cold, so a third
+   push-pull stage comes first. The PMOS gates rested at VDD in power-down and kicked the
+   stages below VSS at release; they now rest low behind a PMOS header, and the converter is
+   biased 5 to 7 ns after release at ss_cold. CK toggles from 118 mV peak there.
+
 Sequencer and benches
 ---------------------
 
@@ -106,3 +157,14 @@ READY never rose with the sequencer as kit cells
    one node. The kit buffer meant to drive READY had its input tied to its output and held the
    node near its trip point against the sequencer's flop; the d_cosim bridge, an ideal
    source, had overpowered it. The sequencer's output is ready_q.
+
+The wake bench's operating point failed at ss_cold
+   With the sequencer in d_cosim, gmin and source stepping both failed at ss_cold, while the
+   same circuit with the sequencer as kit cells converged. The wake bench now ramps the
+   supply from 0 V over 2 ns with PD_N held low, which is also how the macro must be powered.
+
+The active bench takes 4.4 CPU-minutes against its budget of 1.5
+   The sequencer as 30 kit cells adds 408 MOS devices to the 227 of the other blocks, and
+   30 ns of the run take 50 s against 15 s with the sequencer in d_cosim. The bench
+   stops 20 ns after READY, and a looser reltol gained only a third, so the budget stays
+   missed; it is the only bench over its share, and CI as a whole takes 42 CPU-minutes.

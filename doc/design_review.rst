@@ -107,4 +107,6 @@ Second review
      - high
      - PD_N is the macro's only reset and must be held low until VDD has reached 1.08 V; the
        README's port table says so.
-     - not simulated yet (pending)
+     - A supply ramp of the sequencer's kit-cell netlist at tt with PD_N high came up with
+       READY low, which says nothing of silicon, where the flops' power-up state is
+       undefined; the bench with PD_N tied high is pending (power_up)

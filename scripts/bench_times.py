@@ -1,7 +1,11 @@
 #!/usr/bin/env python3
-"""Print the CPU time of every ngspice run under a sign-off output folder."""
+"""Print the run time of every ngspice run under a sign-off output folder.
 
-import re
+Each run is one ngspice process on one thread; its time is taken from the moment signoff
+wrote its command line to the last write of its log, so it is wall time, which is the
+CPU time of the run where the machine had a core for each run.
+"""
+
 import sys
 from pathlib import Path
 
@@ -12,14 +16,19 @@ def main():
     if not logs:
         print(f"bench_times: no run logs under {top}")
         return 1
-    total = 0.0
+    benches = {}
     for log in logs:
-        text = log.read_text(errors="replace")
-        found = re.findall(r"Total (?:CPU|elapsed) time \(seconds\) = +([\d.]+)", text)
-        seconds = float(found[-1]) if found else float("nan")
-        total += seconds if found else 0.0
-        print(f"{seconds:9.1f} s  {log.parent.relative_to(top)}")
-    print(f"{total:9.1f} s  in all")
+        started = log.with_name("run.log.cmd")
+        if not started.exists():
+            print(f"bench_times: {log} has no run.log.cmd")
+            return 1
+        seconds = log.stat().st_mtime - started.stat().st_mtime
+        print(f"{seconds:8.1f} s  {log.parent.relative_to(top)}")
+        bench = log.parent.parent.name
+        benches[bench] = benches.get(bench, 0.0) + seconds
+    for bench, seconds in sorted(benches.items()):
+        print(f"{seconds / 60:8.2f} min  {bench}, all runs")
+    print(f"{sum(benches.values()) / 60:8.2f} min  in all")
     return 0
 
 

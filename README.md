@@ -28,7 +28,38 @@ from its release is bounded.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from one run of `signoff run signoff/grebe_tank.toml` on 2026-12-25 from
+commit 8288cdc, with every block simulated as a transistor schematic (no extracted layout
+yet). The run ended in SIGNOFF OPEN: every transistor row is met, and the rows whose parts
+are not built yet stand in `signoff/pending`.
+
+| Row | Limit | Figure | Corner | Netlist |
+|---|---|---|---|---|
+| swing_min | at least 0.30 V | 0.389 V | ss_cold | schematic |
+| swing_max | at most 0.50 V | 0.415 V | tt | schematic |
+| f_typ | 2.425 to 2.575 GHz | 2.502 GHz | tt | schematic |
+| f_stab | at most 1 % | 0.73 % | ff_hot | schematic |
+| wake_time | at most 150 ns | 53.9 ns | ss_cold | schematic |
+| wake_period | at most 1 % | 0.034 % | tt | schematic |
+| pd_current | at most 2 uA | 1.09 uA | ff_hot | schematic |
+| active_current | at most 4 mA | 1.97 mA | tt | schematic |
+| main_tt | 3.98 to 4.02 | 4.0001 | tt | schematic |
+| main_all | 3.98 to 4.02 | 4.0000 to 4.0001 | all | schematic |
+| clock_held | 0 edges | 0 | all | schematic |
+| startup_margin | at least 2 | 2.23 | ff_hot | schematic |
+| swing_mc | 0.30 to 0.50 V | 0.401 to 0.426 V | tt, 10 samples | schematic |
+| wake_mc | at most 150 ns | 54.4 ns | tt, 6 samples | schematic |
+| model_amp | at most 10 % | not built | | model |
+| logic_bench, logic_reset | 0 | not built | | |
+| flow_setup, flow_hold, flow_drc | 0 ns, 0 ns, 0 | not built | | |
+| phase_noise (stretch) | at most -110 dBc/Hz | not built | | model |
+| swing_spread_pct (goal) | under 20 % | 6.4 % | all | schematic |
+
+The project's own rows, from the same run: VBG buffer phase margin at least 45 deg (75 deg
+running, 80 deg with the fast start, worst corners), IREF pin current in power-down at most
+0.05 uA (0.030 uA at ff_hot), detection amplitude 0.15 to 0.22 V (0.176 to 0.192 V), DET
+falling again below the threshold, the converter toggling from 0.15 V peak, ck4 duty 45 to
+55 % (48.8 to 49.7 %) and the converter's TANK load at most 20 fF (16.8 fF).
 
 ## Use
 
