@@ -10,9 +10,8 @@ xloop VDD VSS TANK g1 g1 VBG VTG PD FS osc_loop
 * the loop between them with M1's gate load kept; osc_core joins the two.
 
 * pair
-* gm/ID about 21 at 0.5 mA at ff_hot (11 mS); L 0.18 um: ro 3.5 kohm against 3.1 at
-* L 0.13 um (the halo keeps lv NMOS ro low, L 0.3 um gives only 4.1 kohm) for 15 % more
-* gate capacitance than 300u/0.13u, which C2 absorbs
+* gm/ID about 21 at 0.5 mA at ff_hot (11 mS); L 0.18 um for ro 3.5 kohm (3.1 at 0.13 um;
+* the halo holds the lv NMOS's ro near 4 kohm even at 0.3 um); C2 absorbs the gate
 * matched pair, common centroid; 80 fingers of 5 um (each bias replica is 8 of them, at
 * the same density)
 xm1 VDD G1 tail VSS sg13_lv_nmos w=400u l=0.18u ng=80
@@ -68,18 +67,16 @@ xrb1 VBG FB VSS rhigh w=1u l=40u b=0
 * RB2 only has to hold g2 at VBG, as CB holds it at AC ground: 20 kohm, so that a late g2
 * draws little from VBG
 xrb2 VBG g2 VSS rhigh w=1u l=15u b=0
-* CB 5 pF, about 14 (Cgs2 + Cgd2): holds M2's gate at AC ground; the loop gain at ff_hot
-* rises 4 % from 3.6 pF; 7.3 pF gave 4 % more, but then VBG and the gates were still
-* 0.17 V short when the fast start ended at ss_cold
+* CB 5 pF, about 14 (Cgs2 + Cgd2): holds M2's gate at AC ground; a larger CB raises the
+* loop gain but leaves g2 short of VBG when the fast start ends at ss_cold
 xcb g2 VSS cap_cmim w=58u l=58u
 
 * fast start
 * transmission gates across RB1 and RB2 while FS is high: the NMOS carries the start from
-* VSS, the PMOS the end near VBG, where the NMOS runs out of Vgs at ss_cold; both are weak
-* near 0.6 V at ss_cold, so 40u/80u for g1 (C1 + C2, 4.8 pF) and g2 (CB, 5 pF): 20u/40u
-* left them 0.17 V short of VBG when FS ended, and they then crept up on RB1 and RB2
-* local FS inverter: its PMOS ends the PMOS switches (about 0.1 pF of gates) with FS; the
-* NMOS stays 1 um, as it leaks in power-down
+* VSS, the PMOS the end near VBG, where the NMOS runs out of Vgs at ss_cold; 40u/80u, as
+* both halves are weak near 0.6 V at ss_cold, for g1 (C1 + C2, 4.8 pF) and g2 (CB, 5 pF)
+* local FS inverter: its PMOS drives the PMOS switches' 0.1 pF of gates; its NMOS stays
+* 1 um, as it leaks in power-down
 xmfsi_n fsn FS VSS VSS sg13_lv_nmos w=1u l=0.13u
 xmfsi_p fsn FS VDD VDD sg13_lv_pmos w=4u l=0.13u
 xmfs1n FB FS VBG VSS sg13_lv_nmos w=40u l=0.13u ng=8
