@@ -4,7 +4,7 @@ import os
 import sys
 
 from . import raw
-from .measure import MeasureError, worst
+from .measure import MeasureError, report, worst
 from .osc import figures as osc_figures
 
 # fstab0 is the corner's own point, fstab1 the 1.2 V, 27 C reference, fstab2-5 the crossings.
@@ -24,18 +24,10 @@ def figures(records):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        records = [raw.read(os.path.join(folder, f"fstab{index}.raw")) for index in range(len(POINTS))]
-        values = figures(records)
-    except (raw.RawError, MeasureError) as error:
-        print(f"grebe.fstab: no figures: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    def measure(folder):
+        return figures([raw.read(os.path.join(folder, f"fstab{index}.raw")) for index in range(len(POINTS))])
 
+    return report("grebe.fstab", sys.argv[1:] if argv is None else argv, "", measure)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -1,5 +1,8 @@
 """Edges, periods and amplitudes of sampled waveforms"""
 
+import os
+import sys
+
 import numpy as np
 
 
@@ -59,3 +62,19 @@ def worst(values, highest=True):
     if not len(values):
         raise MeasureError("no figure to choose from")
     return max(values) if highest else min(values)
+
+
+def report(tool, argv, default, measure):
+    """Print the figures that measure(path) returns, one 'name = value' a line, or print none
+    and return 1 where the input is missing or garbled or a figure can't be measured."""
+    from .raw import RawError
+
+    path = argv[0] if argv else os.path.join(os.environ.get("SIGNOFF_DIR", "."), default)
+    try:
+        values = measure(path)
+    except (RawError, MeasureError) as error:
+        print(f"{tool}: no figures: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0

@@ -1,12 +1,11 @@
 """Swing and frequency of the free-running tank from the osc bench's raw file"""
 
-import os
 import sys
 
 import numpy as np
 
 from . import raw
-from .measure import MeasureError, crossings, envelope, mean_period
+from .measure import crossings, envelope, mean_period, report
 from .wake import vector
 
 # The tank has settled by the last quarter of the run; measure there.
@@ -25,17 +24,8 @@ def figures(record):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    path = argv[0] if argv else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "osc.raw")
-    try:
-        values = figures(raw.read(path))
-    except (raw.RawError, MeasureError) as error:
-        print(f"grebe.osc: no figures: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
+    return report("grebe.osc", sys.argv[1:] if argv is None else argv, "osc.raw",
+                  lambda path: figures(raw.read(path)))
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -1,12 +1,11 @@
 """Wake-up figures of the whole circuit from the wake bench's raw file"""
 
-import os
 import sys
 
 import numpy as np
 
 from . import raw
-from .measure import MeasureError, amplitude_at, crossings, envelope, first_after, mean_period, worst
+from .measure import MeasureError, amplitude_at, crossings, envelope, first_after, mean_period, report, worst
 
 # The detector must not fire on a swing below this, so runt decisions are caught.
 LEAST_DET_SWING_V = 0.12
@@ -113,18 +112,12 @@ def check(values):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    path = argv[0] if argv else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "wake.raw")
-    try:
+    def measure(path):
         values = figures(raw.read(path))
         check(values)
-    except (raw.RawError, MeasureError) as error:
-        print(f"grebe.wake: no figures: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return values
 
+    return report("grebe.wake", sys.argv[1:] if argv is None else argv, "wake.raw", measure)
 
 if __name__ == "__main__":
     sys.exit(main())
