@@ -9,9 +9,10 @@ the tank, and the sequencer raises READY after 16 consecutive ck4 cycles in whic
 detector saw the swing. CLK_OUT stays low until then.
 
 Every figure below comes from a schematic simulation of the blocks as transistors, with
-estimated wire loads and no extracted layout. The figures are those of one run of
-``signoff run signoff/grebe_tank.toml`` made on 2026-12-25 from commit 8288cdc (the run
-named in the README's table), except where a line names another bench run.
+estimated wire loads and no extracted layout. The figures are those of the run of
+``signoff run signoff/grebe_tank.toml`` inside ``.ci/run`` on commit fda9fb3 (the run named
+in the README's table); the plots come from the run on commit 8288cdc, which gave the same
+figures.
 
 Operating conditions
 --------------------
