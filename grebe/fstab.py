@@ -7,8 +7,16 @@ from . import raw
 from .measure import MeasureError, report, worst
 from .osc import figures as osc_figures
 
-# fstab0 is the corner's own point, fstab1 the 1.2 V, 27 C reference, fstab2-5 the crossings.
-POINTS = ("own", "ref", "1v08_m40c", "1v08_105c", "1v32_m40c", "1v32_105c")
+# fstab0 is the corner's own point, fstab1 the 1.2 V, 27 C reference, fstab2-5 the crossings,
+# in the order of the deck's runs: name, supply (V) and temperature (C), None for the corner's own
+POINTS = {
+    "own": None,
+    "ref": (1.2, 27),
+    "1v08_m40c": (1.08, -40),
+    "1v08_105c": (1.08, 105),
+    "1v32_m40c": (1.32, -40),
+    "1v32_105c": (1.32, 105),
+}
 
 
 def figures(records):
@@ -28,6 +36,7 @@ def main(argv=None):
         return figures([raw.read(os.path.join(folder, f"fstab{index}.raw")) for index in range(len(POINTS))])
 
     return report("grebe.fstab", sys.argv[1:] if argv is None else argv, "", measure)
+
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -5,9 +5,19 @@ import sys
 
 import numpy as np
 
+from .raw import RawError
+
 
 class MeasureError(Exception):
     """A figure can't be measured: an edge, a clock or enough periods is missing."""
+
+
+def vector(record, name):
+    """A node's voltage from a record, whether ngspice wrote it as name or v(name)."""
+    for key in (name, f"v({name})"):
+        if key in record:
+            return record[key]
+    raise MeasureError(f"the record has no vector {name}")
 
 
 def crossings(time, value, level, rising=True):
@@ -67,8 +77,6 @@ def worst(values, highest=True):
 def report(tool, argv, default, measure):
     """Print the figures that measure(path) returns, one 'name = value' a line, or print none
     and return 1 where the input is missing or garbled or a figure can't be measured."""
-    from .raw import RawError
-
     path = argv[0] if argv else os.path.join(os.environ.get("SIGNOFF_DIR", "."), default)
     try:
         values = measure(path)

@@ -5,8 +5,7 @@ import sys
 import numpy as np
 
 from . import raw
-from .measure import crossings, envelope, mean_period, report
-from .wake import vector
+from .measure import crossings, envelope, mean_period, report, vector
 
 # The tank has settled by the last quarter of the run; measure there.
 WINDOW_SHARE = 0.25
@@ -26,6 +25,7 @@ def figures(record):
 def main(argv=None):
     return report("grebe.osc", sys.argv[1:] if argv is None else argv, "osc.raw",
                   lambda path: figures(raw.read(path)))
+
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -5,20 +5,13 @@ import sys
 import numpy as np
 
 from . import raw
-from .measure import MeasureError, amplitude_at, crossings, envelope, first_after, mean_period, report, worst
+from .measure import MeasureError, amplitude_at, crossings, envelope, first_after, mean_period, report, vector, worst
 
 # The detector must not fire on a swing below this, so runt decisions are caught.
 LEAST_DET_SWING_V = 0.12
 FINAL_WINDOW_S = 10e-9
 # Gate bias counts as settled within this of its running value.
 SETTLE_V = 0.005
-
-
-def vector(record, name):
-    for key in (name, f"v({name})"):
-        if key in record:
-            return record[key]
-    raise MeasureError(f"the record has no vector {name}")
 
 
 def figures(record):
@@ -118,6 +111,7 @@ def main(argv=None):
         return values
 
     return report("grebe.wake", sys.argv[1:] if argv is None else argv, "wake.raw", measure)
+
 
 if __name__ == "__main__":
     sys.exit(main())

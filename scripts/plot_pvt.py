@@ -11,9 +11,10 @@ import matplotlib.pyplot as plt
 
 sys.path.insert(0, ".")
 from grebe import osc, raw  # noqa: E402
+from grebe.fstab import POINTS as NAMED  # noqa: E402
 
-# fstab0 is the corner's own point; fstab1 to fstab5 are fixed points of supply and temperature
-POINTS = {1: (1.2, 27), 2: (1.08, -40), 3: (1.08, 105), 4: (1.32, -40), 5: (1.32, 105)}
+# record index: (supply, temperature), for the runs at fixed points
+POINTS = {index: place for index, place in enumerate(NAMED.values()) if place}
 PROCESS = {"tt": "tt", "ss_cold": "ss, wcs passives", "ff_hot": "ff, bcs passives"}
 
 

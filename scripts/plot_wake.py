@@ -10,7 +10,7 @@ import matplotlib.pyplot as plt
 
 sys.path.insert(0, ".")
 from grebe import raw  # noqa: E402
-from grebe.wake import vector  # noqa: E402
+from grebe.measure import vector  # noqa: E402
 
 
 def main():
