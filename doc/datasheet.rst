@@ -10,7 +10,7 @@ detector saw the swing. CLK_OUT stays low until then.
 
 Every figure below comes from a schematic simulation of the blocks as transistors, with
 estimated wire loads and no extracted layout. The figures are those of the run of
-``signoff run signoff/grebe_tank.toml`` inside ``.ci/run`` on commit fda9fb3 (the run named
+``signoff run signoff/grebe_tank.toml`` inside ``.ci/run`` on commit a1a415f (the run named
 in the README's table); the plots come from the run on commit 8288cdc, which gave the same
 figures.
 

@@ -29,11 +29,12 @@ from its release is bounded.
 ## Results
 
 All figures come from the `signoff run signoff/grebe_tank.toml` inside `.ci/run` in a fresh
-clone of commit fda9fb3 on 2026-12-25 (336 s of wall time, 39 CPU-minutes of benches), with
-every block simulated as a transistor schematic and no extracted layout yet. An earlier run
-on commit 8288cdc, whose circuits and benches differ only in comments, gave the same figures
-to the last digit. The run ended in SIGNOFF OPEN: every transistor row is met, and the rows
-whose parts are not built yet stand in `signoff/pending`.
+clone of commit a1a415f on 2026-12-25 (325 s of wall time, 38 minutes of single-thread bench
+runs), with every block simulated as a transistor schematic and no extracted layout yet.
+Earlier runs on commits 8288cdc and fda9fb3, whose circuits and benches differ only in
+comments, gave the same figures to the last digit. The run ended in SIGNOFF OPEN: every
+transistor row is met, and the rows whose parts are not built yet stand in
+`signoff/pending`.
 
 | Row | Limit | Figure | Corner | Netlist |
 |---|---|---|---|---|
