@@ -5,6 +5,7 @@
 * READY, with the tank, the detector and the clock path all running.
 
 .include cells/grebe_tank.spice
+.include cells/osc_core.spice
 .include build/rtl/wake_seq.spice
 
 * macro supply and external tank

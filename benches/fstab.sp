@@ -23,6 +23,7 @@ vpdin pdn_in 0 pulse(1.08 0 2n 100p 100p 1u 2u)
 xpdinv PD_N pdn_in VDD 0 sg13g2_inv_1
 
 * blocks
+.include cells/osc_core.spice
 xbias VDD 0 IREF PD_N vtg vbg idet pd pdb fs bias
 xcore VDD 0 TANK vbg vtg pd fs osc_core
 

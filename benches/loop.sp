@@ -22,8 +22,7 @@ rref VDD IREF 1meg
 vpdin pdn_in 0 dc 0
 xpdinv PD_N pdn_in VDD 0 sg13g2_inv_1
 
-* blocks; osc_loop is the inner core of osc_core
-.include cells/osc_core.spice
+* blocks; osc_loop is the core with its loop open at M1's gate
 xbias VDD 0 IREF PD_N vtg vbg idet pd pdb fs bias
 xcore VDD 0 TANK g1 fb vbg vtg pd fs osc_loop
 

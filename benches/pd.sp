@@ -5,6 +5,7 @@
 * from the macro's own supply (idd_ua) and into the IREF pin (iref_ua).
 
 .include cells/grebe_tank.spice
+.include cells/osc_core.spice
 .include build/rtl/wake_seq.spice
 
 * macro supply and external tank

@@ -26,6 +26,7 @@ vfsin fsin VDD dc 0
 xfsinv fs fsin VDD 0 sg13g2_inv_1
 
 * blocks; bias_ref is the inner part of bias
+.include cells/osc_core.spice
 .include cells/bias.spice
 xref VDD 0 IREF vtg VBG vfb idet pd pdb fs bias_ref
 xcore VDD 0 TANK VBG vtg pd fs osc_core

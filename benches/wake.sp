@@ -9,6 +9,7 @@
 * CLK_OUT edges while READY is low, and the tank swing at the first DET and at READY.
 
 .include cells/grebe_tank.spice
+.include cells/osc_core.spice
 .include benches/wake_seq_cosim.inc
 
 * supply, rising with power-down held, and external tank

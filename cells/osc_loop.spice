@@ -1,0 +1,98 @@
+* Modified Colpitts core, loop opened at M1's gate
+
+.subckt osc_loop VDD VSS TANK G1 FB VBG VTG PD FS
+* M1's gate (G1) stands apart from the divider node (FB), so that the loop bench can open
+* the loop between them with M1's gate load kept; osc_core joins the two.
+
+* pair
+* gm/ID about 21 at 0.5 mA at ff_hot (11 mS); L 0.18 um for ro 3.5 kohm (3.1 at 0.13 um;
+* the halo holds the lv NMOS's ro near 4 kohm even at 0.3 um); C2 absorbs the gate
+* matched pair, common centroid; 80 fingers of 5 um (each bias replica is 8 of them, at
+* the same density)
+xm1 VDD G1 tail VSS sg13_lv_nmos w=400u l=0.18u ng=80
+xm2 TANK g2 tail VSS sg13_lv_nmos w=400u l=0.18u ng=80
+
+* tail mirror
+* 20 units of the bias reference (50 uA each): I_B = 1.0 mA gives A = 0.41 V at tt on the
+* real R_eff (the converter loads TANK with 2.6 to 4.2 kohm); L 0.5 um for I_B within 5%;
+* sources on the footer (foot)
+xmtail1 tail VTG foot VSS sg13_lv_nmos w=16u l=0.5u ng=2
+xmtail2 tail VTG foot VSS sg13_lv_nmos w=16u l=0.5u ng=2
+xmtail3 tail VTG foot VSS sg13_lv_nmos w=16u l=0.5u ng=2
+xmtail4 tail VTG foot VSS sg13_lv_nmos w=16u l=0.5u ng=2
+xmtail5 tail VTG foot VSS sg13_lv_nmos w=16u l=0.5u ng=2
+xmtail6 tail VTG foot VSS sg13_lv_nmos w=16u l=0.5u ng=2
+xmtail7 tail VTG foot VSS sg13_lv_nmos w=16u l=0.5u ng=2
+xmtail8 tail VTG foot VSS sg13_lv_nmos w=16u l=0.5u ng=2
+xmtail9 tail VTG foot VSS sg13_lv_nmos w=16u l=0.5u ng=2
+xmtail10 tail VTG foot VSS sg13_lv_nmos w=16u l=0.5u ng=2
+xmtail11 tail VTG foot VSS sg13_lv_nmos w=16u l=0.5u ng=2
+xmtail12 tail VTG foot VSS sg13_lv_nmos w=16u l=0.5u ng=2
+xmtail13 tail VTG foot VSS sg13_lv_nmos w=16u l=0.5u ng=2
+xmtail14 tail VTG foot VSS sg13_lv_nmos w=16u l=0.5u ng=2
+xmtail15 tail VTG foot VSS sg13_lv_nmos w=16u l=0.5u ng=2
+xmtail16 tail VTG foot VSS sg13_lv_nmos w=16u l=0.5u ng=2
+xmtail17 tail VTG foot VSS sg13_lv_nmos w=16u l=0.5u ng=2
+xmtail18 tail VTG foot VSS sg13_lv_nmos w=16u l=0.5u ng=2
+xmtail19 tail VTG foot VSS sg13_lv_nmos w=16u l=0.5u ng=2
+xmtail20 tail VTG foot VSS sg13_lv_nmos w=16u l=0.5u ng=2
+
+* footer
+* open in power-down, so the tail units and the pair above it see their sources rise and
+* their Vgs go negative (the stack): 3 um a tail unit, about 11 mV at I_B; the bias's
+* reference diode has the same footer per unit, so the drop does not move I_B;
+* L 0.13 um leaks least per um of the lv NMOS (longer L leaks more, up to 1 um)
+xmfoot foot pdn VSS VSS sg13_lv_nmos w=60u l=0.13u ng=20
+* local PD inverter for the footer gate; PMOS L 0.2 um leaks a quarter of L 0.13 um
+xmpdi_n pdn PD VSS VSS sg13_lv_nmos w=1u l=0.13u
+xmpdi_p pdn PD VDD VDD sg13_lv_pmos w=2u l=0.2u
+
+* feedback divider
+* C1 4.1 pF; bottom plate on the divider node so that its substrate C joins C2
+xc1 TANK FB cap_cmim w=52u l=52u
+* C2 with M1's gate, the plates and the fast-start switches' junctions on FB (about 40 fF)
+* sets f at tt; M1's gate (part of it bootstrapped by the tail) is most of C2, so the divider
+* works at C2/C1 of about 0.15 (measured at 2.5 GHz): a larger feedback share than 0.25,
+* which the loop gain at ff_hot needs with the converter's load on TANK
+xc2 FB VSS cap_cmim w=11.6u l=11.6u
+
+* gate bias
+* RB1 40 kohm at bcs: seen through (1 + C2/C1)^2 it loads the tank with 53 kohm
+xrb1 VBG FB VSS rhigh w=1u l=40u b=0
+* RB2 only has to hold g2 at VBG, as CB holds it at AC ground: 20 kohm, so that a late g2
+* draws little from VBG
+xrb2 VBG g2 VSS rhigh w=1u l=15u b=0
+* CB 5 pF, about 14 (Cgs2 + Cgd2): holds M2's gate at AC ground; a larger CB raises the
+* loop gain but leaves g2 short of VBG when the fast start ends at ss_cold
+xcb g2 VSS cap_cmim w=58u l=58u
+
+* fast start
+* transmission gates across RB1 and RB2 while FS is high: the NMOS carries the start from
+* VSS, the PMOS the end near VBG, where the NMOS runs out of Vgs at ss_cold; 40u/80u, as
+* both halves are weak near 0.6 V at ss_cold, for g1 (C1 + C2, 4.8 pF) and g2 (CB, 5 pF)
+* local FS inverter: its PMOS drives the PMOS switches' 0.1 pF of gates; its NMOS stays
+* 1 um, as it leaks in power-down
+xmfsi_n fsn FS VSS VSS sg13_lv_nmos w=1u l=0.13u
+xmfsi_p fsn FS VDD VDD sg13_lv_pmos w=4u l=0.13u
+xmfs1n FB FS VBG VSS sg13_lv_nmos w=40u l=0.13u ng=8
+xmfs1p FB fsn VBG VDD sg13_lv_pmos w=80u l=0.13u ng=16
+xmfs2n g2 FS VBG VSS sg13_lv_nmos w=40u l=0.13u ng=8
+xmfs2p g2 fsn VBG VDD sg13_lv_pmos w=80u l=0.13u ng=16
+
+* power-down
+* no gate floats: tail gates and both pair gates (through RB1, RB2) go to VSS
+xmpd_vtg VTG PD VSS VSS sg13_lv_nmos w=1u l=0.13u
+xmpd_vbg VBG PD VSS VSS sg13_lv_nmos w=2u l=0.13u
+
+* wire loads
+* C1's bottom plate to substrate (2700 um2) with the divider wire
+xcw_fb FB VSS cparasitic c=31f
+xcw_g1 G1 VSS cparasitic c=3f
+xcw_g2 g2 VSS cparasitic c=5f
+xcw_tail tail VSS cparasitic c=10f
+xcw_tank TANK VSS cparasitic c=20f
+xcw_vbg VBG VSS cparasitic c=5f
+xcw_fsn fsn VSS cparasitic c=3f
+xcw_foot foot VSS cparasitic c=10f
+xcw_pdn pdn VSS cparasitic c=5f
+.ends osc_loop
