@@ -30,6 +30,8 @@ xcore VDD 0 TANK g1 fb vbg vtg pd fs osc_loop
 xdet VDD 0 TANK idet pd vpk vth peak_det
 xs2c VDD 0 TANK pd ck sine2cmos
 xckload ckb ck VDD 0 sg13g2_inv_1
+* TANK route from the core to the converter, the follower and the pin (estimate)
+xw_tank TANK 0 cparasitic c=20f
 
 * loop probe
 vx fb g1 dc 0 ac 0
@@ -44,12 +46,12 @@ echo "op: supply current $&ib A"
 * run 1: voltage injection
 alter vx acmag=1
 alter ix acmag=0
-ac lin 1601 1.5g 3.5g
+ac lin 1201 1g 4g
 let lv = v(fb)/v(g1)
 * run 2: current injection
 alter vx acmag=0
 alter ix acmag=1
-ac lin 1601 1.5g 3.5g
+ac lin 1201 1g 4g
 let li = 1 - 1/i(vx)
 let lg = (ac1.lv*li - 1)/(ac1.lv + li - 2)
 let lre = real(lg)
@@ -78,14 +80,5 @@ if found = 1
 else
   echo "loop: no zero-phase crossing of L in the sweep"
 end
-* hand estimate: L = gm R_eff C1 / (2 (C1 + C2)), gm of one pair device at its op
-let gm1 = @n.xcore.xm1.nsg13_lv_nmos[gm]
-let gm2 = @n.xcore.xm2.nsg13_lv_nmos[gm]
-let ro2 = 1/@n.xcore.xm2.nsg13_lv_nmos[gds]
-let lvm = mag(ac1.lv[800])
-let lim25 = mag(li[800])
-let lgm = mag(lg[800])
-let f25 = fr[800]/1e9
-echo "check: gm1 $&gm1 gm2 $&gm2 ro2 $&ro2 ohm; at $&f25 GHz |Lv| $&lvm |Li| $&lim25 |L| $&lgm"
 .endc
 .end

@@ -28,6 +28,8 @@ xcore VDD 0 TANK vbg vtg pd fs osc_core
 xdet VDD 0 TANK idet pd vpk vth peak_det
 xs2c VDD 0 TANK pd ck sine2cmos
 xckload ckb ck VDD 0 sg13g2_inv_1
+* TANK route from the core to the converter, the follower and the pin (estimate)
+xw_tank TANK 0 cparasitic c=20f
 
 .save v(TANK) v(VDD) v(xcore.xloop.tail) v(xcore.xloop.g2)
 

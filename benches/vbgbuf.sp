@@ -32,6 +32,8 @@ xref VDD 0 IREF vtg VBG vfb idet pd pdb fs bias_ref
 xcore VDD 0 TANK VBG vtg pd fs osc_core
 * detector as the load on idet
 xdet VDD 0 TANK idet pd vpk vth peak_det
+* TANK route from the core to the follower and the pin (estimate)
+xw_tank TANK 0 cparasitic c=20f
 
 * loop probe
 vx VBG vfb dc 0 ac 0

@@ -30,6 +30,8 @@ xbuf_ready READY ready_q VDD VSS sg13g2_buf_2
 xgate VDD VSS ck4 en CLK_OUT clk_gate
 
 * estimated wire loads
+* TANK route from the core to the converter, the follower and the pin
+xw_tank TANK VSS cparasitic c=20f
 xw_ck4 ck4 VSS cparasitic c=8f
 xw_det det VSS cparasitic c=3f
 xw_ready ready_q VSS cparasitic c=3f

@@ -84,15 +84,4 @@ xmfs2p g2 fsn VBG VDD sg13_lv_pmos w=80u l=0.13u ng=16
 xmpd_vtg VTG PD VSS VSS sg13_lv_nmos w=1u l=0.13u
 xmpd_vbg VBG PD VSS VSS sg13_lv_nmos w=2u l=0.13u
 
-* wire loads
-* C1's bottom plate to substrate (2700 um2) with the divider wire
-xcw_fb FB VSS cparasitic c=31f
-xcw_g1 G1 VSS cparasitic c=3f
-xcw_g2 g2 VSS cparasitic c=5f
-xcw_tail tail VSS cparasitic c=10f
-xcw_tank TANK VSS cparasitic c=20f
-xcw_vbg VBG VSS cparasitic c=5f
-xcw_fsn fsn VSS cparasitic c=3f
-xcw_foot foot VSS cparasitic c=10f
-xcw_pdn pdn VSS cparasitic c=5f
 .ends osc_loop
