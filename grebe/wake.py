@@ -32,6 +32,7 @@ def figures(record):
     mids, swing = envelope(time, tank, vdd, tank_edges)
 
     clk_edges = crossings(time, clk, half, rising=True)
+    clk_falls = crossings(time, clk, half, rising=False)
     ready_rises = crossings(time, ready, half, rising=True)
     det_rises = crossings(time, det, half, rising=True)
 
@@ -68,6 +69,10 @@ def figures(record):
     if np.any(np.interp(taken, time, ck4) < half):
         raise MeasureError("power-down came while ck4 was low")
 
+    # the last CLK_OUT pulse of each run, cut by power-down, against a whole one
+    cut = [_last_pulse(clk_edges, clk_falls, down, releases) for down in taken]
+    whole = _pulse_width(clk_edges, clk_falls, stop - FINAL_WINDOW_S, stop)
+
     # edges while READY is low, over the whole record
     low = np.interp(clk_edges, time, ready) < half
     early = int(np.count_nonzero(low))
@@ -80,7 +85,32 @@ def figures(record):
         "det_swing_v": worst(det_swing, highest=False),
         "ready_swing_v": worst(ready_swing, highest=False),
         "gate_settle_ns": worst(settle) * 1e9,
+        "pd_pulse_ns": worst(cut, highest=False) * 1e9,
+        "pulse_ns": whole * 1e9,
     }
+
+
+def _last_pulse(rises, falls, down, releases):
+    """Width of the last CLK_OUT high pulse that starts before the release after a power-down."""
+    later = releases[releases > down]
+    end = later[0] if len(later) else np.inf
+    starts = rises[rises < end]
+    if not len(starts):
+        raise MeasureError("no CLK_OUT pulse before the power-down")
+    start = starts[-1]
+    return first_after(falls, start, "CLK_OUT falling at power-down") - start
+
+
+def _pulse_width(rises, falls, start, stop):
+    """Mean high time of the CLK_OUT pulses that rise and fall within [start, stop]."""
+    widths = []
+    for rise in rises[(rises >= start) & (rises <= stop)]:
+        after = falls[falls > rise]
+        if len(after) and after[0] <= stop:
+            widths.append(after[0] - rise)
+    if not widths:
+        raise MeasureError("no whole CLK_OUT pulse in the final window")
+    return float(np.mean(widths))
 
 
 def _settling(time, gate, start, stop, period):

@@ -137,6 +137,33 @@ def test_power_down_with_ck4_low_fails(tmp_path):
         wake.figures(raw.read(write(tmp_path / "wake.raw", record)))
 
 
+# the last CLK_OUT pulse at power-down
+
+def test_pulse_cut_by_power_down(tmp_path):
+    spec = copy.deepcopy(case("wake_two_releases"))
+    # ck4 rises at 150.4 ns, so power-down at 150.8 ns cuts CLK_OUT's pulse to half its 0.8 ns
+    spec["releases"][0]["power_down_s"] = 150.8e-9
+    values = wake.figures(raw.read(write(tmp_path / "wake.raw", wake_record(spec))))
+    assert values["pd_pulse_ns"] == pytest.approx(0.4, abs=0.03)
+    assert values["pulse_ns"] == pytest.approx(0.8, abs=0.03)
+
+
+def test_whole_pulse_before_power_down_with_clock_low(tmp_path):
+    values = wake.figures(raw.read(write(tmp_path / "wake.raw", wake_record(case("wake_two_releases")))))
+    assert values["pd_pulse_ns"] == pytest.approx(0.8, abs=0.03)
+
+
+@pytest.mark.parametrize("downs", [(150.8e-9, 280.6e-9), (151.0e-9, 280.4e-9)])
+def test_shortest_cut_pulse_in_either_order(tmp_path, downs):
+    spec = copy.deepcopy(case("wake_two_releases"))
+    spec["releases"][0]["power_down_s"] = downs[0]
+    spec["releases"][1]["power_down_s"] = downs[1]
+    spec["releases"].append({"release_s": 300e-9, "ready_after_s": 90e-9, "power_down_s": None})
+    spec["end_s"] = 420e-9
+    values = wake.figures(raw.read(write(tmp_path / "wake.raw", wake_record(spec))))
+    assert values["pd_pulse_ns"] == pytest.approx(0.4, abs=0.03)
+
+
 # frequency drift over supply and temperature
 
 @pytest.mark.parametrize("worst_at", [0, 5])
