@@ -41,7 +41,7 @@ xnck ck4 ckn pd vdd 0 sg13g2_nor2_1
 
 * blocks under test
 xpk vddpk 0 tank idet pd vpk vth peak_det
-xcmp vddcmp 0 vpk vth ck4 pd det comparator
+xcmp vddcmp 0 vpk vth idet ck4 pd det comparator
 
 * DET load: a kit inverter
 xidet detb det vdd 0 sg13g2_inv_1

@@ -4,6 +4,7 @@ grebe-tank core oscillation after release from power-down
 * grebe.osc reads osc.raw: swing_v, the mean peak amplitude of TANK about VDD per period, and
 * f_ghz, from the rising crossings of TANK - VDD, both over the last quarter (60-80 ns).
 * Stress on M2 over 60-80 ns: peak Vds (TANK - tail), Vgd (TANK - g2), Vdb (TANK - VSS).
+* Tail headroom over 60-80 ns: the lowest Vds of the tail units (tail - foot).
 
 vdd VDD 0 {vdd}
 
@@ -31,7 +32,7 @@ xckload ckb ck VDD 0 sg13g2_inv_1
 * TANK route from the core to the converter, the follower and the pin (estimate)
 xw_tank TANK 0 cparasitic c=20f
 
-.save v(TANK) v(VDD) v(xcore.xloop.tail) v(xcore.xloop.g2)
+.save v(TANK) v(VDD) v(xcore.xloop.tail) v(xcore.xloop.g2) v(xcore.xloop.foot)
 
 .control
 tran 5p 80n 0 10p
@@ -48,5 +49,9 @@ let vdbmax = vecmax(v(TANK)*w60)
 echo "vds_m2_max_v = $&vdsmax"
 echo "vgd_m2_max_v = $&vgdmax"
 echo "vdb_m2_max_v = $&vdbmax"
+* tail headroom: the tail units' lowest Vds (tail less foot) over 60-80 ns
+let vtail = v(xcore.xloop.tail) - v(xcore.xloop.foot)
+let tail_vds_min_v = vecmin(vtail*w60 + 9*(1 - w60))
+echo "tail_vds_min_v = $&tail_vds_min_v"
 .endc
 .end

@@ -1,6 +1,6 @@
 * Clocked comparator, fresh decision each cycle
 
-.subckt comparator VDD VSS VPK VTH CK4 PD DET
+.subckt comparator VDD VSS VPK VTH IDET CK4 PD DET
 
 * clocks
 * the slave runs on CK4 itself and the master on ck, two stages later, so the slave closes
@@ -25,13 +25,34 @@ xmcks_n2 cks PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xmcks_p1 cks1 PD VDD VDD sg13_lv_pmos w=1.6u l=0.13u
 xmcks_p2 cks cksb cks1 VDD sg13_lv_pmos w=1.6u l=0.13u
 
+* preamplifier
+* gain of about 6 ahead of the latch divides the latch's offset (13 mV sigma alone); it
+* also keeps the latch's kickback off the hold cap and VTH
+* pair: WL = 4 um2 a device (2 mV sigma), interdigitated, common centroid; apk follows VPK
+xmpa_pk ath VPK atail VSS sg13_lv_nmos w=8u l=0.5u ng=4
+xmpa_th apk VTH atail VSS sg13_lv_nmos w=8u l=0.5u ng=4
+* tail: two units of the detector's bias diode (8u/2u at 10 uA), 20 uA; off in power-down,
+* where peak_det holds IDET at VSS
+xmpa_t1 atail IDET afoot VSS sg13_lv_nmos w=8u l=2u ng=4
+xmpa_t2 atail IDET afoot VSS sg13_lv_nmos w=8u l=2u ng=4
+* footer: the long tail devices leak 0.4 uA at ff_hot with their gates at VSS; L 0.13 um
+* leaks least
+xmpa_f afoot pdb VSS VSS sg13_lv_nmos w=2u l=0.13u
+* loads: 20 kohm, 0.2 V drop, so the latch's pair sits near VDD - 0.2 V; the pole (about
+* 25 fF) settles a kick within the 0.8 ns precharge; matched, beside each other
+xrpa_pk VDD apk VSS rhigh w=0.5u l=7.1u b=0
+xrpa_th VDD ath VSS rhigh w=0.5u l=7.1u b=0
+* kick absorbers: 20 fF each, ten times the latch pair's gate-drain capacitance
+xcpa_pk apk VSS cap_cmim w=3.6u l=3.6u
+xcpa_th ath VSS cap_cmim w=3.6u l=3.6u
+
 * strongarm latch
 * tail: 2 um pulls the pair's source down within the first 100 ps of evaluation
 xmtail tail cks VSS VSS sg13_lv_nmos w=2u l=0.13u
-* pair: WL = 0.9 um2 gives 5.8 mV sigma (3.9 mV um Pelgrom a device); short for speed at
-* ss_cold, where the common mode is only 0.7 V; interdigitated, common centroid
-xmin_pk p1 VPK tail VSS sg13_lv_nmos w=3u l=0.3u ng=2
-xmin_th p2 VTH tail VSS sg13_lv_nmos w=3u l=0.3u ng=2
+* pair: WL = 0.9 um2, 5.8 mV sigma, divided by the preamplifier's gain; short for speed;
+* interdigitated, common centroid
+xmin_pk p1 apk tail VSS sg13_lv_nmos w=1.5u l=0.2u
+xmin_th p2 ath tail VSS sg13_lv_nmos w=1.5u l=0.2u
 * cross-coupled pair: 1 um resolves within 450 ps at ss_cold; their offset is divided by the
 * pair's gain; matched, beside each other
 xmln_a outn outp p1 VSS sg13_lv_nmos w=1u l=0.13u
@@ -51,19 +72,31 @@ xmd_n d outn VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xmd_p d outn VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xmdx_n dx outp VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xmdx_p dx outp VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-* static pd_n for the master's clear; minimum size
+* static pd_n for the footer and the decision enable; minimum size
 xmpdb_n pdb PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xmpdb_p pdb PD VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+
+* decision enable
+* en follows pdb about 10 ns late, so no decision counts before the preamplifier's tail has
+* its current (the IDET node charges for several ns after release); the RC hangs on pdb, so
+* it draws nothing in power-down, and PD empties it at once
+xren pdb enr VSS rhigh w=0.5u l=30u b=0
+xcen enr VSS cap_cmim w=8u l=8u
+xmen_rst enr PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xmenb_n enb enr VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xmenb_p enb enr VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xmen_n en enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xmen_p en enb VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 
 * master latch
 * samples d while ck is high (gates minimum size); an undecided cycle leaves d low, so it
 * reads as no detection;
-* mb = NAND(m, pdb) is the inverted decision, high (no detection) in power-down
+* mb = NAND(m, en) is the inverted decision, high (no detection) in power-down and until en
 xmtg1_n d ck m VSS sg13_lv_nmos w=0.3u l=0.13u
 xmtg1_p d ckmb m VDD sg13_lv_pmos w=0.3u l=0.13u
 xmmb_n1 mb m mb1 VSS sg13_lv_nmos w=0.3u l=0.13u
-xmmb_n2 mb1 pdb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xmmb_p1 mb pdb VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xmmb_n2 mb1 en VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xmmb_p1 mb en VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xmmb_p2 mb m VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 * weak feedback: long, so the input gate overrides it at once
 xmmf_n mf mb VSS VSS sg13_lv_nmos w=0.3u l=0.3u
@@ -92,6 +125,13 @@ xcw2 ck VSS cparasitic c=1f
 xcw3 ckmb VSS cparasitic c=1f
 xcw4 cks VSS cparasitic c=1f
 xcw16 cksb VSS cparasitic c=1f
+xcw17 apk VSS cparasitic c=2f
+xcw18 ath VSS cparasitic c=2f
+xcw19 atail VSS cparasitic c=1f
+xcw20 afoot VSS cparasitic c=1f
+xcw21 enr VSS cparasitic c=1f
+xcw22 enb VSS cparasitic c=1f
+xcw23 en VSS cparasitic c=1f
 xcw5 tail VSS cparasitic c=1f
 xcw6 p1 VSS cparasitic c=1f
 xcw7 p2 VSS cparasitic c=1f

@@ -116,6 +116,27 @@ Detection late at ss_cold after release
    cap is split 1:5 like the resistors, so VTH follows vrep from the release and still starts
    above vpk.
 
+Detection level spread 0.140 to 0.212 V over mismatch at tt
+   Ten fixed-seed samples of the det bench put the detection amplitude at 25 mV sigma, and
+   two of them under 0.15 V. With only the comparator's devices mismatched the spread was
+   20 mV, with only the detector's 3.5 mV. A slow ramp through the threshold gave the
+   StrongARM 13 mV of input offset, mostly from its 0.13 um latch devices, and the peak
+   detector passes only about 0.65 of a change in amplitude to vpk, which scales the offset
+   up. Larger pair and latch devices alone brought it to 9 mV at the cost of a later
+   decision. A resistively loaded preamplifier with a gain of about 6 now stands before the
+   latch, on two units of the detector's bias, so the latch's offset is divided by its gain.
+   The spread is 5.9 mV sigma (0.169 to 0.184 V over the ten samples).
+
+DET rose at release with the preamplifier in place
+   Its tail is a mirror of the IDET diode, whose node charges for several nanoseconds after
+   release. Until then both preamplifier outputs sit at VDD and the latch's own offset
+   decides, so some samples gave a single early DET cycle at zero swing. The latch also
+   kicked its gates by 0.3 V through the 20 kohm loads. A decision enable now follows the
+   release by about 10 ns (an rhigh and MIM on the comparator's pdb, emptied by PD), the
+   master latch reads "not detected" until then, and a 20 fF MIM on each preamplifier output
+   absorbs the kick. A footer under the preamplifier's long tail devices, which leaked
+   0.3 uA at ff_hot, holds the comparator's added power-down current to 0.07 uA.
+
 Clock path
 ----------
 
