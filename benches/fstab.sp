@@ -1,10 +1,12 @@
 grebe-tank core frequency stability over supply and temperature
-* Same circuit as osc.sp (bias, core, detector and converter on the tank), released from
-* power-down in each run and left 50 ns to settle; the process corner is the run's own.
+* Same circuit as osc.sp (bias, core, detector and converter on the tank), running from its
+* operating point in each run, so the gate bias starts settled; a 0.2 ns current pulse into
+* TANK starts the oscillation, which settles within 10 ns. The process corner is the
+* run's own.
 * Six runs, each written to its own raw file: the corner's own supply and temperature,
 * then 1.2 V 27 C (the reference), then 1.08/1.32 V with -40/105 C, which the deck sets
 * itself. grebe.fstab takes each frequency from the rising crossings of TANK - VDD over
-* the last quarter of the run (52.5-70 ns) and prints dev_pct, the worst
+* the last quarter of the run (22.5-30 ns) and prints dev_pct, the worst
 * |f - f(1.2 V, 27 C)| / f(1.2 V, 27 C) of the other five, in percent.
 
 vdd VDD 0 {vdd}
@@ -17,10 +19,12 @@ rtank TANK VDD 940
 iref VDD IREF dc 50u
 rref VDD IREF 1meg
 
-* release: inverter input falls at 2 ns with 100 ps edges, so PD_N rises; the 1.08 V
-* high level is a valid high over the whole supply range
-vpdin pdn_in 0 pulse(1.08 0 2n 100p 100p 1u 2u)
+* PD_N held high (running) through a kit inverter
+vpdin pdn_in 0 dc 0
 xpdinv PD_N pdn_in VDD 0 sg13g2_inv_1
+
+* start: 1 mA for 0.2 ns into TANK, about 0.25 V of swing
+ikick VDD TANK pulse(0 1m 0.5n 50p 50p 0.2n 1)
 
 * blocks
 .include cells/osc_core.spice
@@ -38,42 +42,42 @@ xw_tank TANK 0 cparasitic c=20f
 
 .control
 * the corner's own point
-tran 5p 70n 0 10p
+tran 5p 30n 0 10p
 write fstab0.raw v(vdd) v(tank)
 destroy all
 
 * reference, 1.2 V 27 C
 alter vdd dc=1.2
 option temp=27
-tran 5p 70n 0 10p
+tran 5p 30n 0 10p
 write fstab1.raw v(vdd) v(tank)
 destroy all
 
 * low supply, cold
 alter vdd dc=1.08
 option temp=-40
-tran 5p 70n 0 10p
+tran 5p 30n 0 10p
 write fstab2.raw v(vdd) v(tank)
 destroy all
 
 * low supply, hot
 alter vdd dc=1.08
 option temp=105
-tran 5p 70n 0 10p
+tran 5p 30n 0 10p
 write fstab3.raw v(vdd) v(tank)
 destroy all
 
 * high supply, cold
 alter vdd dc=1.32
 option temp=-40
-tran 5p 70n 0 10p
+tran 5p 30n 0 10p
 write fstab4.raw v(vdd) v(tank)
 destroy all
 
 * high supply, hot
 alter vdd dc=1.32
 option temp=105
-tran 5p 70n 0 10p
+tran 5p 30n 0 10p
 write fstab5.raw v(vdd) v(tank)
 .endc
 .end

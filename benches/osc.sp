@@ -2,9 +2,9 @@ grebe-tank core oscillation after release from power-down
 * Bias, core, detector and converter on the tank; PD_N rises at 2 ns through a kit inverter.
 * No kick and no .ic: the oscillation must start from the release edge alone.
 * grebe.osc reads osc.raw: swing_v, the mean peak amplitude of TANK about VDD per period, and
-* f_ghz, from the rising crossings of TANK - VDD, both over the last quarter (60-80 ns).
-* Stress on M2 over 60-80 ns: peak Vds (TANK - tail), Vgd (TANK - g2), Vdb (TANK - VSS).
-* Tail headroom over 60-80 ns: the lowest Vds of the tail units (tail - foot).
+* f_ghz, from the rising crossings of TANK - VDD, both over the last quarter (105-140 ns).
+* Stress on M2 over 105-140 ns: peak Vds (TANK - tail), Vgd (TANK - g2), Vdb (TANK - VSS).
+* Tail headroom over 105-140 ns: the lowest Vds of the tail units (tail - foot).
 
 vdd VDD 0 {vdd}
 
@@ -35,12 +35,12 @@ xw_tank TANK 0 cparasitic c=20f
 .save v(TANK) v(VDD) v(xcore.xloop.tail) v(xcore.xloop.g2) v(xcore.xloop.foot)
 
 .control
-tran 5p 80n 0 10p
+tran 5p 140n 0 10p
 * swing and frequency come from grebe.osc, which reads osc.raw (last quarter of the run)
 write osc.raw v(vdd) v(tank)
-* M2 stress over 60-80 ns
+* M2 stress over 105-140 ns
 let t = time
-let w60 = (t ge 60n) & (t le 80n)
+let w60 = (t ge 105n) & (t le 140n)
 let vds2 = v(TANK) - v(xcore.xloop.tail)
 let vgd2 = v(TANK) - v(xcore.xloop.g2)
 let vdsmax = vecmax(vds2*w60)
@@ -49,7 +49,7 @@ let vdbmax = vecmax(v(TANK)*w60)
 echo "vds_m2_max_v = $&vdsmax"
 echo "vgd_m2_max_v = $&vgdmax"
 echo "vdb_m2_max_v = $&vdbmax"
-* tail headroom: the tail units' lowest Vds (tail less foot) over 60-80 ns
+* tail headroom: the tail units' lowest Vds (tail less foot) over 105-140 ns
 let vtail = v(xcore.xloop.tail) - v(xcore.xloop.foot)
 let tail_vds_min_v = vecmin(vtail*w60 + 9*(1 - w60))
 echo "tail_vds_min_v = $&tail_vds_min_v"

@@ -2,49 +2,93 @@
 
 .subckt bias VDD VSS IREF PD_N VTG VBG IDET PD PDB FS
 
-* reference, VBG buffer and detector mirror; the buffer's feedback input (VFB) joins VBG
-xref VDD VSS IREF VTG VBG VBG IDET PD PDB FS bias_ref
+* reference, VBG buffer and detector mirror; the buffer's feedback input (VFB) joins VBG;
+* the buffer's boost runs on fsr, the fast start after release
+xref VDD VSS IREF VTG VBG VBG IDET PD PDB fsr bias_ref
 
-* power-down buffer
-* PD high in power-down, PDB its complement (high when running); PMOS L 0.2 um: the off
-* PMOS of PDB's inverter leaks a quarter of L 0.13 um at ff_hot
-xmpdi_n PD PD_N VSS VSS sg13_lv_nmos w=1u l=0.13u
-xmpdi_p PD PD_N VDD VDD sg13_lv_pmos w=2u l=0.13u
+* power-down stretcher
+* PD = NAND(PD_N, sth): high at once when PD_N falls, and for about 10 ns after it rises
+* (13.5 / 9.4 / 7.0 ns at ss_cold / tt / ff_hot), however short the pulse: ct, vpk, both
+* gates and every latch reach their reset states within it; a long power-down is lengthened
+* by the stretch, never more
+xmsq_n pdq PD_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xmsq_p pdq PD_N VDD VDD sg13_lv_pmos w=2u l=0.13u
+* st: emptied to under 20 mV by a 0.5 ns pulse at ss_cold, refilled through 15.6 kohm;
+* PMOS L 0.2 um, off in power-down
+xmst_n st pdq VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2
+xmst_p stp pdq VDD VDD sg13_lv_pmos w=2u l=0.2u
+* rppd, not rhigh: +-10 % and 170 ppm/K against +-25 % and -2300 ppm/K
+xrst stp st VSS rppd w=0.5u l=30u b=0
+* 0.4 pF
+xcst st VSS cap_cmim w=16.3u l=16.3u
+* Schmitt trigger on st's slow ramp, so PD falls once
+xmss_p1 ssp st VDD VDD sg13_lv_pmos w=1u l=0.13u
+xmss_p2 stb st ssp VDD sg13_lv_pmos w=1u l=0.13u
+xmss_n2 stb st ssn VSS sg13_lv_nmos w=0.5u l=0.13u
+xmss_n1 ssn st VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xmss_nf VDD stb ssn VSS sg13_lv_nmos w=0.5u l=0.13u
+xmss_pf VSS stb ssp VDD sg13_lv_pmos w=0.5u l=0.2u
+xmsth_n sth stb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xmsth_p sth stb VDD VDD sg13_lv_pmos w=1u l=0.2u
+* PD driver; its NMOS stack is off in power-down
+xmpd_p1 PD PD_N VDD VDD sg13_lv_pmos w=3u l=0.13u
+xmpd_p2 PD sth VDD VDD sg13_lv_pmos w=3u l=0.13u
+xmpd_n1 PD PD_N pdn1 VSS sg13_lv_nmos w=2u l=0.13u
+xmpd_n2 pdn1 sth VSS VSS sg13_lv_nmos w=2u l=0.13u
+
+* PDB, high when running; PMOS L 0.2 um: the off PMOS leaks a quarter of L 0.13 um at ff_hot
 xmpdbi_n PDB PD VSS VSS sg13_lv_nmos w=1u l=0.13u
 xmpdbi_p PDB PD VDD VDD sg13_lv_pmos w=3u l=0.2u
 
 * fast-start timer
-* FS = not(PD or ctb): high from release until ct, precharged to VDD in power-down and
-* discharged by a fifth of a tail unit (10 uA, a mirror of VTG), falls through the
-* inverter's trip point (about VDD/2): width = bias start + C (VDD - trip) / 10 uA; the
-* slow bias start at ss_cold and its low VDD offset each other (15, 19, 13 ns at tt,
-* ss_cold, ff_hot); ct stays at VSS while running, so FS cannot run again before a power-down
-* 0.21 pF: C VDD / (2 x 10 uA) = 13 ns at 1.2 V; ss_cold needs about 19 ns for g1 to reach VBG
-xcfs ct VSS cap_cmim w=12u l=12u
-* precharge in power-down
-xmpc_ct ct PDB VDD VDD sg13_lv_pmos w=1u l=0.13u
+* ct, precharged in power-down, is discharged after release by a fifth of a tail unit
+* (10 uA, a mirror of VTG). FS = NOR(ctb, pdq): high while ct is above the inverter's trip
+* (about VDD/2) and PD_N is high, that is through the stretch, where the gate switches join
+* g2 and FB to VBG and its pull-downs empty them, and for bias start + C (VDD - trip) / 10 uA
+* after release, while the boosted buffer takes VBG and both gates to their value. Low while
+* PD_N is low, so the switches' 80 um of gate do not leak through a long power-down. ct stays
+* at VSS while running, so FS cannot run again before a power-down.
+* 0.76 pF: FS 54 / 46 / 41 ns from release at ss_cold / tt / ff_hot, at least 1.2 times the
+* 32 ns that ss_cold needs for VBG and both gates to come within 5 mV of their value
+xcfs ct VSS cap_cmim w=22.5u l=22.5u
+* precharge in power-down, within 2.5 ns at ss_cold
+xmpc_ct ct PDB VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2
 * timer sink: a fifth of a tail unit, with its footer at the tail's density
 xmtm ct VTG tmf VSS sg13_lv_nmos w=3.2u l=0.5u
 xmtmf tmf PDB VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 * threshold inverter, trip near VDD/2
 xmcti_n ctb ct VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xmcti_p ctb ct VDD VDD sg13_lv_pmos w=1.5u l=0.2u
-* FS = NOR(ctb, PD); drives the core's gate switches and the buffer's boost switch (60 fF);
+* FS drives the core's gate switches (80 um of NMOS gate and the local inverter, 0.15 pF);
 * series PMOS at L 0.2 um: the one off in power-down leaks a quarter of L 0.13 um
 xmfs_n1 FS ctb VSS VSS sg13_lv_nmos w=1u l=0.13u
-xmfs_n2 FS PD VSS VSS sg13_lv_nmos w=1u l=0.13u
-xmfs_p1 fsx PD VDD VDD sg13_lv_pmos w=4u l=0.2u
+xmfs_n2 FS pdq VSS VSS sg13_lv_nmos w=1u l=0.13u
+xmfs_p1 fsx pdq VDD VDD sg13_lv_pmos w=4u l=0.2u
 xmfs_p2 FS ctb fsx VDD sg13_lv_pmos w=4u l=0.2u
+* fsr = NOR(ctb, PD), the buffer's boost from release to the end of FS; low in power-down,
+* where the open boost switch keeps the input pair's stack
+xmfsr_n1 fsr ctb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xmfsr_n2 fsr PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xmfsr_p1 fsrx PD VDD VDD sg13_lv_pmos w=2u l=0.2u
+xmfsr_p2 fsr ctb fsrx VDD sg13_lv_pmos w=2u l=0.2u
 
 * wire loads
-* with the cmim bottom plate (xcfs) to substrate
-xcw_ct ct VSS cparasitic c=5f
+* with the cmim bottom plates (xcfs, xcst) to substrate
+xcw_ct ct VSS cparasitic c=15f
 xcw_ctb ctb VSS cparasitic c=2f
 xcw_tmf tmf VSS cparasitic c=1f
-xcw_fsx fsx VSS cparasitic c=1f
+xcw_fsrx fsrx VSS cparasitic c=1f
+xcw_fsr fsr VSS cparasitic c=2f
 xcw_fs FS VSS cparasitic c=2f
+xcw_fsx fsx VSS cparasitic c=1f
 xcw_pd PD VSS cparasitic c=3f
 xcw_pdb PDB VSS cparasitic c=3f
+xcw_pdq pdq VSS cparasitic c=1f
+xcw_st st VSS cparasitic c=8f
+xcw_stp stp VSS cparasitic c=1f
+xcw_stb stb VSS cparasitic c=1f
+xcw_sth sth VSS cparasitic c=1f
+xcw_pdn1 pdn1 VSS cparasitic c=1f
 .ends bias
 
 .subckt bias_ref VDD VSS IREF VTG VBG VFB IDET PD PDB FS
@@ -127,7 +171,9 @@ xmp3c vbgr pb pc3 VDD sg13_lv_pmos w=10u l=0.5u ng=5
 * reference, tail gates and VBG at VSS; buffer and detector mirror gates at VDD
 xmpd_vbgr vbgr PD VSS VSS sg13_lv_nmos w=1u l=0.13u
 xmpd_vtg VTG PD VSS VSS sg13_lv_nmos w=1u l=0.13u
-xmpd_vbg VBG PD VSS VSS sg13_lv_nmos w=1u l=0.13u
+* 16 um: FS is high through the power-down stretch, so VBG's pull-down also empties g2 and
+* FB through the gate switches (about 11 pF), within 6.5 ns at ss_cold
+xmpd_vbg VBG PD VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4
 xmpu_na na PDB VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmpu_nb nb PDB VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmpd_nd nd PD VSS VSS sg13_lv_nmos w=1u l=0.13u

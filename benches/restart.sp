@@ -1,0 +1,96 @@
+* grebe-tank restart after short and long power-down pulses
+
+* The supply rises over 2 ns with PD_N held low, and the macro is released at 10 ns. 20 ns
+* after the first READY, once the swing has settled, PD_N falls for 0.5 ns; 3 ns after each
+* later READY it falls again, for 2, 15 and 300 ns. The run stops 2 ns after the fifth READY.
+* grebe.restart reads restart.raw and finds every edge itself: t_ready_ns, the worst from a
+* PD_N rise after a pulse to READY; early_edges, CLK_OUT edges while READY is low; and
+* swing_dev_pct, the worst tank swing at any of the five READYs against the settled swing
+* before the first pulse. It also prints the shortest and longest pulse seen on PD_N.
+
+.include cells/grebe_tank.spice
+.include cells/osc_core.spice
+.include benches/wake_seq_cosim.inc
+
+* supply, rising with power-down held, and external tank
+* Starting from 0 V also gives the operating point that the d_cosim bridges need at ss_cold.
+vdd VDD 0 pwl(0 0 2n {vdd})
+ltank VDD TANK 5n
+rtank VDD TANK 940
+
+* reference: 50 uA with 1 Mohm across the source
+iref VDD IREF dc 50u
+rref VDD IREF 1meg
+
+* power-down pulses (bench logic)
+* q1 rises 20 ns after the first READY, and q2 to q4 3 ns after each later READY, as a
+* shift register; pulse k lasts from q_k's rise to that of its copy delayed by the width.
+vhold hold 0 pwl(0 {vdd} 10n {vdd} 10.05n 0)
+asense [hold READY] [hold_d ready_d] stim_in
+aone one_d stim_one
+azero zero_d stim_zero
+asettle ready_d settle_d stim_settle
+await ready_d wait_d stim_wait
+aq1 one_d settle_d zero_d zero_d q1 q1b stim_dff
+aq2 q1 wait_d zero_d zero_d q2 q2b stim_dff
+aq3 q2 wait_d zero_d zero_d q3 q3b stim_dff
+aq4 q3 wait_d zero_d zero_d q4 q4b stim_dff
+aw1 q1 q1w stim_w1
+aw2 q2 q2w stim_w2
+aw3 q3 q3w stim_w3
+aw4 q4 q4w stim_w4
+an1 q1w q1n stim_inv
+an2 q2w q2n stim_inv
+an3 q3w q3n stim_inv
+an4 q4w q4n stim_inv
+ap1 [q1 q1n] p1 stim_and
+ap2 [q2 q2n] p2 stim_and
+ap3 [q3 q3n] p3 stim_and
+ap4 [q4 q4n] p4 stim_and
+aor [hold_d p1 p2 p3 p4] pd_req_d stim_or
+* the stop: 2 ns after a READY that follows the last pulse
+aq4late q4 q4late stim_late
+aready2 ready_d ready2 stim_tail
+aend [q4late ready2] fin_d stim_and
+adac [pd_req_d fin_d] [pd_req fin] stim_out
+rfin fin 0 1meg
+.model stim_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+.model stim_one d_pullup
+.model stim_zero d_pulldown
+.model stim_settle d_buffer(rise_delay=20n fall_delay=10p)
+.model stim_wait d_buffer(rise_delay=3n fall_delay=10p)
+.model stim_late d_buffer(rise_delay=5n fall_delay=10p)
+.model stim_tail d_buffer(rise_delay=2n fall_delay=10p)
+.model stim_w1 d_buffer(rise_delay=0.5n fall_delay=10p)
+.model stim_w2 d_buffer(rise_delay=2n fall_delay=10p)
+.model stim_w3 d_buffer(rise_delay=15n fall_delay=10p)
+.model stim_w4 d_buffer(rise_delay=300n fall_delay=10p)
+.model stim_inv d_inverter(rise_delay=10p fall_delay=10p)
+.model stim_and d_and(rise_delay=10p fall_delay=10p)
+.model stim_or d_or(rise_delay=10p fall_delay=10p)
+.model stim_dff d_dff(clk_delay=20p set_delay=20p reset_delay=20p rise_delay=10p fall_delay=10p)
+.model stim_out dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
+
+* PD_N through a kit inverter, with real edges
+xpd PD_N pd_req VDD 0 sg13g2_inv_1
+
+* macro
+xdut VDD 0 IREF PD_N TANK CLK_OUT READY grebe_tank
+
+* output loads: a kit inverter and 20 fF each
+xlclk clk_load CLK_OUT VDD 0 sg13g2_inv_1
+clclk CLK_OUT 0 20f
+xlrdy rdy_load READY VDD 0 sg13g2_inv_1
+clrdy READY 0 20f
+
+.save v(VDD) v(PD_N) v(TANK) v(READY) v(CLK_OUT) v(fin)
+
+.control
+* a run that never reaches its fifth READY ends at 1.2 us, and grebe.restart says so;
+* steps of up to 0.1 ns in power-down, where nothing moves (the tank's own steps are near 4 ps)
+stop when v(fin) > 0.5
+tran 10p 1200n 0 100p
+write restart.raw v(vdd) v(pd_n) v(tank) v(ready) v(clk_out)
+.endc
+
+.end
