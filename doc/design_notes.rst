@@ -89,6 +89,37 @@ The pair replicas in the bias no longer matched the pair
    With the pair at L 0.18 um and the replicas at 0.13 um, the tail sat 50 mV above the
    reference node and VBG rose 40 mV. The replicas are 40u/0.18u at the pair's density.
 
+A short power-down cut the fast start short
+   A 2 ns power-down at ss_cold left ct short of its precharge, FS ended early, g2 stayed
+   0.12 V low and the swing at READY was 0.377 V against 0.412 V. The internal power-down
+   lasted only as long as PD_N. PD is now NAND(PD_N, sth), where sth comes from an rppd and
+   MIM stretch squared by a Schmitt trigger: 13.5, 9.4 and 7.0 ns at ss_cold, tt and ff_hot,
+   however short the pulse. During the stretch FS joins g2 and FB to VBG, whose pull-down
+   empties them, and every restart now starts like the first.
+
+The fast start ended short of VBG
+   At ss_cold the gates were 70 mV low when FS ended, and the swing crept from 0.40 to
+   0.43 V over 300 ns. FS was 15, 19 and 13 ns at tt, ss_cold and ff_hot against a need of
+   31, 32 and 22 ns (VBG and both gates within 5 mV), because the bias takes about 12 ns to
+   start at ss_cold and VBG overshoots at tt. The timer cap is 0.76 pF, for 46, 54 and 41 ns,
+   at least 1.2 times the ss_cold need at every corner. The wake-up grows with it, to about
+   105 ns at ss_cold.
+
+The first stretcher gave 30 ns at ss_cold
+   It used rhigh (25 % spread and -2300 ppm/K), and the Schmitt trigger trips near 0.76 VDD.
+   It uses rppd, 15.6 kohm on 0.4 pF.
+
+FS held through the whole power-down leaked 82 nA at ff_hot
+   Gate tunnelling through the switches' 80 um of NMOS, the core's FS inverter and a short
+   PMOS in the FS driver caused it. FS is high only during the stretch, and the PMOS that
+   are off in power-down have L 0.2 um: the stretcher costs 22 nA.
+
+VBG steps by 14 to 21 mV at the end of the fast start
+   The VBG buffer's offset moves with its boost current, and its loop gain is only 17 to 21,
+   so g2 sits 18 mV above the running VBG at READY at tt and drifts over about 300 ns; the
+   swing falls by 1.5 % at tt and 1.3 % at ff_hot after READY. This stays as it is: the
+   restart rows allow 5 %, and a higher-gain buffer would cost phase margin.
+
 Detector
 --------
 
