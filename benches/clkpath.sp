@@ -60,20 +60,33 @@ xclo clo_n CLK_OUT vdd 0 sg13g2_inv_1
 xclo2 CLK_OUT 0 cparasitic c=20f
 
 * TANK load
-* a second converter, running, at its operating point: .ac of its input admittance
+* a second converter and a detector, running, at their operating points on one
+* AC-driven node: .ac of their input admittance; vprobe takes the converter's share
 vac tac 0 dc {vdd} ac 1
-xs2cac vdd 0 tac 0 ckac sine2cmos
+vprobe tac tac_s2c 0
+xs2cac vdd 0 tac_s2c 0 ckac sine2cmos
+* its load, a kit inverter: div4 here makes the operating point fail at ss_cold,
+* and where it converges the figures agree with the inverter's to four digits
 xckac ckac_n ckac vdd 0 sg13g2_inv_1
+* the detector as in the det bench: IDET 10 uA with 1 Mohm across, PD low
+iidetac vdd idetac 10u
+ridetac vdd idetac 1meg
+xpkac vdd 0 tac idetac 0 vpkac vthac peak_det
 
-.save v(TANK) v(CK) v(CK4) v(CLK_OUT) v(EN) v(PD) v(vdd) i(vs2c) i(vdiv) i(vgate) i(vac)
+.save v(TANK) v(CK) v(CK4) v(CLK_OUT) v(EN) v(PD) v(vdd) i(vs2c) i(vdiv) i(vgate) i(vac) i(vprobe)
 
 .control
-* tank_load_ff: Im(Y)/(2 pi f) at 2.5 GHz, Y = current into TANK per volt
+* at 2.5 GHz, Y = current into TANK per volt
+* tank_load_ff: Im(Y)/(2 pi f) of the converter alone
+* tank_load_kohm: 1/Re(Y) of the converter and the detector together
 ac lin 1 2.5e9 2.5e9
-let yin = -i(vac)
+let yin = i(vprobe)
 let cl = imag(yin)/(2*pi*2.5e9)
 let tank_load_ff = cl*1e15
 echo "tank_load_ff = $&tank_load_ff"
+let yall = -i(vac)
+let tank_load_kohm = 1e-3/real(yall)
+echo "tank_load_kohm = $&tank_load_kohm"
 
 tran 2p 110n
 let vh = v(vdd)[0]/2

@@ -3,71 +3,122 @@
 .subckt sine2cmos VDD VSS TANK PD CK
 
 * power-down header
-* feeds the mirror diode, the three stages and the self-biased inverter
-* wide: its drop (20 mV at ss_cold) costs gain there; L 0.2 um holds the
-* ff_hot leakage of the block under 0.1 uA
+* feeds the mirror diode, the three stages, the self-biased inverter and the
+* fast-start timer; wide: its drop (20 mV at ss_cold) costs gain there; L 0.2 um
+* holds the ff_hot leakage of the block under 0.1 uA
 xmhd vdda PD VDD VDD sg13_lv_pmos w=16u l=0.2u ng=8
 
 * bias reference
-* rhigh and an NMOS diode: I = (VDD - Vgs)/R, 16 uA at tt, 10 uA at ss_cold;
-* one operating point only, so no start-up circuit is needed
+* rppd and an NMOS diode: I = (VDD - Vgs)/R, 15 uA at tt, 11 uA at ss_cold,
+* 20 uA at ff_hot; rppd, not rhigh, for its small spread over corner and
+* temperature: more current at ss_cold, less at ff_hot, where the first
+* stage's gain loads TANK; one operating point only, so no start-up circuit
 xmref_sw ra PD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-* 44 kohm at tt
-xrref ra nb VSS rhigh w=0.5u l=15u b=0
+* 44 kohm
+xrref ra nb VSS rppd w=0.5u l=85u b=0
 * L 0.5 um for matching to xmbn2
 xmbn1 nb nb VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
-* PMOS bias: xmbp1 takes xmbn1's current; the stages mirror it
+* PMOS bias: xmbp1 takes xmbn1's current; the stages mirror it in 0.5 um units
 xmbn2 pb nb VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
-xmbp1 pb pb vdda VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xmbp1 pb pb vdda VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 
-* power-down: pb and nb to VSS
+* PMOS gate bias
+* the PMOS gate resistors return to pbf, not to the diode: the swing that they
+* carry would rectify in xmbp1 and pull pb down
+* 6 kohm and 96 fF
+xrpf pb pbf VSS rhigh w=0.5u l=2u b=0
+xcpf pbf VSS cap_cmim w=8u l=8u
+
+* power-down: pb, pbf and nb to VSS
 * with vdda cut, pb and the PMOS gates behind it rest low: at release every
 * PMOS starts hard on and pulls its node up, instead of a 0.6 V fall of its
 * gate kicking the outputs below VSS
 xmpd_pb pb PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xmpd_nb nb PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
+* fast-start timer
+* x charges through xrfs after release; until it trips the first inverter
+* (3.6 ns at ss_cold, 2.0 ns at tt, 1.1 ns at ff_hot) fs is high and the
+* first stage's gate resistors are shorted; the inverters run from vdda, so in
+* power-down they draw nothing, and fs and fsn float near VSS with every
+* switch's terminals at VSS
+* 45 kohm and 38 fF
+xrfs vdda x VSS rhigh w=0.5u l=15u b=0
+xcfs x VSS cap_cmim w=5u l=5u
+* clears x within 1 ns of power-down
+xmfs_rst x PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmfi1n fs x VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xmfi1p fs x vdda VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+xmfi2n fsn fs VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xmfi2p fsn fs vdda VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+
 * coupling caps
-* top plates on TANK, bottom plates on the gate side; 54 fF each, about four
-* times the gate side, so 0.9 of the swing arrives; TANK sees 15 to 17 fF
-xcc TANK in cap_cmim w=6u l=6u
+* top plates on TANK, bottom plates on the gate side; 30 fF each, about four
+* times the gate side, so 0.8 of the swing arrives; TANK sees 12 to 13 fF
+xcc TANK in cap_cmim w=4.5u l=4.5u
 xcbp in VSS cparasitic c=1.5f
-xccp TANK inp cap_cmim w=6u l=6u
+xccp TANK inp cap_cmim w=4.5u l=4.5u
 xcbpp inp VSS cparasitic c=1.5f
 
 * first stage
 * push-pull: NMOS self-biased through rfb1, PMOS current set from pb, so
 * both devices are in moderate inversion even where Vthn + |Vthp| is VDD
-* (ss_cold); four times xmbp1, 64 uA at tt without swing
-xmn1 o1 in VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2
-xmp1 o1 inp vdda VDD sg13_lv_pmos w=4u l=0.13u ng=2
-* 15 kohm: the bias settles within 5 ns of release
-xrfb1 o1 in VSS rhigh w=0.5u l=5u b=0
-* 10 kohm: the PMOS gate follows pb within 1 ns
-xrb1p pb inp VSS rhigh w=0.5u l=3.4u b=0
+* (ss_cold); three units, 44 uA at tt; narrow: its gate-drain capacitance
+* times the stage's gain is most of what loads TANK, so the gain is made in
+* the later stages
+xmn1 o1 in VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+xmp1 o1 inp vdda VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
+
+* first-stage gate resistors
+* 150 kohm each, as five 10 um segments so that the simulation sees their
+* distributed capacitance: at 2.5 GHz a line this long loads its gate with
+* about 16 uS, and rfb1's far end, which carries the stage's gain, arrives
+* attenuated tenfold; the former 15 kohm rfb1 and 10 kohm rb1p loaded TANK
+* with 2.6 kohm at ff_hot
+xrfb1a o1 f1a VSS rhigh w=0.5u l=10u b=0
+xrfb1b f1a f1b VSS rhigh w=0.5u l=10u b=0
+xrfb1c f1b f1c VSS rhigh w=0.5u l=10u b=0
+xrfb1d f1c f1d VSS rhigh w=0.5u l=10u b=0
+xrfb1e f1d in VSS rhigh w=0.5u l=10u b=0
+xrb1pa pbf p1a VSS rhigh w=0.5u l=10u b=0
+xrb1pb p1a p1b VSS rhigh w=0.5u l=10u b=0
+xrb1pc p1b p1c VSS rhigh w=0.5u l=10u b=0
+xrb1pd p1c p1d VSS rhigh w=0.5u l=10u b=0
+xrb1pe p1d inp VSS rhigh w=0.5u l=10u b=0
+
+* fast-start switches
+* transmission gates across rfb1 and rb1p while fs is high: through 150 kohm
+* the first stage's gates settle with 5 to 8 ns; small, as they load the gates
+xmsfn o1 fs in VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xmsfp o1 fsn in VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+xmspn pbf fs inp VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xmspp pbf fsn inp VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * second stage
-* as the first at three quarters of its current; 40 fF couplings, four
-* times the gate side
-xcc2n o1 in2n cap_cmim w=5.2u l=5.2u
-xcc2p o1 in2p cap_cmim w=5.2u l=5.2u
+* three units; 24 fF couplings; 30 kohm rfb2 and 15 kohm rb2p: at 15 and
+* 10 kohm, the feedback one times the stage's gain, they loaded the previous
+* output, and the least swing that still gave a clock at ss_cold was 123 mV
+* instead of 93 mV
+xcc2n o1 in2n cap_cmim w=4u l=4u
+xcc2p o1 in2p cap_cmim w=4u l=4u
 xcbp2n in2n VSS cparasitic c=1.5f
 xcbp2p in2p VSS cparasitic c=1.5f
-xmn2 o2 in2n VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-xmp2 o2 in2p vdda VDD sg13_lv_pmos w=3u l=0.13u ng=1
-xrfb2 o2 in2n VSS rhigh w=0.5u l=5u b=0
-xrb2p pb in2p VSS rhigh w=0.5u l=3.4u b=0
+xmn2 o2 in2n VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+xmp2 o2 in2p vdda VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
+xrfb2 o2 in2n VSS rhigh w=0.5u l=10u b=0
+xrb2p pbf in2p VSS rhigh w=0.5u l=5u b=0
 
 * third stage
-* as the second; its swing at 0.15 V peak in is about 0.85 V at ss_cold
+* six units (87 uA at tt), wide: from 0.15 V on TANK it swings o3 over
+* 0.9 V at ss_cold into the self-biased inverter; resistors as the second's
 xcc3n o2 in3n cap_cmim w=5.2u l=5.2u
 xcc3p o2 in3p cap_cmim w=5.2u l=5.2u
 xcbp3n in3n VSS cparasitic c=1.5f
 xcbp3p in3p VSS cparasitic c=1.5f
-xmn3 o3 in3n VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xmn3 o3 in3n VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=1
 xmp3 o3 in3p vdda VDD sg13_lv_pmos w=3u l=0.13u ng=1
-xrfb3 o3 in3n VSS rhigh w=0.5u l=5u b=0
-xrb3p pb in3p VSS rhigh w=0.5u l=3.4u b=0
+xrfb3 o3 in3n VSS rhigh w=0.5u l=10u b=0
+xrb3p pbf in3p VSS rhigh w=0.5u l=5u b=0
 
 * self-biased inverter
 * o3's DC level is the NMOS's Vgs, not an inverter's trip point, and its
@@ -114,4 +165,7 @@ xcw15 vdda VSS cparasitic c=4f
 xcw10 pb VSS cparasitic c=2f
 xcw11 nb VSS cparasitic c=1f
 xcw12 ra VSS cparasitic c=1f
+xcw17 x VSS cparasitic c=1f
+xcw18 fs VSS cparasitic c=1f
+xcw19 fsn VSS cparasitic c=1f
 .ends

@@ -190,7 +190,38 @@ The push-pull converter
    A self-biased inverter straight after two stages had a gain of 0.56 at ss_cold, so a third
    push-pull stage comes first. The PMOS gates rested at VDD in power-down and kicked the
    stages below VSS at release; they now rest low behind a PMOS header, and the converter is
-   biased 5 to 7 ns after release at ss_cold. CK toggles from 118 mV peak there.
+   biased 5 to 7 ns after release at ss_cold. CK toggled from 118 mV peak there.
+
+The converter loaded TANK with 2.6 kohm at ff_hot
+   Measured as 1/Re(Y) at 2.5 GHz, the converter took 4.2, 5.7 and 2.6 kohm at tt, ss_cold
+   and ff_hot, up to a third of the tank's loss. Raising each resistor tenfold in turn showed
+   the shares at ff_hot: rfb1 seen through the first stage's gain about 190 uS, rb1p about
+   63 uS, and the first stage's gate-drain capacitance times its gain most of the remaining
+   130 uS. Tenfold resistors alone reached only 8 kohm and added their own capacitance to
+   the gates. The first stage is half as wide, its coupling caps are 30 fF, and its two gate
+   resistors are 150 kohm each, shorted by transmission gates for 1 to 4 ns after release so
+   that the stage biases in time. Converter and detector now load TANK with 20.1, 22.3 and
+   17.6 kohm (own row tank_load_r).
+
+The narrow first stage needed 145 mV at ss_cold
+   The rhigh reference gave 7.7 uA at ss_cold and 25 uA at ff_hot. The reference resistor is
+   rppd (10.8, 15.3 and 20.3 uA at ss_cold, tt and ff_hot).
+
+The fast-start switch pulled the PMOS bias low
+   Joined straight to the mirror diode, the switch let the swing through the PMOS coupling
+   cap, which rectified in the diode and pulled pb 60 mV low for 10 ns, so CK came 8.6 ns
+   after release at ss_cold. The PMOS gate resistors and the switch return to a filtered
+   node, pbf (6 kohm and 96 fF), and CK comes after 4.3 ns.
+
+Narrow later stages did not toggle at 0.15 V at ss_cold
+   With all stages narrow, o3 swung only 0.30 to 0.97 V. The third stage is wide again.
+
+The later stages' gate resistors loaded the stage before them
+   The 10 to 15 kohm feedback resistors of stages 2 and 3, seen through the next stage's gain,
+   failed the start at ss with bcs passives in the first converter (159 mV needed). They are
+   30 and 15 kohm now, and the converter toggles from 93 mV at ss_cold and 105 mV at ss with
+   bcs passives. 150 kohm there gave 74 mV but left runt CK pulses for 5 ns after a step in
+   the swing.
 
 Sequencer and benches
 ---------------------
