@@ -1,6 +1,7 @@
 # grebe-tank
 
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 KIT := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY := $(KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -11,11 +12,18 @@ RTL := rtl/wake_seq.sv
 COSIM := build/rtl/wake_seq
 NETLIST := build/rtl/wake_seq.spice
 
-.PHONY: all logic wake sim plots test pytest signoff clean
+.PHONY: all logic layout wake sim plots test pytest signoff crossings clean
 
 all: logic wake
 
 logic: $(COSIM) $(NETLIST)
+
+# draw the core
+layout: build/layout/osc_loop.gds
+
+build/layout/osc_loop.gds: layout/osc_loop.py
+	@mkdir -p $(@D)
+	$(KLAYOUT_PYTHON) layout/osc_loop.py
 
 # compile the sequencer for d_cosim
 $(COSIM): $(RTL) rtl/wake_seq_cosim.sv
@@ -30,11 +38,12 @@ $(NETLIST): $(RTL) rtl/synth.tcl rtl/netlist_spice.py
 
 # one bench at one corner: make sim BENCH=osc CORNER=tt
 wake: BENCH = wake
-wake sim: logic
+wake sim: logic layout
 	signoff sim signoff/grebe_tank.toml $(BENCH) --corner $(CORNER) --samples 0 --out build/sim/$(BENCH)
 
 # datasheet plots from the last sign-off run
-plots:
+plots: layout
+	$(KLAYOUT_PYTHON) scripts/plot_layout.py build/layout/osc_loop.gds doc/osc_loop_layout.png
 	$(PYTHON) scripts/plot_pvt.py build/signoff/grebe_tank doc/freq_swing_pvt.png
 	$(PYTHON) scripts/plot_wake.py build/signoff/grebe_tank/spec/wake/tt/wake.raw doc/wake_tt.png \
 		"Wake bench at tt (schematic): release, READY, power-down with ck4 high, release again"
@@ -44,11 +53,15 @@ test: logic pytest signoff
 pytest:
 	$(PYTHON) -m pytest -v tests
 
-signoff: logic
+signoff: logic layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+crossings: logic layout
+	crossings/run.sh
 
 clean:
 	rm -rf build

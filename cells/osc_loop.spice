@@ -9,8 +9,8 @@
 * the halo holds the lv NMOS's ro near 4 kohm even at 0.3 um); C2 absorbs the gate
 * matched pair, common centroid; 80 fingers of 5 um (each bias replica is 8 of them, at
 * the same density)
-xm1 VDD G1 tail VSS sg13_lv_nmos w=400u l=0.18u ng=80
-xm2 TANK g2 tail VSS sg13_lv_nmos w=400u l=0.18u ng=80
+xm1 VDD G1 tail VSS sg13_lv_nmos w=250u l=0.18u ng=50
+xm2 TANK g2 tail VSS sg13_lv_nmos w=250u l=0.18u ng=50
 
 * tail mirror
 * 20 units of the bias reference (50 uA each): I_B = 1.0 mA gives A = 0.41 V at tt on the
@@ -54,7 +54,7 @@ xc1 TANK FB cap_cmim w=52u l=52u
 * sets f at tt; M1's gate (part of it bootstrapped by the tail) is most of C2, so the divider
 * works at C2/C1 of about 0.15 (measured at 2.5 GHz): a larger feedback share than 0.25,
 * which the loop gain at ff_hot needs with the converter's load on TANK
-xc2 FB VSS cap_cmim w=11.6u l=11.6u
+xc2 FB VSS cap_cmim w=12.9u l=12.9u
 
 * gate bias
 * RB1 40 kohm at bcs: seen through (1 + C2/C1)^2 it loads the tank with 53 kohm
