@@ -1,0 +1,31 @@
+grebe-tank drawn core alone in power-down
+* The core (osc_loop, loop closed by the bench) sits in power-down: PD high and FS low
+* through kit inverters, VBG and VTG left to the core's own pull-downs, tank on TANK.
+* idd_ua is the core's supply current, tank included, averaged over the second half of a
+* 200 ns transient.
+
+vdd VDD 0 {vdd}
+
+* tank: 5 nH || 940 ohm, TANK to VDD
+ltank TANK VDD 5n
+rtank TANK VDD 940
+
+* control: PD high, FS low, each from a kit inverter on its own bench supply
+vaux AUX 0 {vdd}
+vpdin pdin 0 dc 0
+xpdinv PD pdin AUX 0 sg13g2_inv_1
+vfsin fsin 0 dc {vdd}
+xfsinv FS fsin AUX 0 sg13g2_inv_1
+
+* core, M1's gate on the divider node; VBG and VTG are the core's to hold
+xcore VDD 0 TANK fb fb vbg vtg PD FS osc_loop
+
+.save i(vdd)
+
+.control
+tran 1n 200n
+meas tran idd_avg avg i(vdd) from=100n to=200n
+let idd_ua = -idd_avg * 1e6
+print idd_ua
+.endc
+.end
