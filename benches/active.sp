@@ -46,8 +46,9 @@ clrdy READY 0 20f
 
 .control
 * a run whose READY never rises ends at 250 ns, and the measure of t_ready fails
+* steps of up to 50 ps while the fast start runs; the running tank sets its own, near 10 ps
 stop when v(fin) > 0.5
-tran 10p 250n 0 10p
+tran 10p 250n 0 50p
 let half = v(vdd)[0] / 2
 meas tran t_ready when v(ready)=$&half rise=1
 let t_from = t_ready + 5n

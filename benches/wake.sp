@@ -64,8 +64,9 @@ clrdy READY 0 20f
 
 .control
 * a run that never reaches its second READY ends at 450 ns, and grebe.wake says so
+* steps of up to 50 ps while the fast start runs; the running tank sets its own, near 10 ps
 stop when v(fin) > 0.5
-tran 10p 450n 0 10p
+tran 10p 450n 0 50p
 let det = v(xdut.det)
 let ck4 = v(xdut.ck4)
 let gate = v(xdut.xcore.xloop.g2)

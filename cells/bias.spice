@@ -106,19 +106,19 @@ xmsw3 VTG PDB nsw2 VSS sg13_lv_nmos w=10u l=0.25u ng=2
 
 * cascoded reference diode
 * wide-swing: IREF into the cascode's drain (VTG); the cascode is a replica of the pair at
-* its density and L (2 x 250u/0.18u / 20) with its gate on vbgr, so the reference's Vds
+* its density and L (2 x 240u/0.18u / 20) with its gate on vbgr, so the reference's Vds
 * (nref) is the core's tail node; bottom: one tail unit (tail/ref = 20)
-xmrep VTG vbgr nref VSS sg13_lv_nmos w=25u l=0.18u ng=5
-xmref nref VTG nfr VSS sg13_lv_nmos w=16u l=0.5u ng=2
+xmrep VTG vbgr nref VSS sg13_lv_nmos w=24u l=0.18u ng=2
+xmref nref VTG nfr VSS sg13_lv_nmos w=16u l=0.5u ng=1
 * footer: one finger of the core's tail footer (3 um a unit), so the reference sees the
 * tail's footer drop and I_B does not move with it
 xmfoot_ref nfr PDB VSS VSS sg13_lv_nmos w=3u l=0.13u
 
 * gate bias replica
-* 50 uA into a pair replica (25u/0.18u, same density) on 4.4 kohm: vbgr = Vgs(pair) + 0.22 V,
+* 50 uA into a pair replica (24u/0.18u, same density) on 4.4 kohm: vbgr = Vgs(pair) + 0.22 V,
 * so the tail keeps Vdsat + 50 mV with one side carrying all of I_B; 50 uA charges vbgr
 * within 3 ns of release
-xmrep2 vbgr vbgr nr2 VSS sg13_lv_nmos w=25u l=0.18u ng=5
+xmrep2 vbgr vbgr nr2 VSS sg13_lv_nmos w=24u l=0.18u ng=2
 xrr2 nr2 VSS VSS rhigh w=1u l=3.2u b=0
 
 * VBG buffer, input stage
@@ -135,12 +135,12 @@ xmit ncm VTG nfi VSS sg13_lv_nmos w=3.2u l=0.5u
 xmfoot_it nfi PDB VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 * six units more while FS runs (300 uA): the output then sources up to 1.2 mA
 xmit_sw ncm FS nits VSS sg13_lv_nmos w=20u l=0.13u ng=4
-xmitb1 nits VTG VSS VSS sg13_lv_nmos w=16u l=0.5u ng=2
-xmitb2 nits VTG VSS VSS sg13_lv_nmos w=16u l=0.5u ng=2
-xmitb3 nits VTG VSS VSS sg13_lv_nmos w=16u l=0.5u ng=2
-xmitb4 nits VTG VSS VSS sg13_lv_nmos w=16u l=0.5u ng=2
-xmitb5 nits VTG VSS VSS sg13_lv_nmos w=16u l=0.5u ng=2
-xmitb6 nits VTG VSS VSS sg13_lv_nmos w=16u l=0.5u ng=2
+xmitb1 nits VTG VSS VSS sg13_lv_nmos w=16u l=0.5u ng=1
+xmitb2 nits VTG VSS VSS sg13_lv_nmos w=16u l=0.5u ng=1
+xmitb3 nits VTG VSS VSS sg13_lv_nmos w=16u l=0.5u ng=1
+xmitb4 nits VTG VSS VSS sg13_lv_nmos w=16u l=0.5u ng=1
+xmitb5 nits VTG VSS VSS sg13_lv_nmos w=16u l=0.5u ng=1
+xmitb6 nits VTG VSS VSS sg13_lv_nmos w=16u l=0.5u ng=1
 
 * VBG buffer, output
 * B = 4: side b sources 4 i_b into VBG, side a sinks 4 i_a through an NMOS mirror

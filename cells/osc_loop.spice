@@ -5,44 +5,45 @@
 * the loop between them with M1's gate load kept; osc_core joins the two.
 
 * pair
-* gm/ID about 21 at 0.5 mA at ff_hot (11 mS); L 0.18 um for ro 3.5 kohm (3.1 at 0.13 um;
-* the halo holds the lv NMOS's ro near 4 kohm even at 0.3 um); C2 absorbs the gate
-* matched pair, common centroid; 80 fingers of 5 um (each bias replica is 8 of them, at
-* the same density)
-xm1 VDD G1 tail VSS sg13_lv_nmos w=250u l=0.18u ng=50
-xm2 TANK g2 tail VSS sg13_lv_nmos w=250u l=0.18u ng=50
+* 240 um each: margin 2.4 at ff_hot on R_eff of about 680 ohm, and the least gate and drain
+* capacitance that gives it; L 0.18 um for ro 3.5 kohm (3.1 at 0.13 um; the halo holds the
+* lv NMOS's ro near 4 kohm even at 0.3 um); C2 absorbs M1's gate
+* matched pair, common centroid (ABBA, dummies at both ends); 24 fingers of 10 um, each
+* extracted finger is a device of its own, and each bias replica is 24 um at the same density
+xm1 VDD G1 tail VSS sg13_lv_nmos w=240u l=0.18u ng=24
+xm2 TANK g2 tail VSS sg13_lv_nmos w=240u l=0.18u ng=24
 
 * tail mirror
-* 20 units of the bias reference (50 uA each): I_B = 1.0 mA gives A = 0.41 V at tt on the
-* real R_eff (the converter loads TANK with 2.6 to 4.2 kohm); L 0.5 um for I_B within 5%;
-* sources on the footer (foot)
-xmtail1 tail VTG foot VSS sg13_lv_nmos w=16u l=0.5u ng=2
-xmtail2 tail VTG foot VSS sg13_lv_nmos w=16u l=0.5u ng=2
-xmtail3 tail VTG foot VSS sg13_lv_nmos w=16u l=0.5u ng=2
-xmtail4 tail VTG foot VSS sg13_lv_nmos w=16u l=0.5u ng=2
-xmtail5 tail VTG foot VSS sg13_lv_nmos w=16u l=0.5u ng=2
-xmtail6 tail VTG foot VSS sg13_lv_nmos w=16u l=0.5u ng=2
-xmtail7 tail VTG foot VSS sg13_lv_nmos w=16u l=0.5u ng=2
-xmtail8 tail VTG foot VSS sg13_lv_nmos w=16u l=0.5u ng=2
-xmtail9 tail VTG foot VSS sg13_lv_nmos w=16u l=0.5u ng=2
-xmtail10 tail VTG foot VSS sg13_lv_nmos w=16u l=0.5u ng=2
-xmtail11 tail VTG foot VSS sg13_lv_nmos w=16u l=0.5u ng=2
-xmtail12 tail VTG foot VSS sg13_lv_nmos w=16u l=0.5u ng=2
-xmtail13 tail VTG foot VSS sg13_lv_nmos w=16u l=0.5u ng=2
-xmtail14 tail VTG foot VSS sg13_lv_nmos w=16u l=0.5u ng=2
-xmtail15 tail VTG foot VSS sg13_lv_nmos w=16u l=0.5u ng=2
-xmtail16 tail VTG foot VSS sg13_lv_nmos w=16u l=0.5u ng=2
-xmtail17 tail VTG foot VSS sg13_lv_nmos w=16u l=0.5u ng=2
-xmtail18 tail VTG foot VSS sg13_lv_nmos w=16u l=0.5u ng=2
-xmtail19 tail VTG foot VSS sg13_lv_nmos w=16u l=0.5u ng=2
-xmtail20 tail VTG foot VSS sg13_lv_nmos w=16u l=0.5u ng=2
+* 20 units of the bias reference (50 uA each): I_B = 1.0 mA gives A = 0.44 V on the
+* extracted core; L 0.5 um for I_B within 5%; one 16 um finger each, as the reference;
+* one row with a dummy at each end; sources on the footer (foot)
+xmtail1 tail VTG foot VSS sg13_lv_nmos w=16u l=0.5u ng=1
+xmtail2 tail VTG foot VSS sg13_lv_nmos w=16u l=0.5u ng=1
+xmtail3 tail VTG foot VSS sg13_lv_nmos w=16u l=0.5u ng=1
+xmtail4 tail VTG foot VSS sg13_lv_nmos w=16u l=0.5u ng=1
+xmtail5 tail VTG foot VSS sg13_lv_nmos w=16u l=0.5u ng=1
+xmtail6 tail VTG foot VSS sg13_lv_nmos w=16u l=0.5u ng=1
+xmtail7 tail VTG foot VSS sg13_lv_nmos w=16u l=0.5u ng=1
+xmtail8 tail VTG foot VSS sg13_lv_nmos w=16u l=0.5u ng=1
+xmtail9 tail VTG foot VSS sg13_lv_nmos w=16u l=0.5u ng=1
+xmtail10 tail VTG foot VSS sg13_lv_nmos w=16u l=0.5u ng=1
+xmtail11 tail VTG foot VSS sg13_lv_nmos w=16u l=0.5u ng=1
+xmtail12 tail VTG foot VSS sg13_lv_nmos w=16u l=0.5u ng=1
+xmtail13 tail VTG foot VSS sg13_lv_nmos w=16u l=0.5u ng=1
+xmtail14 tail VTG foot VSS sg13_lv_nmos w=16u l=0.5u ng=1
+xmtail15 tail VTG foot VSS sg13_lv_nmos w=16u l=0.5u ng=1
+xmtail16 tail VTG foot VSS sg13_lv_nmos w=16u l=0.5u ng=1
+xmtail17 tail VTG foot VSS sg13_lv_nmos w=16u l=0.5u ng=1
+xmtail18 tail VTG foot VSS sg13_lv_nmos w=16u l=0.5u ng=1
+xmtail19 tail VTG foot VSS sg13_lv_nmos w=16u l=0.5u ng=1
+xmtail20 tail VTG foot VSS sg13_lv_nmos w=16u l=0.5u ng=1
 
 * footer
 * open in power-down, so the tail units and the pair above it see their sources rise and
 * their Vgs go negative (the stack): 3 um a tail unit, about 11 mV at I_B; the bias's
 * reference diode has the same footer per unit, so the drop does not move I_B;
 * L 0.13 um leaks least per um of the lv NMOS (longer L leaks more, up to 1 um)
-xmfoot foot pdn VSS VSS sg13_lv_nmos w=60u l=0.13u ng=20
+xmfoot foot pdn VSS VSS sg13_lv_nmos w=60u l=0.13u ng=6
 * local PD inverter for the footer gate; PMOS L 0.2 um leaks a quarter of L 0.13 um
 xmpdi_n pdn PD VSS VSS sg13_lv_nmos w=1u l=0.13u
 xmpdi_p pdn PD VDD VDD sg13_lv_pmos w=2u l=0.2u
@@ -50,11 +51,9 @@ xmpdi_p pdn PD VDD VDD sg13_lv_pmos w=2u l=0.2u
 * feedback divider
 * C1 4.1 pF; bottom plate on the divider node so that its substrate C joins C2
 xc1 TANK FB cap_cmim w=52u l=52u
-* C2 with M1's gate, the plates and the fast-start switches' junctions on FB (about 40 fF)
-* sets f at tt; M1's gate (part of it bootstrapped by the tail) is most of C2, so the divider
-* works at C2/C1 of about 0.15 (measured at 2.5 GHz): a larger feedback share than 0.25,
-* which the loop gain at ff_hot needs with the converter's load on TANK
-xc2 FB VSS cap_cmim w=12.9u l=12.9u
+* C2 with M1's gate, the plates and the fast-start switches' junctions on FB sets f at tt
+* on the extracted core; M1's gate (part of it bootstrapped by the tail) is most of C2
+xc2 FB VSS cap_cmim w=14.3u l=14.3u
 
 * gate bias
 * RB1 40 kohm at bcs: seen through (1 + C2/C1)^2 it loads the tank with 53 kohm
@@ -74,10 +73,10 @@ xcb g2 VSS cap_cmim w=58u l=58u
 * 1 um, as it leaks in power-down
 xmfsi_n fsn FS VSS VSS sg13_lv_nmos w=1u l=0.13u
 xmfsi_p fsn FS VDD VDD sg13_lv_pmos w=4u l=0.13u
-xmfs1n FB FS VBG VSS sg13_lv_nmos w=40u l=0.13u ng=8
-xmfs1p FB fsn VBG VDD sg13_lv_pmos w=80u l=0.13u ng=16
-xmfs2n g2 FS VBG VSS sg13_lv_nmos w=40u l=0.13u ng=8
-xmfs2p g2 fsn VBG VDD sg13_lv_pmos w=80u l=0.13u ng=16
+xmfs1n FB FS VBG VSS sg13_lv_nmos w=40u l=0.13u ng=4
+xmfs1p FB fsn VBG VDD sg13_lv_pmos w=80u l=0.13u ng=8
+xmfs2n g2 FS VBG VSS sg13_lv_nmos w=40u l=0.13u ng=4
+xmfs2p g2 fsn VBG VDD sg13_lv_pmos w=80u l=0.13u ng=8
 
 * power-down
 * no gate floats: tail gates and both pair gates (through RB1, RB2) go to VSS

@@ -120,6 +120,33 @@ VBG steps by 14 to 21 mV at the end of the fast start
    swing falls by 1.5 % at tt and 1.3 % at ff_hot after READY. This stays as it is: the
    restart rows allow 5 %, and a higher-gain buffer would cost phase margin.
 
+The extracted core ran 11 % slow
+   The first drawn core oscillated at 2.26 GHz at tt against 2.54 GHz for its schematic.
+   Magic extracts every finger as a device of its own, and 80 single-finger devices of
+   5 um carry about 50 % more gate capacitance in the kit's model than one 80-finger
+   device of the same width (4 % of frequency); the wiring took another 7 %, mostly on G1
+   and between TANK and the pair's tail and g2. C2 alone could not win it back, as it was
+   only 0.2 pF. The converter's smaller load (V1) let the pair shrink from 400 to 250 um
+   on the same 20 tail units, which gave back both the frequency and a swing of 0.42 V, with
+   a margin of 2.5 at ff_hot; C2 was then re-centred on the extracted core.
+
+The extracted core made the whole-circuit benches 2.5 times slower
+   With about 220 extracted devices in the core, the osc bench took 113 s at tt against
+   45 s for the same netlist with its fingers merged. The pair, the tail units, the footer
+   and the fast-start switches now use fingers of 10 to 16 um.
+
+Layout: capacitor top plates open in LVS
+   The MIM PCell draws its TopMetal1 0.02 to 0.17 um inside the plate edge, depending on
+   size, and the straps stopped at the edge. They run 1 um into the plate.
+
+Layout: M1.b and M1.e at the tie strip between the rows
+   A horizontal ptap draws its Metal1 only 0.03 um inside its diffusion, not 0.16 um as a
+   vertical one does, which left gaps of 0.13 and 0.16 um. Parts are placed from the actual
+   Metal1 edge.
+
+Layout: G1 carried 35 fF to VSS
+   G1's Metal2 strap lay over the tie's Metal1. The pair moved up by 0.5 um (24 fF).
+
 Detector
 --------
 

@@ -23,8 +23,10 @@ First review
      - With C2/C1 = 0.5 the pair needs gm/ID of about 18/V at ff_hot on less than 940 ohm, so
        the start-up margin of two is lost there.
      - high
-     - C2/C1 of about 0.25, M2's ro above 20 Rp, CB above 20 (Cgs2 + Cgd2), RB1 sized with
-       bcs resistors, a long tail.
+     - The divider works at C2/C1 of about 0.15 with M1's gate, which feeds back more than
+       the planned 0.25. M2's ro is about 3.5 kohm: ro above 20 Rp is out of reach with lv
+       devices, whose halo holds ro near 4 kohm even at L 0.3 um, so R_eff is about 680 ohm.
+       CB is about 14 (Cgs2 + Cgd2), RB1 is sized with bcs resistors, the tail is long.
      - loop bench, ``margin`` (row startup_margin) at every corner
    * - R2
      - RB1 charges C1 + C2 from VSS at release with a time constant of 50 to 95 ns, so the
@@ -61,10 +63,13 @@ First review
      - Whole-circuit runs at every corner with mismatch and faults take 120 to 330
        CPU-minutes.
      - medium
-     - Every bench has a run-time budget, and faults aim at the loop bench.
-     - CI prints the CPU time of every run and its wall time
+     - Every bench has a run-time budget, fstab starts from its operating point, the active
+       bench stops 20 ns after READY, and the circuit fault aims at the loop bench.
+     - CI prints the wall time of every ngspice run, which is its CPU time where the run had
+       a core, and the wall time of the whole run
    * - R8
-     - TANK peaks at VDD + A, above the lv devices' 1.6 V rating on M2 and on the follower.
+     - TANK peaks at VDD + A, above the lv devices' nominal 1.2 V, on M2 and on the follower.
+       The 1.6 V rating first quoted here is not confirmed by the kit's documents.
      - medium
      - A is kept at or below 0.47 V at ff_hot, and the peak stress is stated.
      - osc bench stress figures; datasheet
@@ -110,3 +115,88 @@ Second review
      - A supply ramp of the sequencer's kit-cell netlist at tt with PD_N high came up with
        READY low, which says nothing of silicon, where the flops' power-up state is
        undefined; the bench with PD_N tied high is pending (power_up)
+
+Review of the first circuit, and of the corners, layout and model plans
+-----------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The converter's self-bias resistors, seen through its first stage's gain, load TANK
+       with 2.6 to 5.7 kohm at 2.5 GHz, up to a third of the tank's loss.
+     - medium
+     - A narrow first stage on 150 kohm gate resistors with its own fast start; converter and
+       detector load TANK with 17.6 kohm or more, and the core is re-centred on the drawn
+       layout.
+     - clkpath bench ``tank_load_kohm`` (own row tank_load_r) at every corner and at the
+       crossings
+   * - V2
+     - A short power-down leaves the fast-start timer short, so g2 ends low and the swing at
+       READY is 9 % under its value; a sub-ns glitch can leave FS unfired.
+     - high
+     - Internal power-down lasts at least 7 to 13.5 ns (a stretcher of kit devices), during
+       which the gate switches empty g2 and FB into VBG; FS lasts at least 1.2 times the
+       ss_cold need at every corner.
+     - restart bench, own rows restart_wake, restart_clock_held and restart_swing at every
+       corner
+   * - V3
+     - Power-down taken while ck4 is high cuts CLK_OUT's last high pulse short.
+     - low
+     - The datasheet states the shortest pulse at power-down; a stop on the next falling
+       edge is left for a later mode.
+     - wake bench ``pd_pulse_ns`` against ``pulse_ns``; tests/test_measure.py
+   * - V4
+     - This table no longer said what the design does (R1, R7).
+     - low
+     - R1 and R7 say what the design does, and this table holds V1 to V11.
+     - this document
+   * - V5
+     - ``make plots`` needs matplotlib, which nothing named.
+     - low
+     - The README names it.
+     - README
+   * - V6
+     - The 1.6 V stress rating quoted for the lv devices had no source.
+     - low
+     - The datasheet cites what the kit's process specification gives and states that it
+       gives no drain-voltage rating for the lv devices.
+     - datasheet, device stress
+   * - V7
+     - The paper's model neglects ro2 and prints a cos(theta)/2 that steps the current at the
+       conduction edges; fitting the loads to the compared run would pass by construction.
+     - high
+     - Planned for the model: tank conductance 1/Rp + g_ds2 + G_loads + G_RB1, eq. 10's
+       form, every parameter from other block runs.
+     - not built yet (signoff/pending, model)
+   * - V8
+     - The loop bench read gm and gds by device name, which the extracted netlist renumbers,
+       and its sweep started above the faulted f0.
+     - high
+     - The loop bench probes labelled nets only and sweeps 1 to 4 GHz.
+     - loop bench on the extracted core; the C2 fault prints a margin of 1.6 at 1.46 GHz
+   * - V9
+     - With the leaf's wire loads gone, the TANK route to the converter, follower and pin
+       had no capacitance.
+     - medium
+     - A 20 fF estimate of the TANK route sits at the top level and in every bench that
+       joins the blocks itself.
+     - cells/grebe_tank.spice and the osc, fstab, loop and vbgbuf benches
+   * - V10
+     - Ties of one side left out would not break LU.b, so such a layout fault is no catch.
+     - medium
+     - The planted layout fault places the pair by the narrow Metal1 rule beside the wide
+       tie strip.
+     - [[fault]] in signoff/osc_loop.toml, caught by M1.e
+   * - V11
+     - With fixed capacitances the model's frequency would not move with supply or
+       temperature.
+     - medium
+     - Planned for the model: the tank capacitance as a fitted C(V, T).
+     - not built yet (signoff/pending, model)
