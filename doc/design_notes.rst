@@ -278,3 +278,56 @@ The active bench takes 4.4 CPU-minutes against its budget of 1.5
    30 ns of the run take 50 s against 15 s with the sequencer in d_cosim. The bench
    stops 20 ns after READY, and a looser reltol gained only a third, so the budget stays
    missed; it is the only bench over its share, and CI as a whole takes 42 CPU-minutes.
+
+Crossings
+---------
+
+Each block's shortest bench ran once at the crossings that the ranges allow, from
+``make crossings`` (crossings/crossings.toml, outside the sign-off), on the drawn core: ss_cold
+(slow and cold), ff_lowv (ff, 1.08 V, 105 C, bcs passives), ss_bcs (ss, 1.08 V, -40 C, bcs
+passives) and ff_wcs (ff, 1.32 V, 105 C, wcs passives). Every row that those benches feed was
+met at all four: loop, osc, vbgbuf, det, clkpath and wake, 24 runs and 32.6 minutes of single
+runs. No failure was met, so no crossing row was added. The tightest figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - ff_lowv
+     - ss_bcs
+     - ff_wcs
+   * - Start-up loop gain
+     - 3.34
+     - 2.29
+     - 3.23
+     - 2.62
+   * - Tank swing (V)
+     - 0.436
+     - 0.429
+     - 0.452
+     - 0.454
+   * - Wake-up (ns)
+     - 119.1
+     - 86.1
+     - 74.2
+     - 107.2
+   * - Detection amplitude (V)
+     - 0.192
+     - 0.162
+     - 0.192
+     - 0.162
+   * - Converter and detector load on TANK (kohm)
+     - 22.3
+     - 20.5
+     - 22.5
+     - 18.5
+   * - Lowest tail Vds while running (V)
+     - 0.182
+     - 0.109
+     - 0.108
+     - 0.210
+
+At ff_lowv and ss_bcs the tail units leave saturation for part of each cycle (their Vdsat is
+about 0.15 V); the swing still lands at 0.43 and 0.45 V there.
+

@@ -42,7 +42,7 @@ def main():
     for axis in (freq, swing):
         axis.grid(alpha=0.3)
     freq.legend(fontsize=6)
-    figure.suptitle("Schematic, bench fstab; star: 1.2 V, 27 C", fontsize=9)
+    figure.suptitle("Extracted core, bench fstab; star: 1.2 V, 27 C", fontsize=9)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
     print(f"plot_pvt.py: wrote {out}")

@@ -77,8 +77,9 @@ synthesisable SystemVerilog in `rtl/`, and the Python measurements that read the
 files in `grebe/`.
 
 You need ngspice (with d_cosim and Icarus Verilog's libvvp), Icarus Verilog, Yosys with
-read_slang, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy and pytest, and
-`signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from
+read_slang, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy and pytest, a Python
+with KLayout's module in `$PYTHON_EXE` for the layout script, and `signoff`, the project's
+sign-off command. `make plots` also needs matplotlib. Only a last line of `SIGNOFF PASS` from
 `signoff run` is signed off; `SIGNOFF OPEN` means that every failure stands in
 `signoff/pending`, which lists each unmet row and each part not built yet.
 
