@@ -329,5 +329,6 @@ runs. No failure was met, so no crossing row was added. The tightest figures:
      - 0.210
 
 At ff_lowv and ss_bcs the tail units leave saturation for part of each cycle (their Vdsat is
-about 0.15 V); the swing still lands at 0.43 and 0.45 V there.
+0.12 V in the slow process at -40 C and 0.18 V in the fast one at 105 C, from the schematic's
+operating point); the swing still lands at 0.43 and 0.45 V there.
 
