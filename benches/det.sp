@@ -2,8 +2,9 @@
 
 * What is measured and how:
 * - Start in power-down with vpk charged to 0.9 V (.ic); vpk_pd_v is vpk at the end of it.
-* - Release at 10 ns. The tank swing A grows 4.5 mV/ns from 15 ns (0.45 V at 115 ns, 0.5 V at
-*   126 ns, the ff_hot stress peak), holds, then falls to 0.05 V by 160 ns.
+* - Release at 10 ns, with FS high to 30 ns. The tank swing A grows 4.5 mV/ns from 15 ns
+*   (0.45 V at 115 ns, 0.5 V at 126 ns, the ff_hot stress peak), holds, then falls to 0.05 V
+*   by 160 ns.
 * - det_amp_v: A (the known envelope) at the first rise of DET through VDD/2.
 * - det_low_after_drop: 1 if DET rose and is below VDD/2 all through 190 to 200 ns (vpk falls
 *   only as fast as the bleed lets it, 8 mV/ns).
@@ -31,6 +32,11 @@ rtank tsrc tank 100
 vpdn pdn 0 pwl(0 0 10n 0 10.1n {vdd} 205n {vdd} 205.1n 0)
 xipd pd pdn vdd 0 sg13g2_inv_1
 
+* fast start: FS high 10-30 ns through a kit inverter, over before the swing nears the
+* detection level (the macro's runs 41 to 54 ns, while the core is held)
+vfsn fsn 0 pwl(0 {vdd} 10n {vdd} 10.1n 0 30n 0 30.1n {vdd})
+xifs fs fsn vdd 0 sg13g2_inv_1
+
 * IDET: 10 uA with 1 Mohm in parallel, off in power-down
 iidet vdd idet pwl(0 0 10n 0 11n 10u 205n 10u 206n 0)
 ridet vdd idet 1meg
@@ -41,7 +47,7 @@ xnck ck4 ckn pd vdd 0 sg13g2_nor2_1
 
 * blocks under test
 xpk vddpk 0 tank idet pd vpk vth peak_det
-xcmp vddcmp 0 vpk vth idet ck4 pd det comparator
+xcmp vddcmp 0 vpk vth idet ck4 pd fs det comparator
 
 * DET load: a kit inverter
 xidet detb det vdd 0 sg13g2_inv_1

@@ -1,6 +1,6 @@
 * Clocked comparator, fresh decision each cycle
 
-.subckt comparator VDD VSS VPK VTH IDET CK4 PD DET
+.subckt comparator VDD VSS VPK VTH IDET CK4 PD FS DET
 
 * clocks
 * the slave runs on CK4 itself and the master on ck, two stages later, so the slave closes
@@ -72,21 +72,19 @@ xmd_n d outn VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xmd_p d outn VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xmdx_n dx outp VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xmdx_p dx outp VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-* static pd_n for the footer and the decision enable; minimum size
+* static pd_n for the preamplifier's footer; minimum size
 xmpdb_n pdb PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xmpdb_p pdb PD VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 
 * decision enable
-* en follows pdb about 10 ns late, so no decision counts before the preamplifier's tail has
-* its current (the IDET node charges for several ns after release); the RC hangs on pdb, so
-* it draws nothing in power-down, and PD empties it at once
-xren pdb enr VSS rhigh w=0.5u l=30u b=0
-xcen enr VSS cap_cmim w=8u l=8u
-xmen_rst enr PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xmenb_n enb enr VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xmenb_p enb enr VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xmen_n en enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xmen_p en enb VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+* en = NOR(PD, FS): no decision counts while the fast start holds the core, which cannot
+* oscillate then; the converter's bias still settles and can pass stray ck4 edges, and the
+* IDET node behind the preamplifier's tail charges for several ns after release;
+* series PMOS at L 0.2 um, the one off in power-down
+xmen_n1 en PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xmen_n2 en FS VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xmen_p1 enx PD VDD VDD sg13_lv_pmos w=0.6u l=0.2u
+xmen_p2 en FS enx VDD sg13_lv_pmos w=0.6u l=0.2u
 
 * master latch
 * samples d while ck is high (gates minimum size); an undecided cycle leaves d low, so it
@@ -129,8 +127,7 @@ xcw17 apk VSS cparasitic c=2f
 xcw18 ath VSS cparasitic c=2f
 xcw19 atail VSS cparasitic c=1f
 xcw20 afoot VSS cparasitic c=1f
-xcw21 enr VSS cparasitic c=1f
-xcw22 enb VSS cparasitic c=1f
+xcw21 enx VSS cparasitic c=1f
 xcw23 en VSS cparasitic c=1f
 xcw5 tail VSS cparasitic c=1f
 xcw6 p1 VSS cparasitic c=1f

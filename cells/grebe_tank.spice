@@ -13,7 +13,7 @@ xcore VDD VSS TANK vbg vtg pd fs osc_core
 
 * amplitude detector
 xdet VDD VSS TANK idet pd vpk vth peak_det
-xcmp VDD VSS vpk vth idet ck4 pd det comparator
+xcmp VDD VSS vpk vth idet ck4 pd fs det comparator
 
 * clock path
 xs2c VDD VSS TANK pd ck sine2cmos

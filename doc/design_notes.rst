@@ -189,10 +189,16 @@ DET rose at release with the preamplifier in place
    Its tail is a mirror of the IDET diode, whose node charges for several nanoseconds after
    release. Until then both preamplifier outputs sit at VDD and the latch's own offset
    decides, so some samples gave a single early DET cycle at zero swing. The latch also
-   kicked its gates by 0.3 V through the 20 kohm loads. A decision enable now follows the
-   release by about 10 ns (an rhigh and MIM on the comparator's pdb, emptied by PD), the
-   master latch reads "not detected" until then, and a 20 fF MIM on each preamplifier output
-   absorbs the kick. A footer under the preamplifier's long tail devices, which leaked
+   kicked its gates by 0.3 V through the 20 kohm loads. A decision enable followed the
+   release by about 10 ns (an rhigh and MIM on the comparator's pdb), the master latch read
+   "not detected" until then, and a 20 fF MIM on each preamplifier output absorbs the kick.
+
+DET rose during the fast start in two of six wake samples at tt
+   The whole-circuit sign-off run failed wake_mc: grebe.wake stopped on a DET at zero
+   swing, 20 ns after release. The converter's bias still settles then and passed two stray
+   ck4 edges while the fast start held the core, and the 10 ns enable had already opened.
+   The enable is now NOR(PD, FS), so no decision counts while the core cannot oscillate;
+   the six samples wake in 100.4 to 104.8 ns. A footer under the preamplifier's long tail devices, which leaked
    0.3 uA at ff_hot, holds the comparator's added power-down current to 0.07 uA.
 
 Clock path
