@@ -180,7 +180,8 @@ Review of the first circuit, and of the corners, layout and model plans
        and its sweep started above the faulted f0.
      - high
      - The loop bench probes labelled nets only and sweeps 1 to 4 GHz.
-     - loop bench on the extracted core; the C2 fault prints a margin of 1.6 at 1.46 GHz
+     - loop bench on the extracted core; under the C2 fault it prints margins of 1.40 to
+       1.83, f0 1.40 to 1.53 GHz (run of commit bb634dc)
    * - V9
      - With the leaf's wire loads gone, the TANK route to the converter, follower and pin
        had no capacitance.

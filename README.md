@@ -28,50 +28,64 @@ from its release is bounded.
 
 ## Results
 
-All figures come from the `signoff run signoff/grebe_tank.toml` inside `.ci/run` in a fresh
-clone of commit a1a415f on 2026-12-25 (325 s of wall time, 38 minutes of single-thread bench
-runs), with every block simulated as a transistor schematic and no extracted layout yet.
-Earlier runs on commits 8288cdc and fda9fb3, whose circuits and benches differ only in
-comments, gave the same figures to the last digit. The run ended in SIGNOFF OPEN: every
-transistor row is met, and the rows whose parts are not built yet stand in
-`signoff/pending`.
+All figures come from the sign-off inside `.ci/run` in a fresh clone of commit bb634dc on
+2026-12-25, with an empty HOME: 1012 s of wall time on 8 cores and 98 minutes of single-thread
+ngspice runs, so about 50 minutes on a machine with 2 cores (an estimate, not a run). The
+oscillator core (osc_loop) is drawn, DRC and LVS clean, and every bench simulates its
+extracted netlist; the other blocks are transistor schematics. `signoff` labels a figure
+"schematic" wherever its bench holds any schematic block, so the Netlist column gives the
+core's netlist ("extracted core") and `signoff/pending` holds the item extracted_loads for
+the drawing of the other blocks. `signoff run signoff/grebe_tank.toml` ended in SIGNOFF OPEN:
+every transistor row is met, and only the rows whose parts are not built yet fail, each
+listed in `signoff/pending`. `signoff run signoff/osc_loop.toml`, the drawn core alone, ended
+in SIGNOFF PASS.
 
 | Row | Limit | Figure | Corner | Netlist |
 |---|---|---|---|---|
-| swing_min | at least 0.30 V | 0.389 V | ss_cold | schematic |
-| swing_max | at most 0.50 V | 0.415 V | tt | schematic |
-| f_typ | 2.425 to 2.575 GHz | 2.502 GHz | tt | schematic |
-| f_stab | at most 1 % | 0.73 % | ff_hot | schematic |
-| wake_time | at most 150 ns | 53.9 ns | ss_cold | schematic |
-| wake_period | at most 1 % | 0.034 % | tt | schematic |
-| pd_current | at most 2 uA | 1.09 uA | ff_hot | schematic |
-| active_current | at most 4 mA | 1.97 mA | tt | schematic |
-| main_tt | 3.98 to 4.02 | 4.0001 | tt | schematic |
-| main_all | 3.98 to 4.02 | 4.0000 to 4.0001 | all | schematic |
-| clock_held | 0 edges | 0 | all | schematic |
-| startup_margin | at least 2 | 2.23 | ff_hot | schematic |
-| swing_mc | 0.30 to 0.50 V | 0.401 to 0.426 V | tt, 10 samples | schematic |
-| wake_mc | at most 150 ns | 54.4 ns | tt, 6 samples | schematic |
+| swing_min | at least 0.30 V | 0.435 V | tt | extracted core |
+| swing_max | at most 0.50 V | 0.441 V | ff_hot | extracted core |
+| f_typ | 2.425 to 2.575 GHz | 2.4999 GHz | tt | extracted core |
+| f_stab | at most 1 % | 0.63 % | ff_hot | extracted core |
+| wake_time | at most 150 ns | 119.2 ns | ss_cold | extracted core |
+| wake_period | at most 1 % | 0.017 % | ss_cold | extracted core |
+| pd_current | at most 2 uA | 1.16 uA | ff_hot | extracted core |
+| active_current | at most 4 mA | 1.91 mA | tt | extracted core |
+| main_tt | 3.98 to 4.02 | 4.0000 | tt | extracted core |
+| main_all | 3.98 to 4.02 | 4.0000 | all | extracted core |
+| clock_held | 0 edges | 0 | all | extracted core |
+| startup_margin | at least 2 | 2.49 | ff_hot | extracted core |
+| swing_mc | 0.30 to 0.50 V | 0.428 to 0.443 V | tt, 10 samples | extracted core |
+| wake_mc | at most 150 ns | 104.8 ns | tt, 6 samples | extracted core |
 | model_amp | at most 10 % | not built | | model |
 | logic_bench, logic_reset | 0 | not built | | |
 | flow_setup, flow_hold, flow_drc | 0 ns, 0 ns, 0 | not built | | |
 | phase_noise (stretch) | at most -110 dBc/Hz | not built | | model |
-| swing_spread_pct (goal) | under 20 % | 6.4 % | all | schematic |
+| swing_spread_pct (goal) | under 20 % | 1.2 % | all | extracted core |
 
-The project's own rows, from the same run: VBG buffer phase margin at least 45 deg (75 deg
-running, 80 deg with the fast start, worst corners), IREF pin current in power-down at most
-0.05 uA (0.030 uA at ff_hot), detection amplitude 0.15 to 0.22 V (0.176 to 0.192 V), DET
-falling again below the threshold, the converter toggling from 0.15 V peak, ck4 duty 45 to
-55 % (48.8 to 49.7 %) and the converter's TANK load at most 20 fF (16.8 fF).
+The project's own rows, from the same run, worst corner first: restart after 0.5, 2, 15 and
+300 ns of power-down within 150 ns (118.0 ns at ss_cold), with no early CLK_OUT edge and the
+swing at READY within 5 % of its settled value (0.64 % at ff_hot); converter and detector
+load on TANK at least 10 kohm (17.6 kohm at ff_hot) and the converter's capacitance there at
+most 20 fF (12.9 fF); detection amplitude 0.15 to 0.22 V (0.169 to 0.192 V, and 0.169 to
+0.184 V over ten mismatch samples at tt); the tail units' lowest Vds while running at least
+0.145 V over ten mismatch samples at tt (0.161 V); VBG buffer phase margin at least 45 deg (78
+deg running, 80 deg with the fast start); IREF pin current in power-down at most 0.05 uA
+(0.030 uA); DET falling again below the threshold; the converter toggling from 0.15 V peak;
+ck4 duty 45 to 55 % (48.7 to 49.7 %). The drawn core alone: DRC and LVS clean, 9046 um2 (at
+most 15000) and 0.148 uA in power-down at ff_hot (at most 0.3 uA). Both planted faults were
+caught: C2 sized as C1 in the schematic and layout together (startup_margin) and the pair
+placed by the narrow Metal1 rule (DRC).
 
 ## Use
 
 ```
-make          # builds the sequencer and runs the wake bench at tt, printing its figures
+make          # builds the sequencer and the layout, and runs the wake bench at tt
 make test     # measurement tests, then signoff run on every configuration in signoff/
 ```
 
-One bench at one corner: `make sim BENCH=osc CORNER=ss_cold`. The benches are plain ngspice
+One bench at one corner: `make sim BENCH=osc CORNER=ss_cold`. `make layout` writes the
+core's GDS into `build/layout/`, `make crossings` runs each block's shortest bench at the
+crossings of the ranges (outside CI), and `make plots` redraws the datasheet's pictures. The benches are plain ngspice
 decks in `benches/`, the blocks hand-written subcircuits in `cells/`, the sequencer
 synthesisable SystemVerilog in `rtl/`, and the Python measurements that read the benches' raw
 files in `grebe/`.
