@@ -5,7 +5,7 @@
 * the loop between them with M1's gate load kept; osc_core joins the two.
 
 * pair
-* 240 um each: margin 2.4 at ff_hot on R_eff of about 680 ohm, and the least gate and drain
+* 240 um each: margin 2.5 at ff_hot on R_eff of about 700 ohm, and the least gate and drain
 * capacitance that gives it; L 0.18 um for ro 3.5 kohm (3.1 at 0.13 um; the halo holds the
 * lv NMOS's ro near 4 kohm even at 0.3 um); C2 absorbs M1's gate
 * matched pair, common centroid (ABBA, dummies at both ends); 24 fingers of 10 um, each

@@ -25,7 +25,8 @@ First review
      - high
      - The divider works at C2/C1 of about 0.15 with M1's gate, which feeds back more than
        the planned 0.25. M2's ro is about 3.5 kohm: ro above 20 Rp is out of reach with lv
-       devices, whose halo holds ro near 4 kohm even at L 0.3 um, so R_eff is about 680 ohm.
+       devices, whose halo holds ro near 4 kohm even at L 0.3 um, so R_eff is about 700 ohm
+       (940 ohm, ro2 and the converter's 17.6 kohm or more, in parallel).
        CB is about 14 (Cgs2 + Cgd2), RB1 is sized with bcs resistors, the tail is long.
      - loop bench, ``margin`` (row startup_margin) at every corner
    * - R2
