@@ -12,9 +12,9 @@ RTL := rtl/wake_seq.sv
 COSIM := build/rtl/wake_seq
 NETLIST := build/rtl/wake_seq.spice
 
-.PHONY: all logic layout wake sim plots test pytest signoff crossings clean
+.PHONY: all logic layout model flow sweeps wake sim plots test pytest signoff crossings clean
 
-all: logic wake
+all: logic model wake
 
 logic: $(COSIM) $(NETLIST)
 
@@ -24,6 +24,17 @@ layout: build/layout/osc_loop.gds
 build/layout/osc_loop.gds: layout/osc_loop.py
 	@mkdir -p $(@D)
 	$(KLAYOUT_PYTHON) layout/osc_loop.py
+
+# compile the core's Verilog-A model for ngspice
+model: build/model/grebe_core.osdi
+
+build/model/grebe_core.osdi: model/grebe_core.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
+# the sequencer through the kit's OpenROAD flow, slow and fast corners
+flow:
+	bash flow/run.sh
 
 # compile the sequencer for d_cosim
 $(COSIM): $(RTL) rtl/wake_seq_cosim.sv
@@ -38,22 +49,27 @@ $(NETLIST): $(RTL) rtl/synth.tcl rtl/netlist_spice.py
 
 # one bench at one corner: make sim BENCH=osc CORNER=tt
 wake: BENCH = wake
-wake sim: logic layout
+wake sim: logic layout model
 	signoff sim signoff/grebe_tank.toml $(BENCH) --corner $(CORNER) --samples 0 --out build/sim/$(BENCH)
 
 # datasheet plots from the last sign-off run
+# the model's supply and temperature curves at each corner, from the last sign-off run's fitted cards
+sweeps: model
+	$(PYTHON) -m grebe.sweeps build/signoff/grebe_tank/spec/model doc/model_sweeps.csv
+	$(PYTHON) scripts/plot_sweeps.py doc/model_sweeps.csv doc/model_sweeps.png
+
 plots: layout
 	$(KLAYOUT_PYTHON) scripts/plot_layout.py build/layout/osc_loop.gds doc/osc_loop_layout.png
 	$(PYTHON) scripts/plot_pvt.py build/signoff/grebe_tank doc/freq_swing_pvt.png
 	$(PYTHON) scripts/plot_wake.py build/signoff/grebe_tank/spec/wake/tt/wake.raw doc/wake_tt.png \
 		"Wake bench at tt (extracted core): release, READY, power-down with ck4 high, release again"
 
-test: logic pytest signoff
+test: logic model pytest signoff
 
-pytest:
+pytest: model
 	$(PYTHON) -m pytest -v tests
 
-signoff: logic layout
+signoff: logic layout model
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \

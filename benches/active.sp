@@ -1,8 +1,4 @@
-* grebe-tank active supply current
-
-* Released from power-down at 5 ns with the sequencer as kit cells; the run stops 20 ns
-* after READY rises. The macro's supply current is averaged over 10 ns from 5 ns after
-* READY, with the tank, the detector and the clock path all running.
+* Active supply current
 
 .include cells/grebe_tank.spice
 .include cells/osc_core.spice

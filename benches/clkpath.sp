@@ -1,16 +1,4 @@
-* Clock path: sine2cmos, div4 and clk_gate from a tank sine
-
-* Timeline (ns)
-*   0-15    power-down, no swing: idd in the first power-down
-*   15      release; TANK swings 0.15 V peak
-*   25-44   window at 0.15 V: ck_ok_at_150mv
-*   45-48   swing ramps to 0.40 V
-*   50-78   window at 0.40 V: ck4_ratio, ck4_duty_pct
-*   60      EN rises (after about 25 ck4 cycles)
-*   80-81.6 power-down asserted at the first CK4 high after 80 ns (the divider's
-*           phase differs by corner); EN falls with it; the swing decays over 81-82 ns
-*   83-95   second power-down: ck4_low_in_pd; 87-95 ns: idd_ua
-*   95      second release at 0.40 V, EN stays low: early_edges over both releases
+* Clock path from a tank sine
 
 * supplies, one for each block to split the currents
 vdd vdd 0 {vdd}
@@ -25,22 +13,21 @@ btank tsrc 0 v = {vdd} + v(amp)*sin(2*3.14159265358979*2.5e9*time)
 rtank tsrc TANK 20
 
 * second power-down request
-* latched at the first CK4 high after 80 ns, cleared at 95 ns; the 200 ps RC
+* latched at a CK4 high, as the divider's phase differs by corner; the 200 ps RC
 * drops PD and EN well inside the CK4 high phase, after its CLK_OUT edge
 bpdl pdl_s 0 v = ((time > 80n) && (time < 95n) && ((v(CK4) > 0.8*{vdd}) || (v(pdl) > 0.5*{vdd}))) ? {vdd} : 0
 rpdl pdl_s pdl 1k
 cpdl pdl 0 200f
 
 * power-down
-* PD comes from a kit inverter, as from the bias block; its input is the
-* active-low PD_N with 50 ps edges: low to 15 ns, high, low while requested
+* PD from a kit inverter, as from the bias block; PD_N with 50 ps edges
 bpdn pdn_s 0 v = ((time > 15n) && (v(pdl) < 0.5*{vdd})) ? {vdd} : 0
 rpdn pdn_s pdn_src 1k
 cpdn pdn_src 0 25f
 xpdinv PD pdn_src vdd 0 sg13g2_inv_1
 
 * enable
-* READY through a kit buffer: rises at 60 ns, falls with the power-down request
+* READY through a kit buffer
 ven en_go 0 pwl(0 0 60n 0 60.05n {vdd})
 ben en_s 0 v = ((v(en_go) > 0.5*{vdd}) && (v(pdl) < 0.5*{vdd}) && (time < 95n)) ? {vdd} : 0
 ren en_s en_src 1k
@@ -60,8 +47,7 @@ xclo clo_n CLK_OUT vdd 0 sg13g2_inv_1
 xclo2 CLK_OUT 0 cparasitic c=20f
 
 * TANK load
-* a second converter and a detector, running, at their operating points on one
-* AC-driven node: .ac of their input admittance; vprobe takes the converter's share
+* a second converter and a detector on one AC-driven node; vprobe takes the converter's share
 vac tac 0 dc {vdd} ac 1
 vprobe tac tac_s2c 0
 xs2cac vdd 0 tac_s2c 0 ckac sine2cmos
@@ -76,9 +62,7 @@ xpkac vdd 0 tac idetac 0 vpkac vthac peak_det
 .save v(TANK) v(CK) v(CK4) v(CLK_OUT) v(EN) v(PD) v(vdd) i(vs2c) i(vdiv) i(vgate) i(vac) i(vprobe)
 
 .control
-* at 2.5 GHz, Y = current into TANK per volt
-* tank_load_ff: Im(Y)/(2 pi f) of the converter alone
-* tank_load_kohm: 1/Re(Y) of the converter and the detector together
+* TANK load at 2.5 GHz
 ac lin 1 2.5e9 2.5e9
 let yin = i(vprobe)
 let cl = imag(yin)/(2*pi*2.5e9)
@@ -95,13 +79,13 @@ let nm = n-1
 let tp = time[1,nm]
 let tm = time[0,nm-1]
 
-* rising and falling edges with interpolated times: rX, tX
+* edges (rX, fX) and interpolated times (tX)
 * TANK rising through VDD
 let sp = v(TANK)[1,nm]
 let sm = v(TANK)[0,nm-1]
 let rtank = (sp ge 2*vh)*(sm lt 2*vh)
 let ttank = tm + (2*vh - sm)/(sp - sm + 1e-15)*(tp - tm)
-* CK through 90% rising and 10% falling: a full-swing cycle crosses both
+* CK through 90% rising and 10% falling
 let sp = v(CK)[1,nm]
 let sm = v(CK)[0,nm-1]
 let rckhi = (sp ge 1.8*vh)*(sm lt 1.8*vh)
@@ -117,15 +101,14 @@ let sp = v(CLK_OUT)[1,nm]
 let sm = v(CLK_OUT)[0,nm-1]
 let rclo = (sp ge vh)*(sm lt vh)
 let enlo = v(EN)[1,nm] lt vh
-* EN's fall (once, with the power-down request): an edge up to 0.4 ns after it
-* was launched by CK4 while EN was still high, and is not early
+* an edge up to 0.4 ns after EN's fall was launched while EN was high, and is not early
 let sp = v(EN)[1,nm]
 let sm = v(EN)[0,nm-1]
 let fen = (sp le vh)*(sm gt vh)
 let tfen = vecmax(tp*fen)
 let enlo = enlo*(1 - (tp ge tfen)*(tp le tfen + 0.4n))
 
-* ck_ok_at_150mv: in 25-44 ns, CK crosses 90% up and 10% down once per TANK cycle
+* converter at 0.15 V
 let w = (tp ge 25n)*(tp le 44n)
 let ntank = mean(rtank*w)*nm
 let nhi = mean(rckhi*w)*nm
@@ -133,7 +116,7 @@ let nlo = mean(fcklo*w)*nm
 let ck_ok_at_150mv = (ntank ge 40)*(abs(nhi - ntank) le 1)*(abs(nlo - ntank) le 1)
 echo "ck_ok_at_150mv = $&ck_ok_at_150mv"
 
-* ck4_ratio: mean CK4 period over mean TANK period, first to last rising edge in 50-78 ns
+* ck4 ratio at 0.40 V
 let w = (tp ge 50n)*(tp le 78n)
 let e = rtank*w
 let k = mean(e)*nm
@@ -148,7 +131,7 @@ let pck4 = (r2 - r1)/(k4 - 1)
 if k4 ge 5
   let ck4_ratio = pck4/ptank
   echo "ck4_ratio = $&ck4_ratio"
-* ck4_duty_pct: summed high time over the whole cycles from r1 to r2
+* ck4 duty, whole cycles
   let wr = (tp ge r1 - 1p)*(tp le r2 - 1p)
   let wf = (tp ge r1)*(tp le r2)
   let sr = mean(tck4*rck4*wr)*nm
@@ -159,8 +142,8 @@ else
   echo "ck4 too few edges in the window"
 end
 
-* early_edges: rising CLK_OUT edges while EN is low, whole run (both releases)
-* (the CK4 edge to CLK_OUT is 0.2 ns at tt, 0.33 ns at ss_cold)
+* early edges
+* (CK4 to CLK_OUT is 0.2 ns at tt, 0.33 ns at ss_cold, within the 0.4 ns above)
 let early_edges = mean(rclo*enlo)*nm
 echo "early_edges = $&early_edges"
 let ngated = mean(rclo)*nm
@@ -169,7 +152,7 @@ echo "clk_out edges, all: $&ngated"
 * window averages, trapezoidal on the simulator's own steps
 let dt = tp - tm
 
-* ck4_low_in_pd: CK4 below 10% in both power-downs, from 1 ns after assertion
+* CK4 in both power-downs
 let w1 = (tp ge 1n)*(tp le 15n)
 let w2 = (tp ge 83n)*(tp le 95n)
 let c4 = v(CK4)[1,nm]
@@ -177,14 +160,14 @@ let ck4max1 = vecmax(c4*w1)
 let ck4max2 = vecmax(c4*w2)
 let ck4_low_in_pd = (ck4max1 lt 0.2*vh)*(ck4max2 lt 0.2*vh)
 echo "ck4_low_in_pd = $&ck4_low_in_pd"
-* CK4 when PD rises the second time (bench check: should be high)
+* bench check: CK4 high when PD rises the second time
 let sp = v(PD)[1,nm]
 let sm = v(PD)[0,nm-1]
 let wa = (sp ge vh)*(sm lt vh)*(tp ge 79n)
 let ck4_at_pd = vecmax(c4*wa)
 echo "ck4 at the second power-down (V): $&ck4_at_pd"
 
-* idd_ua: all three blocks, averaged over the second power-down after 5 ns of settling
+* power-down current, all three blocks
 let itot = i(vs2c) + i(vdiv) + i(vgate)
 let ia = (itot[1,nm] + itot[0,nm-1])/2
 let w = (tp ge 87n)*(tp le 95n)
@@ -194,7 +177,7 @@ let w = (tp ge 8n)*(tp le 15n)
 let idd1 = -1e6*mean(ia*dt*w)/mean(dt*w)
 echo "idd in the first power-down (uA): $&idd1"
 
-* active currents at 0.40 V, 50-60 ns, EN low
+* active currents at 0.40 V, EN low
 let w = (tp ge 50n)*(tp le 60n)
 let ia = (i(vs2c)[1,nm] + i(vs2c)[0,nm-1])/2
 let s2c_ma = -1e3*mean(ia*dt*w)/mean(dt*w)

@@ -1,8 +1,4 @@
-grebe-tank drawn core alone in power-down
-* The core (osc_loop, loop closed by the bench) sits in power-down: PD high and FS low
-* through kit inverters, VBG and VTG left to the core's own pull-downs, tank on TANK.
-* idd_ua is the core's supply current, tank included, averaged over the second half of a
-* 200 ns transient.
+* Drawn core alone in power-down
 
 vdd VDD 0 {vdd}
 
@@ -17,7 +13,7 @@ xpdinv PD pdin AUX 0 sg13g2_inv_1
 vfsin fsin 0 dc {vdd}
 xfsinv FS fsin AUX 0 sg13g2_inv_1
 
-* core, M1's gate on the divider node; VBG and VTG are the core's to hold
+* core, loop closed: M1's gate on the divider node; VBG and VTG left to its pull-downs
 xcore VDD 0 TANK fb fb vbg vtg PD FS osc_loop
 
 .save i(vdd)

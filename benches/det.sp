@@ -1,19 +1,4 @@
-* Detector bench: peak_det and comparator on a growing, then falling tank swing
-
-* What is measured and how:
-* - Start in power-down with vpk charged to 0.9 V (.ic); vpk_pd_v is vpk at the end of it.
-* - Release at 10 ns, with FS high to 30 ns. The tank swing A grows 4.5 mV/ns from 15 ns
-*   (0.45 V at 115 ns, 0.5 V at 126 ns, the ff_hot stress peak), holds, then falls to 0.05 V
-*   by 160 ns.
-* - det_amp_v: A (the known envelope) at the first rise of DET through VDD/2.
-* - det_low_after_drop: 1 if DET rose and is below VDD/2 all through 190 to 200 ns (vpk falls
-*   only as fast as the bleed lets it, 8 mV/ns).
-* - vth_v, vrep_v, vpk_v: means over 110 to 115 ns (vpk at A = 0.43 to 0.45 V).
-* - fol_vgs/vgd/vgb_max_v: the follower's peak stress over the run (TANK less vpk, less its
-*   drain, and TANK itself, the bulk at VSS).
-* - Power-down again at 205 ns: det_pd_max_v is the highest DET in both power-down spells,
-*   idd_ua the mean current of both blocks over 5 to 9.5 ns (first spell, from the operating point).
-* - iact_pk_ua, iact_cmp_ua: mean currents of each block over 100 to 115 ns.
+* Peak detector and comparator
 
 .param famp=2.5e9 fck=625e6
 
@@ -28,12 +13,11 @@ venv env 0 pwl(0 0 15n 0 126n 0.5 140n 0.5 160n 0.05 240n 0.05)
 btank tsrc 0 v = {vdd} + v(env)*sin(2*pi*famp*time)
 rtank tsrc tank 100
 
-* power-down: PD high 0-10 ns and from 185 ns, through a kit inverter
+* power-down through a kit inverter
 vpdn pdn 0 pwl(0 0 10n 0 10.1n {vdd} 205n {vdd} 205.1n 0)
 xipd pd pdn vdd 0 sg13g2_inv_1
 
-* fast start: FS high 10-30 ns through a kit inverter, over before the swing nears the
-* detection level (the macro's runs 41 to 54 ns, while the core is held)
+* fast start through a kit inverter, over before the swing nears the detection level
 vfsn fsn 0 pwl(0 {vdd} 10n {vdd} 10.1n 0 30n 0 30.1n {vdd})
 xifs fs fsn vdd 0 sg13g2_inv_1
 
@@ -65,7 +49,7 @@ meas tran t_det_s when v(det)=v(vhalf) rise=1 from=10n
 if t_det_s > 0
   meas tran det_amp_v find v(env) at=t_det_s
 end
-* DET after the drop
+* DET after the drop (vpk falls only as fast as the bleed, 8 mV/ns)
 meas tran det_drop_max_v max v(det) from=190n to=200n
 let det_low_after_drop = 0
 if t_det_s > 0
@@ -94,7 +78,7 @@ meas tran icmp_act avg i(vddcmp) from=100n to=115n
 let iact_pk_ua = -ipk_act*1e6
 let iact_cmp_ua = -icmp_act*1e6
 print iact_pk_ua iact_cmp_ua
-* follower stress
+* follower stress (bulk at VSS)
 let vgs = v(tank) - v(vpk)
 let vgd = v(tank) - v(xpk.hpk)
 meas tran fol_vgs_max_v max vgs

@@ -1,13 +1,4 @@
-grebe-tank core frequency stability over supply and temperature
-* Same circuit as osc.sp (bias, core, detector and converter on the tank), running from its
-* operating point in each run, so the gate bias starts settled; a 0.2 ns current pulse into
-* TANK starts the oscillation, which settles within 10 ns. The process corner is the
-* run's own.
-* Six runs, each written to its own raw file: the corner's own supply and temperature,
-* then 1.2 V 27 C (the reference), then 1.08/1.32 V with -40/105 C, which the deck sets
-* itself. grebe.fstab takes each frequency from the rising crossings of TANK - VDD over
-* the last quarter of the run (22.5-30 ns) and prints dev_pct, the worst
-* |f - f(1.2 V, 27 C)| / f(1.2 V, 27 C) of the other five, in percent.
+* Core frequency over supply and temperature
 
 vdd VDD 0 {vdd}
 

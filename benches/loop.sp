@@ -1,12 +1,4 @@
-grebe-tank core loop gain at the operating point
-* The core (osc_loop) runs at its operating point with bias, tank and the real TANK loads.
-* The loop is opened between the divider node (fb) and M1's gate (g1) with a Tian probe:
-* a 0 V series source vx (fb to g1) and a shunt current source ix into fb, in two .ac runs.
-* Loop gain L (positive-feedback sign, L = 1 at the oscillation threshold), general return ratio:
-*   Lv = v(fb)/v(g1) with vx = 1, ix = 0;  Li = 1 - 1/i(vx) with vx = 0, ix = 1
-*   L = (Lv Li - 1) / (Lv + Li - 2)
-* M1's gate load stays on g1, so the loop keeps it. Prints margin = |L| where the phase of L
-* crosses zero, and f0_ghz = that frequency.
+* Core loop gain at the operating point
 
 vdd VDD 0 {vdd}
 
@@ -33,7 +25,7 @@ xckload ckb ck VDD 0 sg13g2_inv_1
 * TANK route from the core to the converter, the follower and the pin (estimate)
 xw_tank TANK 0 cparasitic c=20f
 
-* loop probe
+* Tian probe, fb to g1
 vx fb g1 dc 0 ac 0
 ix 0 fb dc 0 ac 0
 

@@ -1,10 +1,4 @@
-grebe-tank core oscillation after release from power-down
-* Bias, core, detector and converter on the tank; PD_N rises at 2 ns through a kit inverter.
-* No kick and no .ic: the oscillation must start from the release edge alone.
-* grebe.osc reads osc.raw: swing_v, the mean peak amplitude of TANK about VDD per period, and
-* f_ghz, from the rising crossings of TANK - VDD, both over the last quarter (105-140 ns).
-* Stress on M2 over 105-140 ns: peak Vds (TANK - tail), Vgd (TANK - g2), Vdb (TANK - VSS).
-* Tail headroom over 105-140 ns: the lowest Vds of the tail units (tail - foot).
+* Core oscillation after release
 
 vdd VDD 0 {vdd}
 
@@ -16,7 +10,7 @@ rtank TANK VDD 940
 iref VDD IREF dc 50u
 rref VDD IREF 1meg
 
-* release: inverter input falls at 2 ns with 100 ps edges, so PD_N rises
+* release: PD_N rises at 2 ns with 100 ps edges; no kick, no .ic
 vpdin pdn_in 0 pulse({vdd} 0 2n 100p 100p 1u 2u)
 xpdinv PD_N pdn_in VDD 0 sg13g2_inv_1
 
@@ -36,9 +30,9 @@ xw_tank TANK 0 cparasitic c=20f
 
 .control
 tran 5p 140n 0 10p
-* swing and frequency come from grebe.osc, which reads osc.raw (last quarter of the run)
+* swing and frequency: grebe.osc
 write osc.raw v(vdd) v(tank)
-* M2 stress over 105-140 ns
+* M2 stress
 let t = time
 let w60 = (t ge 105n) & (t le 140n)
 let vds2 = v(TANK) - v(xcore.xloop.tail)
@@ -49,7 +43,7 @@ let vdbmax = vecmax(v(TANK)*w60)
 echo "vds_m2_max_v = $&vdsmax"
 echo "vgd_m2_max_v = $&vgdmax"
 echo "vdb_m2_max_v = $&vdbmax"
-* tail headroom: the tail units' lowest Vds (tail less foot) over 105-140 ns
+* tail headroom
 let vtail = v(xcore.xloop.tail) - v(xcore.xloop.foot)
 let tail_vds_min_v = vecmin(vtail*w60 + 9*(1 - w60))
 echo "tail_vds_min_v = $&tail_vds_min_v"

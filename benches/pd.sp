@@ -1,8 +1,4 @@
-* grebe-tank supply current in power-down
-
-* PD_N held low, the reference source off with its 1 Mohm kept, the sequencer as kit
-* cells in reset. Currents are averaged over the second half of a 400 ns transient,
-* from the macro's own supply (idd_ua) and into the IREF pin (iref_ua).
+* Supply current in power-down
 
 .include cells/grebe_tank.spice
 .include cells/osc_core.spice

@@ -1,12 +1,4 @@
-* grebe-tank restart after short and long power-down pulses
-
-* The supply rises over 2 ns with PD_N held low, and the macro is released at 10 ns. 20 ns
-* after the first READY, once the swing has settled, PD_N falls for 0.5 ns; 3 ns after each
-* later READY it falls again, for 2, 15 and 300 ns. The run stops 2 ns after the fifth READY.
-* grebe.restart reads restart.raw and finds every edge itself: t_ready_ns, the worst from a
-* PD_N rise after a pulse to READY; early_edges, CLK_OUT edges while READY is low; and
-* swing_dev_pct, the worst tank swing at any of the five READYs against the settled swing
-* before the first pulse. It also prints the shortest and longest pulse seen on PD_N.
+* Restart after power-down pulses
 
 .include cells/grebe_tank.spice
 .include cells/osc_core.spice
@@ -23,8 +15,7 @@ iref VDD IREF dc 50u
 rref VDD IREF 1meg
 
 * power-down pulses (bench logic)
-* q1 rises 20 ns after the first READY, and q2 to q4 3 ns after each later READY, as a
-* shift register; pulse k lasts from q_k's rise to that of its copy delayed by the width.
+* shift register q1 to q4: pulse k from q_k's rise to its copy's, delayed by the width
 vhold hold 0 pwl(0 {vdd} 10n {vdd} 10.05n 0)
 asense [hold READY] [hold_d ready_d] stim_in
 aone one_d stim_one

@@ -1,11 +1,4 @@
-grebe-tank VBG buffer loop stability
-* The bias's reference and VBG buffer (bias_ref) drive the real core (osc_core, tank on TANK)
-* at their operating point, with FS held high (fast start: boosted buffer, gate switches on)
-* and held low (running). FS and PD come through kit inverters from DC levels.
-* The loop is opened between the buffer's output (VBG) and its feedback input (vfb) with a
-* Tian probe: 0 V series source vx (VBG to vfb) and a shunt current source ix into VBG, two
-* .ac runs; general return ratio as in loop.sp, then T = -L (negative feedback).
-* Prints pm_fs_deg and pm_run_deg: 180 + phase of T where |T| falls through 1.
+* VBG buffer loop stability
 
 vdd VDD 0 {vdd}
 
@@ -35,12 +28,13 @@ xdet VDD 0 TANK idet pd vpk vth peak_det
 * TANK route from the core to the follower and the pin (estimate)
 xw_tank TANK 0 cparasitic c=20f
 
-* loop probe
+* Tian probe, VBG to vfb
 vx VBG vfb dc 0 ac 0
 ix 0 VBG dc 0 ac 0
 
 .control
 * FS low (running)
+* general return ratio, T = -L for negative feedback
 op
 echo "op: FS $&v(fs) VBG $&v(VBG) vbgr $&v(xref.vbgr) g2 $&v(xcore.xloop.g2)"
 alter vx acmag=1

@@ -1,12 +1,4 @@
-* grebe-tank wake-up with the sequencer in d_cosim
-
-* The supply rises over 2 ns with PD_N held low, and the macro is released at 10 ns.
-* Power-down is asked for 5 ns after READY rises and taken on the next rising ck4 edge,
-* so ck4 is high when it comes; the macro is released again 15 ns later, and the run
-* stops 12 ns after the second READY. grebe.wake reads
-* wake.raw and finds every edge itself: t_ready_ns from each PD_N rise to READY, the
-* output period at READY against the last 10 ns, the tank over CLK_OUT ratio there,
-* CLK_OUT edges while READY is low, and the tank swing at the first DET and at READY.
+* Wake-up with the sequencer in d_cosim
 
 .include cells/grebe_tank.spice
 .include cells/osc_core.spice

@@ -1,8 +1,8 @@
 * Sequencer in d_cosim
 
-* The compiled RTL runs in Icarus. Bridges carry real delays; READY leaves through
-* the kit buffers of the top level, so no bridge drives an analog block.
 .subckt wake_seq VDD VSS CK4 PD DET READY
+* RTL in Icarus; bridges with real delays; READY leaves through the top level's kit
+* buffers, so no bridge drives an analog block
 * d_cosim takes the input vector's bits highest first: det, pd, ck4
 aadc [DET PD CK4] [det_d pd_d ck4_d] seq_in
 aseq [det_d pd_d ck4_d] [ready_d] seq_rtl

@@ -2,15 +2,14 @@
 
 .subckt bias VDD VSS IREF PD_N VTG VBG IDET PD PDB FS
 
-* reference, VBG buffer and detector mirror; the buffer's feedback input (VFB) joins VBG;
-* the buffer's boost runs on fsr, the fast start after release
+* reference, VBG buffer and detector mirror
+* the buffer's feedback input (VFB) joins VBG; its boost runs on fsr, the fast start after release
 xref VDD VSS IREF VTG VBG VBG IDET PD PDB fsr bias_ref
 
 * power-down stretcher
-* PD = NAND(PD_N, sth): high at once when PD_N falls, and for about 10 ns after it rises
-* (13.5 / 9.4 / 7.0 ns at ss_cold / tt / ff_hot), however short the pulse: ct, vpk, both
-* gates and every latch reach their reset states within it; a long power-down is lengthened
-* by the stretch, never more
+* PD = NAND(PD_N, sth): high at once, and 13.5 / 9.4 / 7.0 ns (ss_cold / tt / ff_hot) after PD_N
+* rises, however short the pulse, so ct, vpk, both gates and every latch reach their reset states;
+* a long power-down is lengthened by the stretch, never more
 xmsq_n pdq PD_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xmsq_p pdq PD_N VDD VDD sg13_lv_pmos w=2u l=0.13u
 * st: emptied to under 20 mV by a 0.5 ns pulse at ss_cold, refilled through 15.6 kohm;
@@ -41,13 +40,9 @@ xmpdbi_n PDB PD VSS VSS sg13_lv_nmos w=1u l=0.13u
 xmpdbi_p PDB PD VDD VDD sg13_lv_pmos w=3u l=0.2u
 
 * fast-start timer
-* ct, precharged in power-down, is discharged after release by a fifth of a tail unit
-* (10 uA, a mirror of VTG). FS = NOR(ctb, pdq): high while ct is above the inverter's trip
-* (about VDD/2) and PD_N is high, that is through the stretch, where the gate switches join
-* g2 and FB to VBG and its pull-downs empty them, and for bias start + C (VDD - trip) / 10 uA
-* after release, while the boosted buffer takes VBG and both gates to their value. Low while
-* PD_N is low, so the switches' 80 um of gate do not leak through a long power-down. ct stays
-* at VSS while running, so FS cannot run again before a power-down.
+* FS = NOR(ctb, pdq): high through the stretch, where VBG's pull-down empties g2 and FB, and for
+* bias start + C (VDD - trip) / 10 uA after release; low while PD_N is low, so 80 um of switch
+* gate do not leak; ct stays at VSS while running, so no second fast start before a power-down
 * 0.76 pF: FS 54 / 46 / 41 ns from release at ss_cold / tt / ff_hot, at least 1.2 times the
 * 32 ns that ss_cold needs for VBG and both gates to come within 5 mV of their value
 xcfs ct VSS cap_cmim w=22.5u l=22.5u
@@ -92,39 +87,34 @@ xcw_pdn1 pdn1 VSS cparasitic c=1f
 .ends bias
 
 .subckt bias_ref VDD VSS IREF VTG VBG VFB IDET PD PDB FS
-* VFB, the buffer's feedback input, stands apart from its output VBG so that the vbgbuf
-* bench can open the loop there with the input's load kept; bias joins the two.
+* VFB apart from VBG, so the vbgbuf bench opens the loop there with the input's load; bias joins them
 
 * reference switch
-* NMOS: the pin sits at VTG (0.3 to 0.45 V) while running; three in series, so the stack
-* holds the ff_hot leakage with the pin pulled to VDD by the source's 1 Mohm to 0.03 uA
-* (R5, limit 0.05); L 0.25 um: L 0.13 um leaks least but its higher Vth (halo) puts the
-* pin above 1 V at ss_cold, L 0.5 um leaks 0.07 uA as a pair; pin 0.56 V at ss_cold
+* NMOS: the pin sits at VTG (0.3 to 0.6 V over the corners) while running
+* three in series: 0.03 uA at ff_hot, pin pulled to VDD by the source's 1 Mohm (R5, limit 0.05)
+* L 0.25 um: 0.13 um leaks least but its halo Vth puts the pin above 1 V at ss_cold, 0.5 um leaks
+* 0.07 uA as a pair; pin 0.56 V at ss_cold
 xmsw1 nsw1 PDB IREF VSS sg13_lv_nmos w=10u l=0.25u ng=2
 xmsw2 nsw2 PDB nsw1 VSS sg13_lv_nmos w=10u l=0.25u ng=2
 xmsw3 VTG PDB nsw2 VSS sg13_lv_nmos w=10u l=0.25u ng=2
 
-* cascoded reference diode
-* wide-swing: IREF into the cascode's drain (VTG); the cascode is a replica of the pair at
-* its density and L (2 x 240u/0.18u / 20) with its gate on vbgr, so the reference's Vds
-* (nref) is the core's tail node; bottom: one tail unit (tail/ref = 20)
+* cascoded reference diode, wide-swing
+* cascode: pair replica (2 x 240u/0.18u / 20) on vbgr, so nref stands for the core's tail node
 xmrep VTG vbgr nref VSS sg13_lv_nmos w=24u l=0.18u ng=2
+* one tail unit (tail/ref = 20)
 xmref nref VTG nfr VSS sg13_lv_nmos w=16u l=0.5u ng=1
-* footer: one finger of the core's tail footer (3 um a unit), so the reference sees the
-* tail's footer drop and I_B does not move with it
+* footer: 3 um, a tail unit's share of the core's 60 um footer, so I_B does not move with its drop
 xmfoot_ref nfr PDB VSS VSS sg13_lv_nmos w=3u l=0.13u
 
 * gate bias replica
-* 50 uA into a pair replica (24u/0.18u, same density) on 4.4 kohm: vbgr = Vgs(pair) + 0.22 V,
-* so the tail keeps Vdsat + 50 mV with one side carrying all of I_B; 50 uA charges vbgr
-* within 3 ns of release
+* 50 uA, pair replica (24u/0.18u, same density) on 4.4 kohm: vbgr = Vgs(pair) + 0.22 V, so the
+* tail keeps Vdsat + 50 mV with one side carrying all of I_B; vbgr charged within 3 ns of release
 xmrep2 vbgr vbgr nr2 VSS sg13_lv_nmos w=24u l=0.18u ng=2
 xrr2 nr2 VSS VSS rhigh w=1u l=3.2u b=0
 
 * VBG buffer, input stage
-* current-mirror OTA, one high-impedance node (VBG), so the gate caps on VBG make its
-* dominant pole in both FS states; 5 uA a side standing, 155 uA a side while FS runs; the pair is
-* wide so that its sources stay above the boost devices' Vdsat
+* current-mirror OTA: VBG the one high-impedance node, its gate caps the dominant pole in both FS states
+* pair wide, sources above the boost devices' Vdsat; 5 uA a side standing, 155 uA while FS runs
 xmia na VFB ncm VSS sg13_lv_nmos w=32u l=0.5u ng=4
 xmib nb vbgr ncm VSS sg13_lv_nmos w=32u l=0.5u ng=4
 xmla na na VDD VDD sg13_lv_pmos w=8u l=0.2u ng=2
@@ -152,11 +142,9 @@ xmno VBG nd VSS VSS sg13_lv_nmos w=16u l=0.2u ng=4
 xcvbg VBG VSS cap_cmim w=26u l=26u
 
 * detector current
-* two fifths of a unit (20 uA) into a wide-swing cascoded PMOS mirror, 2:1 out of IDET and
-* 2:5 into the gate bias replica
+* two fifths of a unit (20 uA) into a wide-swing cascoded PMOS mirror: 2:1 to IDET, 2:5 to vbgr
 xmdn pb VTG nfd VSS sg13_lv_nmos w=6.4u l=0.5u
-* footer at the tail's density: in power-down pb is at VDD, and xmdn alone leaked 0.25 uA
-* at ff_hot
+* footer at the tail's density: pb sits at VDD in power-down, and xmdn alone leaks 0.25 uA at ff_hot
 xmfoot_dn nfd PDB VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 * 10 kohm x 20 uA = 0.2 V: Vsd of the mirror devices, under |Vth| so the cascodes saturate
 xrdet pa pb VSS rhigh w=0.5u l=3.6u b=0
@@ -171,8 +159,7 @@ xmp3c vbgr pb pc3 VDD sg13_lv_pmos w=10u l=0.5u ng=5
 * reference, tail gates and VBG at VSS; buffer and detector mirror gates at VDD
 xmpd_vbgr vbgr PD VSS VSS sg13_lv_nmos w=1u l=0.13u
 xmpd_vtg VTG PD VSS VSS sg13_lv_nmos w=1u l=0.13u
-* 16 um: FS is high through the power-down stretch, so VBG's pull-down also empties g2 and
-* FB through the gate switches (about 11 pF), within 6.5 ns at ss_cold
+* 16 um: with FS high through the stretch it also empties g2 and FB (about 11 pF), 6.5 ns at ss_cold
 xmpd_vbg VBG PD VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4
 xmpu_na na PDB VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmpu_nb nb PDB VDD VDD sg13_lv_pmos w=1u l=0.13u

@@ -3,9 +3,7 @@
 .subckt comparator VDD VSS VPK VTH IDET CK4 PD FS DET
 
 * clocks
-* the slave runs on CK4 itself and the master on ck, two stages later, so the slave closes
-* before the master opens; cks = (CK4 or ck) and not PD starts the evaluation two stages after
-* CK4 rises and the precharge four stages after it falls, once the master has closed
+* slave on CK4, master on ck two stages later, so the slave closes before the master opens
 * inverters: minimum size for their 2 to 3 fF loads, as the clock sets the power
 xmckb_n ckb CK4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xmckb_p ckb CK4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
@@ -18,8 +16,9 @@ xmcksb_n1 cksb CK4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xmcksb_n2 cksb ck VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xmcksb_p1 cksb1 ck VDD VDD sg13_lv_pmos w=0.8u l=0.13u
 xmcksb_p2 cksb CK4 cksb1 VDD sg13_lv_pmos w=0.8u l=0.13u
-* cks = NOR(cksb, PD): low (precharge, no current) in power-down; sized for the tail and
-* precharge gates, about 6 fF, in 50 ps at ss_cold
+* cks = (CK4 or ck) and not PD: evaluates two stages after CK4 rises, precharges four after it
+* falls, once the master has closed; low (precharge, no current) in power-down
+* sized for the tail and precharge gates, about 6 fF, in 50 ps at ss_cold
 xmcks_n1 cks cksb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xmcks_n2 cks PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xmcks_p1 cks1 PD VDD VDD sg13_lv_pmos w=1.6u l=0.13u
@@ -31,15 +30,13 @@ xmcks_p2 cks cksb cks1 VDD sg13_lv_pmos w=1.6u l=0.13u
 * pair: WL = 4 um2 a device (2 mV sigma), interdigitated, common centroid; apk follows VPK
 xmpa_pk ath VPK atail VSS sg13_lv_nmos w=8u l=0.5u ng=4
 xmpa_th apk VTH atail VSS sg13_lv_nmos w=8u l=0.5u ng=4
-* tail: two units of the detector's bias diode (8u/2u at 10 uA), 20 uA; off in power-down,
-* where peak_det holds IDET at VSS
+* tail: 20 uA, two units of the detector's 8u/2u diode at 10 uA; off with IDET at VSS in power-down
 xmpa_t1 atail IDET afoot VSS sg13_lv_nmos w=8u l=2u ng=4
 xmpa_t2 atail IDET afoot VSS sg13_lv_nmos w=8u l=2u ng=4
-* footer: the long tail devices leak 0.4 uA at ff_hot with their gates at VSS; L 0.13 um
-* leaks least
+* footer: the long tail devices leak 0.4 uA at ff_hot with their gates at VSS; L 0.13 um leaks least
 xmpa_f afoot pdb VSS VSS sg13_lv_nmos w=2u l=0.13u
-* loads: 20 kohm, 0.2 V drop, so the latch's pair sits near VDD - 0.2 V; the pole (about
-* 25 fF) settles a kick within the 0.8 ns precharge; matched, beside each other
+* loads: 20 kohm, 0.2 V drop: latch pair near VDD - 0.2 V; with about 25 fF a kick settles in the
+* 0.8 ns precharge; matched, beside each other
 xrpa_pk VDD apk VSS rhigh w=0.5u l=7.1u b=0
 xrpa_th VDD ath VSS rhigh w=0.5u l=7.1u b=0
 * kick absorbers: 20 fF each, ten times the latch pair's gate-drain capacitance
@@ -49,8 +46,8 @@ xcpa_th ath VSS cap_cmim w=3.6u l=3.6u
 * strongarm latch
 * tail: 2 um pulls the pair's source down within the first 100 ps of evaluation
 xmtail tail cks VSS VSS sg13_lv_nmos w=2u l=0.13u
-* pair: WL = 0.9 um2, 5.8 mV sigma, divided by the preamplifier's gain; short for speed;
-* interdigitated, common centroid
+* pair: 1.5 x 0.2 um, short for speed; its offset is divided by the preamplifier's gain of
+* about 6; interdigitated, common centroid
 xmin_pk p1 apk tail VSS sg13_lv_nmos w=1.5u l=0.2u
 xmin_th p2 ath tail VSS sg13_lv_nmos w=1.5u l=0.2u
 * cross-coupled pair: 1 um resolves within 450 ps at ss_cold; their offset is divided by the
@@ -87,8 +84,7 @@ xmen_p1 enx PD VDD VDD sg13_lv_pmos w=0.6u l=0.2u
 xmen_p2 en FS enx VDD sg13_lv_pmos w=0.6u l=0.2u
 
 * master latch
-* samples d while ck is high (gates minimum size); an undecided cycle leaves d low, so it
-* reads as no detection;
+* samples d while ck is high (gates minimum size); an undecided cycle leaves d low: no detection
 * mb = NAND(m, en) is the inverted decision, high (no detection) in power-down and until en
 xmtg1_n d ck m VSS sg13_lv_nmos w=0.3u l=0.13u
 xmtg1_p d ckmb m VDD sg13_lv_pmos w=0.3u l=0.13u

@@ -1,8 +1,5 @@
 * grebe-tank macro
 
-* The sequencer wake_seq is defined by the bench: its Yosys netlist of kit cells
-* (build/rtl/wake_seq.spice) or its d_cosim shell (benches/wake_seq_cosim.inc).
-
 .subckt grebe_tank VDD VSS IREF PD_N TANK CLK_OUT READY
 
 * bias and power-down
@@ -20,6 +17,8 @@ xs2c VDD VSS TANK pd ck sine2cmos
 xdiv VDD VSS ck pd ck4 div4
 
 * sequencer
+* defined by the bench: Yosys kit-cell netlist (build/rtl/wake_seq.spice) or d_cosim shell
+* (benches/wake_seq_cosim.inc)
 xseq VDD VSS ck4 pd det ready_q wake_seq
 
 * READY and the gate enable leave the sequencer through kit buffers

@@ -14,8 +14,8 @@ xmhdr_pk hpk PD VDD VDD sg13_lv_pmos w=2u l=0.13u
 xmhdr_rep hrep PD VDD VDD sg13_lv_pmos w=2u l=0.13u
 
 * followers
-* matched pair, beside each other, same orientation; WL = 2 um2 for 2.8 mV sigma each;
-* loads TANK with 7 fF; gate sees TANK's peak, VDD + A, up to 1.82 V at ff_hot (R8)
+* WL = 2 um2 for 2.8 mV sigma each; loads TANK with 7 fF; gate up to VDD + A, 1.82 V at ff_hot (R8)
+* matched pair, beside each other, same orientation
 xmfol hpk TANK VPK VSS sg13_lv_nmos w=4u l=0.5u ng=2
 xmrep hrep VDD vrep VSS sg13_lv_nmos w=4u l=0.5u ng=2
 
@@ -33,15 +33,14 @@ xchold VPK VSS cap_cmim w=14u l=14u
 xmrst VPK PD VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * threshold caps
-* about the hold cap's 0.29 pF on VTH, so the comparator's kickback is nearly common mode;
-* split 1:5 like the divider (compensated divider), so vth follows vrep at release
-* instead of slewing down from VDD; beside xchold
+* about the hold cap's 0.29 pF on VTH, so the comparator's kickback is nearly common mode
+* 1:5 as the divider, so vth follows vrep at release instead of slewing down from VDD; beside xchold
 xcth_t VDD VTH cap_cmim w=5.7u l=5.7u
 xcth_b VTH vrep cap_cmim w=12.6u l=12.6u
 
 * threshold divider
-* vth = vrep + k (VDD - vrep), k = 1/6: twelve equal 17 kohm units, interdigitated with a
-* dummy at each end; 0.2 Mohm in all (1.9 uA, returned by xmbl_div)
+* vth = vrep + k (VDD - vrep), k = 1/6: twelve 17 kohm units, 0.2 Mohm (1.9 uA, returned by xmbl_div)
+* interdigitated, a dummy at each end
 xrt1 VDD t1 VSS rhigh w=0.5u l=5.64u b=0
 xrt2 t1 t2 VSS rhigh w=0.5u l=5.64u b=0
 xrt3 t2 t3 VSS rhigh w=0.5u l=5.64u b=0

@@ -259,6 +259,151 @@ parameters at VGS up to 1.65 V and a drain breakdown BVDSS of at least 2.0 V for
 um device; it states no operating limit for the drain voltage of the lv devices, so no rating
 is claimed here. The swing is held under 0.47 V at ff_hot to bound these figures.
 
+Benches
+-------
+
+Every bench below runs at tt, ss_cold and ff_hot, at the corner's supply and temperature.
+Where the core is in, the external tank (5 nH in parallel with 940 ohm, TANK to VDD) is on
+TANK, and where the bias block is in, 50 uA flows into IREF from a source with 1 Mohm across
+it; det and clkpath drive TANK from a sine source instead. Control inputs come
+through kit inverters or buffers with real edges. The core (osc_loop) is the netlist
+extracted from its layout wherever it is in a bench; every other block is a transistor
+schematic with estimated wire loads, and the sequencer runs either as the kit-cell netlist
+that Yosys makes of ``rtl/wake_seq.sv`` or as that RTL in Icarus through d_cosim. Levels
+and edges are taken at VDD/2 unless the row says otherwise; a swing is half the
+peak-to-peak of TANK about VDD over one period between rising crossings of TANK - VDD.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 35 35
+
+   * - Bench
+     - Circuit
+     - Conditions and stimulus
+     - Measures
+   * - osc
+     - Bias, core (extracted), peak_det and sine2cmos on TANK, the converter's output into
+       a kit inverter, 20 fF of TANK route.
+     - PD_N rises at 2 ns (its inverter driven with 100 ps edges); no kick and no
+       initial condition, so the oscillation starts from the release edge alone. 140 ns,
+       steps of up to 10 ps.
+     - ``grebe.osc`` reads ``osc.raw``: swing_v, the mean swing, and f_ghz, from the mean
+       period of the rising crossings of TANK - VDD, both over the last quarter (105 to
+       140 ns). Over the same window: M2's peak Vds (TANK - tail), Vgd (TANK - g2) and Vdb
+       (TANK), and tail_vds_min_v, the tail units' lowest Vds (tail - foot). The tail row
+       also runs over ten mismatch samples at tt.
+   * - fstab
+     - As osc.
+     - PD_N held high; each run starts from the operating point, so the gate bias is
+       settled, and 1 mA for 0.2 ns into TANK at 0.5 ns (about 0.25 V of swing) starts
+       the oscillation. Six runs of 30 ns at the corner's process and passives: the
+       corner's own supply and temperature, then 1.2 V 27 C (the reference), 1.08 V at
+       -40 and 105 C, and 1.32 V at -40 and 105 C, which the deck sets itself.
+     - ``grebe.fstab`` takes each frequency from the rising crossings of TANK - VDD over
+       the last quarter of its run (22.5 to 30 ns) and prints dev_pct, the worst
+       \|f - f(1.2 V, 27 C)\| / f(1.2 V, 27 C) of the other five runs, in percent, and
+       each frequency.
+   * - loop
+     - As osc, with the core's loop opened between the divider node (fb) and M1's gate
+       (g1); M1's gate load stays on g1.
+     - PD_N held high; operating point, then two .ac runs from 1 to 4 GHz (1201 points)
+       with a Tian probe: a 0 V source vx in series from fb to g1 and a current source ix
+       into fb.
+     - Loop gain by the general return ratio, with the positive-feedback sign (L = 1 at
+       the oscillation threshold): Lv = v(fb)/v(g1) with vx = 1, ix = 0; Li = 1 - 1/i(vx)
+       with vx = 0, ix = 1; L = (Lv Li - 1)/(Lv + Li - 2). margin is L where its phase
+       crosses zero (Im L changes sign with Re L > 0, interpolated), f0_ghz that
+       frequency.
+   * - vbgbuf
+     - The bias block's reference, VBG buffer and detector mirror (bias_ref) driving the
+       core (extracted) on the tank; peak_det as the load on IDET; 20 fF of TANK route.
+     - PD low; FS held low (running), then high (fast start: boosted buffer, gate
+       switches on), set at DC through a kit inverter. The loop is opened between the
+       buffer's output (VBG) and its feedback input (vfb): a 0 V source vx from VBG to
+       vfb and a current source ix into VBG, two .ac runs each from 10 kHz to 10 GHz.
+     - Return ratio as in loop, T = -L for the negative feedback; pm_run_deg and
+       pm_fs_deg are 180 degrees plus the phase of T where \|T\| falls through 1. Also
+       prints the DC loop gain and the unity-gain frequency.
+   * - wake
+     - The whole macro, grebe_tank; core extracted, sequencer in d_cosim. CLK_OUT and
+       READY each drive a kit inverter and 20 fF.
+     - VDD rises from 0 over 2 ns with PD_N held low; release at 10 ns. Power-down is
+       asked for 5 ns after READY and taken at the next rising ck4 edge, so ck4 is high
+       when it comes; release again 15 ns later. The run stops 12 ns after the second
+       READY (450 ns at most); steps of up to 50 ps.
+     - ``grebe.wake`` reads ``wake.raw``: t_ready_ns, the worst PD_N rise to READY rise;
+       period_err_pct, the first whole CLK_OUT period after READY against the mean over
+       the last 10 ns; ratio, CLK_OUT over tank period over the last 10 ns; early_edges,
+       CLK_OUT rising edges while READY is low over the whole run; the tank swing at the
+       first DET rise and at READY (the last whole period before each); gate_settle_ns,
+       from release until g2, averaged over a tank period, stays within 5 mV of its value
+       at READY; and the
+       shortest CLK_OUT pulse that power-down cuts, against a whole one. It fails where
+       DET rose at a swing below 0.12 V or power-down came while ck4 was low.
+   * - restart
+     - As wake.
+     - VDD rises over 2 ns with PD_N held low; release at 10 ns. PD_N falls for 0.5 ns
+       20 ns after the first READY, once the swing has settled, then for 2, 15 and 300 ns,
+       each 3 ns after the READY that follows the pulse before. The run stops 2 ns after
+       the fifth READY (1.2 us at most); steps of up to 0.1 ns.
+     - ``grebe.restart`` reads ``restart.raw``: t_ready_ns, the worst PD_N rise to READY
+       after the four pulses; early_edges, CLK_OUT rising edges while READY is low;
+       swing_dev_pct, the worst swing at any of the five READYs against the settled swing
+       (the mean over the 5 ns before the first pulse). Also prints the settled swing and
+       the shortest and longest pulse seen on PD_N.
+   * - det
+     - peak_det and comparator alone (schematics), each on its own supply; DET drives a
+       kit inverter.
+     - TANK: a 2.5 GHz sine about VDD through 100 ohm, its amplitude A 0 to 15 ns, then
+       rising 4.5 mV/ns (0.45 V at 115 ns, 0.5 V at 126 ns, the stress peak at ff_hot),
+       held to 140 ns and falling to 0.05 V by 160 ns. PD high 0 to 10 ns and from 205 ns;
+       FS high 10 to 30 ns, over before the swing nears the detection level (the macro's
+       fast start runs 41 to 54 ns while the core is held); IDET 10 uA with 1 Mohm across,
+       off in power-down; CK4 625 MHz through a kit NOR that holds it low in power-down.
+       vpk starts at 0.9 V. 225 ns.
+     - det_amp_v: A at the first rise of DET after release (also over ten mismatch samples
+       at tt). det_low_after_drop: 1 if DET rose and stays below VDD/2 over 190 to 200 ns
+       (vpk falls only as fast as the bleed, 8 mV/ns). vth_v, vrep_v, vpk_v: means over
+       110 to 115 ns (A = 0.43 to 0.45 V); vpk_pd_v at 9.9 ns. det_pd_max_v: the highest
+       DET over 0 to 10 ns and 207 to 225 ns. idd_ua: both blocks over 5 to 9.5 ns;
+       iact_pk_ua, iact_cmp_ua: each block over 100 to 115 ns. The follower's peak Vgs
+       (TANK - vpk), Vgd (TANK less its drain) and Vgb (TANK, bulk at VSS) over the run.
+   * - clkpath
+     - sine2cmos, div4 and clk_gate (schematics), each on its own supply; 30 fF on CK4
+       for the comparator and the sequencer; CLK_OUT drives a kit inverter and 20 fF. For
+       the TANK load, a second converter (into a kit inverter) and a peak_det, running,
+       share one AC-driven node.
+     - TANK: a 2.5 GHz sine about VDD through 20 ohm: none to 15 ns, 0.15 V peak to 45 ns,
+       0.40 V from 48 to 81 ns, none from 82 to 95 ns, 0.40 V again from 95 ns. PD (from
+       a kit inverter, 50 ps edges) high to 15 ns, and again from the first CK4 high after
+       80 ns, as the divider's phase differs by corner, to 95 ns. EN (a kit buffer) rises
+       at 60 ns, falls with the second power-down and stays low. .ac at 2.5 GHz, then
+       110 ns.
+     - tank_load_ff: Im(Y)/(2 pi f) of the converter alone, and tank_load_kohm: 1/Re(Y) of
+       the converter and detector together, Y the current into TANK per volt.
+       ck_ok_at_150mv: 1 if over 25 to 44 ns CK crosses 90 % rising and 10 % falling once
+       per TANK cycle (within one, at least 40 cycles). ck4_ratio: mean CK4 period over
+       mean TANK period, first to last rising edge in 50 to 78 ns; ck4_duty_pct: summed
+       high time over the whole CK4 cycles there.
+       early_edges: CLK_OUT rising while EN is low, both releases (an edge up to 0.4 ns
+       after EN's fall was launched while EN was high and does not count). ck4_low_in_pd: CK4 below 10 % of VDD over 1 to
+       15 ns and 83 to 95 ns. idd_ua: the three blocks over 87 to 95 ns; also the first
+       power-down's current and the converter's and divider's currents over 50 to 60 ns.
+   * - pd
+     - As wake, with the sequencer as kit cells.
+     - PD_N held low; the reference source off with its 1 Mohm kept. 400 ns.
+     - idd_ua from the macro's supply and iref_ua into the IREF pin, both averaged over
+       200 to 400 ns.
+   * - active
+     - As pd.
+     - Release at 5 ns; the run stops 20 ns after READY (250 ns at most).
+     - idd_ma: the macro's supply current averaged over 10 ns from 5 ns after READY, with
+       the tank, the detector and the clock path running.
+   * - core_pd
+     - The core alone (extracted, ``signoff/osc_loop.toml``), its loop closed by the bench.
+     - PD high and FS low; VBG and VTG left to the core's own pull-downs. 200 ns.
+     - idd_ua: the core's supply current, tank included, averaged over 100 to 200 ns.
+
 Not yet characterised
 ---------------------
 

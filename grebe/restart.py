@@ -70,6 +70,8 @@ def figures(record):
         "settled_swing_v": settled,
         "pulse_min_ns": worst(releases[1:] - downs, highest=False) * 1e9,
         "pulse_max_ns": worst(releases[1:] - downs) * 1e9,
+        # the wake-up after each pulse, in the order of the pulses
+        **{f"t_ready_pulse{index}_ns": value * 1e9 for index, value in enumerate(wake, start=1)},
     }
 
 

@@ -35,6 +35,14 @@ def test_known_record(tmp_path):
     assert values["pulse_max_ns"] == pytest.approx(300, abs=0.02)
 
 
+def test_wake_after_each_pulse_in_order(tmp_path):
+    spec = copy.deepcopy(case("restart_four_pulses"))
+    for entry, after in zip(spec["releases"][1:], [91e-9, 62e-9, 75e-9, 68e-9]):
+        entry["ready_after_s"] = after
+    values = measure(tmp_path, spec)
+    assert [values[f"t_ready_pulse{k}_ns"] for k in (1, 2, 3, 4)] == pytest.approx([91, 62, 75, 68], abs=0.05)
+
+
 def test_wake_is_timed_from_the_rise_of_pd_n(tmp_path):
     # the slowest wake follows the 300 ns pulse; timed from PD_N's fall it would read 368 ns
     spec = copy.deepcopy(case("restart_four_pulses"))
