@@ -100,6 +100,8 @@ let tck4 = tm + (vh - sm)/(sp - sm + 1e-15)*(tp - tm)
 let sp = v(CLK_OUT)[1,nm]
 let sm = v(CLK_OUT)[0,nm-1]
 let rclo = (sp ge vh)*(sm lt vh)
+let fclo = (sp le vh)*(sm gt vh)
+let tclo = tm + (vh - sm)/(sp - sm + 1e-15)*(tp - tm)
 let enlo = v(EN)[1,nm] lt vh
 * an edge up to 0.4 ns after EN's fall was launched while EN was high, and is not early
 let sp = v(EN)[1,nm]
@@ -140,6 +142,23 @@ if k4 ge 5
   echo "ck4_duty_pct = $&ck4_duty_pct"
 else
   echo "ck4 too few edges in the window"
+end
+
+* CLK_OUT duty, whole cycles while EN is high
+let w = (tp ge 62n)*(tp le 78n)
+let e = rclo*w
+let kc = mean(e)*nm
+if kc ge 5
+  let c1 = vecmin(tclo*e + (1 - e))
+  let c2 = vecmax(tclo*e)
+  let wr = (tp ge c1 - 1p)*(tp le c2 - 1p)
+  let wf = (tp ge c1)*(tp le c2)
+  let sr = mean(tclo*rclo*wr)*nm
+  let sf = mean(tclo*fclo*wf)*nm
+  let clk_out_duty_pct = 100*(sf - sr)/(c2 - c1)
+  echo "clk_out_duty_pct = $&clk_out_duty_pct"
+else
+  echo "clk_out too few edges in the window"
 end
 
 * early edges
