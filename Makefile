@@ -21,9 +21,11 @@ logic: $(COSIM) $(NETLIST)
 # draw the core
 layout: build/layout/osc_loop.gds
 
+# The kit's PCell library writes its preprocessed modules into the temporary folder and
+# deletes them; a folder of this build's own keeps two builds from deleting each other's.
 build/layout/osc_loop.gds: layout/osc_loop.py
-	@mkdir -p $(@D)
-	$(KLAYOUT_PYTHON) layout/osc_loop.py
+	@mkdir -p $(@D)/tmp
+	TMPDIR=$(CURDIR)/$(@D)/tmp $(KLAYOUT_PYTHON) layout/osc_loop.py
 
 # compile the core's Verilog-A model for ngspice
 model: build/model/grebe_core.osdi

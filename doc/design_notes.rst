@@ -338,3 +338,57 @@ At ff_lowv and ss_bcs the tail units leave saturation for part of each cycle (th
 0.12 V in the slow process at -40 C and 0.18 V in the fast one at 105 C, from the schematic's
 operating point); the swing still lands at 0.43 and 0.45 V there.
 
+Model, noise, sequencer bench and flow
+--------------------------------------
+
+The core read a third of its conductance in the first driven run
+   The driven run started TANK's sine at its crest, so the operating point held TANK at VDD
+   plus the drive and the divider node at VBG. Once TANK's mean fell back to VDD, the divider
+   node sat low by the divider's share of the drive and crept back through RB1 (about
+   260 ns), far longer than the 8 ns run: at tt the extracted core gave -0.73 mS at 0.3 V
+   where the settled core gives -1.76 mS. The drive now starts at zero phase, from the
+   operating point at VDD.
+
+The paper's DC term does not hold at 2.5 GHz
+   Eq. 13 gives I_B/2 into TANK at every amplitude, but the driven core at tt takes 0.48 mA at
+   0.15 V of drive and 0.23 mA at 0.6 V: M1 pulls the tail node up at its crests (0.22 to
+   0.33 V) and the tail's capacitance holds it there, so M1 carries more of I_B on average.
+   The amplitude depends on the fundamental alone, so the model keeps eq. 13; the datasheet
+   names the difference among the model's limits.
+
+Hand-run decks found no PSP model
+   Decks run by hand stopped on the kit's MOS models. signoff loads the OSDI models through
+   SPICE_USERINIT_DIR, which command benches inherit; a deck run outside signoff needs it set,
+   as an absolute path, since the decks run in their own folders.
+
+The noise bench took blocks that signoff did not supply
+   With only the core listed in the bench's cells, $SIGNOFF_NETLIST held the extracted core
+   alone, and the bias, detector, converter and kit inverter had to come from elsewhere. The
+   model and noise benches now list every block they use, so signoff supplies and labels them,
+   and the noise bench fails when one is missing.
+
+An unreset count passed the RTL reset test
+   With the count's reset removed, the RTL reset test still read no unknown, because an
+   unknown condition in an if takes the else branch. The netlist of kit cells showed 11 807
+   unknowns and READY never rose. The reset test runs on the synthesised netlist too.
+
+Icarus 13 in the sequencer bench
+   vvp crashed when a queue was passed as a task argument, foreach over another module's
+   queue did not compile, and functions take no inout arguments. The bench assigns queues
+   across the hierarchy and keeps its random seed as a module variable.
+
+The stock power grid does not fit the sequencer
+   The flow's grid stopped with PDN-0185: a 46 um core is narrower than its 75.6 um TopMetal1
+   straps and ring. flow/pdn.tcl draws Metal1 rails and 2.2 um TopMetal1 straps at 15 um
+   pitch with no ring, for the macro's grid to meet.
+
+Fill cells placed after the router's check
+   This version of the flow places fill cells after detailed route, so its DRC never sees
+   them. flow/fill.tcl places fill_1 and fill_2 before detailed routing and FILL_CELLS is
+   empty.
+
+Asynchronous inputs bound by the wrong budget
+   With -reference_pin, -ignore_clock_latency kept the reference register's 0.31 ns of tree
+   latency in det's and pd's arrival, and their first bounds (0.8 and 1.0 ns) set the worst
+   setup slack (0.081 ns). Both are bounded by one ck4 cycle; seven pd recovery endpoints at
+   -0.075 ns were repaired after the tree by repair_timing (two buffers, two upsized cells).

@@ -14,7 +14,7 @@ CELLS = [KIT / "verilog/sg13g2_stdcell.v", KIT / "verilog/sg13g2_udp.v"]
 RTL = [ROOT / "rtl/wake_seq.sv"]
 BENCH = [ROOT / "rtl/tb/analog_model.sv", ROOT / "rtl/tb/wake_seq_tb.sv"]
 RESET = [ROOT / "rtl/tb/wake_seq_reset_tb.sv"]
-RUN_DIR = ROOT / "build/work/seq/run"
+RUN_DIR = ROOT / "build/seq"
 
 
 class SeqError(Exception):

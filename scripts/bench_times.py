@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
-"""Print the run time of every ngspice run under a sign-off output folder.
+"""Print the run time of every bench run under a sign-off output folder."""
 
-Each run is one ngspice process on one thread; its time is taken from the moment signoff
-wrote its command line to the last write of its log, so it is wall time, which is the
-CPU time of the run where the machine had a core for each run.
-"""
+# Each deck run is one ngspice process on one thread, and each command bench runs its
+# simulations one after another (the flow on two threads). A run's time is taken from the
+# moment signoff wrote its command line to the last write of its log: wall time, which is the
+# CPU time of the run where the machine had a core for each run.
 
 import sys
 from pathlib import Path
@@ -12,15 +12,15 @@ from pathlib import Path
 
 def main():
     top = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff")
-    logs = sorted(top.glob("**/spec/*/*/run.log"))
+    logs = sorted(list(top.glob("**/spec/*/*/run.log")) + list(top.glob("**/spec/*/*/command.log")))
     if not logs:
         print(f"bench_times: no run logs under {top}")
         return 1
     benches = {}
     for log in logs:
-        started = log.with_name("run.log.cmd")
+        started = log.with_name(log.name + ".cmd")
         if not started.exists():
-            print(f"bench_times: {log} has no run.log.cmd")
+            print(f"bench_times: {log} has no {started.name}")
             return 1
         seconds = log.stat().st_mtime - started.stat().st_mtime
         print(f"{seconds:8.1f} s  {log.parent.relative_to(top)}")
