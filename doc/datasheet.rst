@@ -13,8 +13,11 @@ The oscillator core (osc_loop) is drawn, and every bench simulates its extracted
 transistor schematics with estimated wire loads, and the sequencer runs in d_cosim or as kit
 cells. The sign-off therefore labels every figure of a whole-circuit bench "schematic" even
 where, as for the swing, the frequency and the loop gain, the core in it is extracted; the
-column "Core" below says which core a figure comes from. Every figure is from the run of
-``signoff run`` inside ``.ci/run`` on commit bb634dc (the run named in the README's table).
+column "Source" below says which netlist a figure comes from: "extracted core" (the drawn
+core extracted, the other blocks schematic), "schematic" (no core in the bench), "model"
+(the Verilog-A core model), or the sequencer's RTL, netlist or routed layout. Unless a
+figure says otherwise, it is from the run of ``signoff run`` inside ``.ci/run`` on commit
+86112d3 (the run named in the README's table).
 
 Operating conditions
 --------------------
@@ -48,10 +51,17 @@ same supply. CLK_OUT drives a kit inverter and 20 fF in the benches.
 Power-up, power-down and restart
 --------------------------------
 
-PD_N is the macro's only reset. Hold PD_N low while VDD rises and until it has reached
-1.08 V. In power-down the IREF pin is opened, every bias node is pulled to a rail, the
-detector's hold capacitor is discharged and the divider holds ck4 low, so the clock gate
-takes READY = 0 before the next release.
+PD_N is the macro's only reset. Hold PD_N low while VDD rises and until it has reached 1.08 V.
+The macro has no power-on reset of its own: the sequencer's flops start in an unknown state,
+and a PD_N that rises with the supply can leave READY high while the tank is still starting.
+The system around the macro normally has a power-on reset for its own logic; take PD_N from it,
+or from any gate that holds it low until the supply is in range. A power-on reset inside the
+macro would repeat that circuit, draw current in power-down against the 2 uA budget, and still
+need a supply threshold that tracks 1.08 V over process.
+
+In power-down the IREF pin is opened, every bias node is pulled to a rail, the detector's hold
+capacitor is discharged and the divider holds ck4 low, so the clock gate takes READY = 0 before
+the next release.
 
 An internal power-down lasts at least 7 to 13.5 ns after PD_N rises (9.4 ns at tt),
 however short the low pulse on PD_N was, so that every node reaches its reset state. After
@@ -59,11 +69,40 @@ release the fast start holds the core's gates at their bias for 41 to 54 ns, the
 grows and the detector and the sequencer follow; these two widths come from the bias
 block's own runs in ``doc/design_notes.rst``. A power-down of any length can come at any
 time: the restart bench releases the running macro after pulses of 0.5, 2, 15 and 300 ns,
-and each release wakes as the first one did (table below).
+and each release wakes as the first one did.
+
+.. list-table:: Wake-up, PD_N rise to READY rise (wake and restart benches, extracted core)
+   :header-rows: 1
+
+   * - Power-down before the release
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Supply ramp, PD_N held low (wake)
+     - 102.3 ns
+     - 119.2 ns
+     - 91.3 ns
+   * - 0.5 ns while running (restart)
+     - 101.4 ns
+     - 117.7 ns
+     - 89.4 ns
+   * - 2 ns while running (restart)
+     - 101.4 ns
+     - 117.9 ns
+     - 89.5 ns
+   * - 15 ns while running (restart)
+     - 101.5 ns
+     - 118.0 ns
+     - 89.7 ns
+   * - 300 ns while running (restart)
+     - 101.7 ns
+     - 117.6 ns
+     - 89.8 ns
 
 Power-down cuts CLK_OUT's last high pulse short when it comes while ck4 is high. The wake
 bench gives the shortest such pulse as 0.55, 0.71 and 0.40 ns at tt, ss_cold and ff_hot,
-against 0.75 ns for a whole pulse.
+against 0.75 ns for a whole pulse (extracted core). If logic that CLK_OUT clocks cannot take
+a 0.40 ns pulse, stop using the clock before you lower PD_N.
 
 Characteristics
 ---------------
@@ -76,133 +115,157 @@ Characteristics
      - ss_cold
      - ff_hot
      - Limit
-     - Core
+     - Source
    * - Tank swing, peak (osc)
      - 0.435 V
      - 0.436 V
      - 0.441 V
      - 0.30 to 0.50 V
-     - extracted
+     - extracted core
    * - Tank frequency (osc)
      - 2.4999 GHz
      - 2.441 GHz
      - 2.560 GHz
      - 2.425 to 2.575 GHz at tt
-     - extracted
+     - extracted core
    * - Frequency drift over 1.08 to 1.32 V and -40 to 105 C (fstab)
      - 0.57 %
      - 0.50 %
      - 0.63 %
      - 1 %
-     - extracted
+     - extracted core
    * - Start-up loop gain at its zero-phase frequency (loop)
      - 2.91 at 2.505 GHz
      - 3.34 at 2.441 GHz
      - 2.49 at 2.566 GHz
      - at least 2
-     - extracted
+     - extracted core
    * - Lowest Vds of the tail units while running (osc)
      - 0.165 V
      - 0.182 V
      - 0.136 V
      - 0.145 V over the tt mismatch samples
-     - extracted
+     - extracted core
    * - Wake-up, PD_N release to READY (wake)
      - 102.3 ns
      - 119.2 ns
      - 91.3 ns
      - 150 ns
-     - extracted
+     - extracted core
    * - Output period at READY against its final value (wake)
      - 0.012 %
      - 0.017 %
      - 0.011 %
      - 1 %
-     - extracted
+     - extracted core
    * - Tank over CLK_OUT frequency (wake)
      - 4.0000
      - 4.0000
      - 4.0000
      - 3.98 to 4.02
-     - extracted
+     - extracted core
    * - CLK_OUT edges while READY is low (wake)
      - 0
      - 0
      - 0
      - 0
-     - extracted
+     - extracted core
    * - Worst wake-up after 0.5, 2, 15 and 300 ns of power-down (restart)
      - 101.7 ns
      - 118.0 ns
      - 89.8 ns
      - 150 ns
-     - extracted
+     - extracted core
    * - CLK_OUT edges while READY is low, four restarts (restart)
      - 0
      - 0
      - 0
      - 0
-     - extracted
+     - extracted core
    * - Swing at each READY against the settled 0.44 V (restart)
      - 0.34 %
      - 0.19 %
      - 0.64 %
      - 5 %
-     - extracted
+     - extracted core
    * - Supply current in power-down, IREF source off (pd)
      - 
      - 
      - 1.16 uA
      - 2 uA at ff_hot
-     - extracted
+     - extracted core
    * - IREF pin current in power-down (pd)
      - 
      - 
      - 0.030 uA
      - 0.05 uA
-     - extracted
+     - extracted core
    * - Active supply current, READY high (active)
      - 1.91 mA
      - 
      - 
      - 4 mA at tt
-     - extracted
+     - extracted core
    * - Tank amplitude at the detector's first decision (det)
      - 0.176 V
      - 0.192 V
      - 0.169 V
      - 0.15 to 0.22 V
-     - none
+     - schematic
    * - Converter and detector load on TANK, 1/Re(Y) (clkpath)
      - 20.1 kohm
      - 22.3 kohm
      - 17.6 kohm
      - at least 10 kohm
-     - none
+     - schematic
    * - Converter capacitance on TANK (clkpath)
      - 12.5 fF
      - 12.9 fF
      - 12.2 fF
      - 20 fF
-     - none
+     - schematic
    * - ck4 duty cycle (clkpath)
      - 49.1 %
      - 48.7 %
      - 49.7 %
      - 45 to 55 %
-     - none
+     - schematic
+   * - CLK_OUT duty cycle while READY is high (clkpath)
+     - 47.4 %
+     - 45.7 %
+     - 48.4 %
+     - 45 to 55 %
+     - schematic
    * - VBG buffer phase margin, running / fast start (vbgbuf)
      - 79 / 83 deg
      - 78 / 94 deg
      - 84 / 80 deg
      - 45 deg
-     - extracted
+     - extracted core
+   * - Tank swing of the core model (model)
+     - 0.448 V
+     - 0.445 V
+     - 0.454 V
+     - 0.30 to 0.50 V
+     - model
+   * - Model swing against the extracted core's, same corner (model)
+     - 2.9 %
+     - 2.2 %
+     - 3.1 %
+     - 10 %
+     - model and extracted core
+   * - Phase noise at 1 MHz offset, an estimate (noise)
+     - -112.2 dBc/Hz
+     - 
+     - 
+     - -110 dBc/Hz, a stretch target
+     - .noise on the extracted core and the model
    * - Supply current of the core alone in power-down (core_pd)
      - 0.002 uA
      - 0.0001 uA
      - 0.148 uA
      - 0.3 uA
-     - extracted
+     - extracted core
 
 Over ten fixed-seed mismatch samples at tt the swing lies between 0.428 and 0.443 V, the tail
 units' lowest Vds while running between 0.161 and 0.183 V, and the tank amplitude at the
@@ -223,6 +286,18 @@ At tt the tank moves by 76 MHz/V with the supply at -40 C and by 68 MHz/V at 105
 -40 to 105 C), from the fstab bench's five points. The swing stays between 0.42 and 0.45 V
 over the same points at every process corner.
 
+.. figure:: model_sweeps.png
+
+   The core model over 1.08 to 1.32 V at -40, 47 and 105 C for each process corner, from
+   ``make sweeps`` on the cards that the model bench fitted in the run named above.
+
+The model carries the supply and temperature sweeps through its fitted C(V, T) and its other
+parameters' quadratics, but it reads the drift low: about 57 MHz/V of pushing and -15 ppm/C
+at tt, against 68 to 76 MHz/V and -20 to -25 ppm/C on the extracted core. Take pushing and
+the temperature coefficient from the fstab figures above; use the model's curves for the
+swing, which stays within 0.436 to 0.455 V over every point of every corner, and for the
+shape of the drift.
+
 Each block's shortest bench also ran once at the crossings that the ranges allow (ff at
 1.08 V and 105 C, ss with bcs passives, ff with wcs passives), outside the sign-off; every
 row that those benches feed was met there, and ``doc/design_notes.rst`` lists the figures.
@@ -231,6 +306,179 @@ row that those benches feed was met there, and ``doc/design_notes.rst`` lists th
 
    The wake bench at tt: release at 10 ns, the fast start, READY, power-down taken while
    ck4 is high, and a second release.
+
+Core model
+----------
+
+``model/grebe_core.va`` is a Verilog-A model of the running core as TANK sees it, for runs too
+long for the transistors (long spectra, sweeps, system simulations). Build it with ``make
+model`` (OpenVAF), load ``build/model/grebe_core.osdi`` into ngspice with its ``osdi``
+command, and place it as ``N1 VDD VSS TANK core`` with the external tank between TANK and VDD,
+as on the macro. The model bench writes each corner's fitted card, ``grebe_core.mod``, into
+its run folder (``build/signoff/grebe_tank/spec/model/CORNER/``). The model sits at its
+operating point until something kicks the tank: give it a short current pulse or an initial
+condition. It holds the running core only: power-down, the fast start, the detector and the
+clock path are not in it.
+
+Its tank current follows "Describing Function Analysis of an LC Oscillator Structure"
+(Mocanu, Puscasu, Bonteanu, Goras), section 2. M2's drain current, normalised to the tail
+current I_B, is eq. 10,
+
+   I_d2 / I_B = 1/2 - (v_in / sqrt(2)) sqrt(1 - v_in^2 / 2) for -1 <= v_in <= 1, 1 below, 0 above,
+
+with v_in = v_i / v_max and v_max = sqrt(2 I_B / (k' W/L)). M1's gate sees v_i = k_div v,
+v the tank voltage about VDD. The model takes the amplitude V_out from v and its quadrature,
+V_out^2 = v^2 + (dv/dt / w_0)^2 with w_0 = 1 / sqrt(L C_tank), and a = k_div V_out / v_max.
+Over half a cycle the current is 0 up to the conduction angle theta_off = acos(1/a), eq. 10
+up to theta_on = pi - theta_off, and 1 beyond; its DC and fundamental terms (eqs. 13 and 14)
+are integrated by Simpson's rule over the middle part. Eq. 10's form is used throughout: eqs.
+11 and 12 print a cos(theta)/2 where eq. 10 gives v_in/sqrt(2), which would step the current
+by 0.146 I_B at the conduction edges. The model drives I_B (I_dc + I_1 v / V_out) from TANK to
+VSS (I_1 is negative: the core gives energy to the tank), I_B (1 - I_dc) from VDD to VSS for
+M1, and between TANK and VDD the conductance g_ds2 + G_RB1 + G_loads and the capacitance
+C_tank. With the tank's 1/Rp beside them the swing settles where
+
+   I_B \|I_1(a)\| = (1/Rp + g_ds2 + G_loads + G_RB1) V_out.
+
+The paper leaves out the output resistance. Here g_ds2 in large signal is about 0.3 mS
+(3.3 kohm), and leaving it out would read the swing 28 % high at tt (0.571 V instead of
+0.448 V, from the same fitted parameters).
+
+Every parameter comes from block simulations of the same corner that the model bench runs
+through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, never from the free-running run that it is
+compared with (``grebe/model.py``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Block simulation
+   * - I_B, v_max (so k'W/L), M1's offset
+     - DC sweep of the extracted pair: TANK held at VDD, M1's gate at VBG + v_i from -0.6 to
+       0.6 V, the bias block running; eq. 10 fitted by least squares (the fit fails above
+       5 % rms misfit)
+   * - G_RB1 = k_div^2 / RB1
+     - the same sweep's current into M1's gate
+   * - k_div, g_ds2 in large signal, the core's share of C_tank
+     - the extracted core (loop closed, its own divider on M1's gate) driven at TANK by a
+       2.5 GHz sine of 0.4 and 0.5 V: the fundamental of the current into TANK gives the
+       core's conductance and capacitance; g_ds2 is the conductance that the pair's
+       describing function and G_RB1 leave, taken at the amplitude that the model then gives
+   * - G_loads and the loads' share of C_tank
+     - AC admittance at 2.5 GHz of the detector, the converter with its load and the 20 fF
+       TANK route, on their own bias block
+   * - supply and temperature terms
+     - the same runs at 1.2 V 27 C, 1.08 and 1.32 V at 27 C, -40 and 105 C at 1.2 V and the
+       corner's own point; each parameter a quadratic in (V - 1.2, T - 27)
+
+.. list-table:: Model against the extracted core (model bench; fitted values at the corner's point)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Swing, model
+     - 0.448 V
+     - 0.445 V
+     - 0.454 V
+   * - Swing, extracted core with its blocks (osc deck)
+     - 0.435 V
+     - 0.436 V
+     - 0.441 V
+   * - Model's error (row model_amp, at most 10 %)
+     - 2.9 %
+     - 2.2 %
+     - 3.1 %
+   * - Frequency, model / extracted core
+     - 2.510 / 2.500 GHz
+     - 2.452 / 2.441 GHz
+     - 2.570 / 2.560 GHz
+   * - I_B
+     - 1.021 mA
+     - 1.022 mA
+     - 1.031 mA
+   * - v_max (k'W/L)
+     - 0.148 V (94 mA/V2)
+     - 0.126 V (128 mA/V2)
+     - 0.174 V (68 mA/V2)
+   * - k_div
+     - 0.860
+     - 0.866
+     - 0.853
+   * - g_ds2 in large signal
+     - 0.301 mS
+     - 0.327 mS
+     - 0.272 mS
+   * - G_loads / G_RB1
+     - 0.050 / 0.012 mS
+     - 0.045 / 0.009 mS
+     - 0.057 / 0.021 mS
+   * - C_tank
+     - 0.804 pF
+     - 0.842 pF
+     - 0.767 pF
+   * - Loaded R_eff and Q
+     - 701 ohm, 8.9
+     - 692 ohm, 9.0
+     - 707 ohm, 8.8
+
+The model's own limits: its DC term stays I_B/2 at every amplitude, as eq. 13 gives, while
+the driven core at tt takes 0.48 mA into TANK at 0.15 V of drive and 0.23 mA at 0.6 V (M1
+lifts the tail node at its crests and the tail's capacitance holds it); its frequency is
+about 0.4 % above the extracted core's, and its drift with supply and temperature about a
+quarter low (above). A planted fault checks that the model follows the circuit: with the
+tail's 20 units doubled in the schematic and the layout, the fitted I_B rises to 1.7 mA and the
+model's swing leaves its 0.5 V bound (row model_swing).
+
+Phase noise
+-----------
+
+The noise bench (``grebe/noise.py``) estimates the phase noise at 1 MHz offset in the 1/f^2
+region. It first checks that the kit's rhigh and rppd resistors make their 4kT/R in
+``.noise`` (both give 1.00 of it). Then it holds the macro's core, bias, detector and
+converter at their operating point with the tank and runs ``.noise`` (sparse solver, not KLU)
+from a current source across the tank to the tank voltage: the input-referred noise i_n is
+the noise current density at TANK that all the circuit's sources add up to. With the model's
+amplitude A, loaded resistance R_eff and loaded Q at the same point,
+
+   L(df) = 10 log10( i_n^2 (R_eff f_0 / (2 Q df))^2 / A^2 ),
+
+half of the noise voltage near the carrier taken as phase noise against the carrier's A^2/2.
+With the tank's own 4kT/Rp alone this is Leeson's 10 log10((2kT/P) (f_0/(2 Q df))^2).
+
+At tt: i_n = 11.1 pA/sqrt(Hz), flat over 2.3 to 2.7 GHz; A = 0.448 V, R_eff = 701 ohm,
+Q = 8.9, f_0 = 2.510 GHz (model); L(1 MHz) = -112.2 dBc/Hz, against the -110 dBc/Hz stretch
+target. Of the noise power, M2 gives 38 %, M1 20 %, the tail 20 %, the tank's own loss 14 %,
+the bias 3 % and the footer 2 %. This is an estimate: ngspice has no periodic noise analysis,
+so the noise is taken at the DC operating point, with both pair devices at I_B/2 and their
+full transconductance. In the running core they switch, which lowers their share, and the
+tail's flicker noise, which this white-noise view leaves out, rises near 1 MHz.
+
+Sequencer
+---------
+
+``rtl/wake_seq.sv`` holds a two-flop synchroniser of the power-down release, a two-flop
+synchroniser of DET, and a 4-bit count. READY rises on the 17th rising ck4 edge after the
+first edge that samples DET high (16 samples high, then the synchroniser), 27.2 ns at
+625 MHz; any edge that samples DET low restarts the count, and PD clears everything at once.
+
+- Self-checking bench (``rtl/tb/wake_seq_tb.sv`` around ``rtl/tb/analog_model.sv``, Icarus):
+  ck4 starting late and irregular, DET rising late, a DET drop during the count, a dip
+  between edges, runt DETs, exactly 15 and 16 samples high, power-down during the count and
+  after READY, power-down glitches with the clock running and stopped, and 40 random
+  releases; a reference model predicts READY at every edge. 0 failures on the RTL and on
+  the netlist of kit cells that Yosys makes of it (row logic_bench).
+- Reset test (``rtl/tb/wake_seq_reset_tb.sv``): every flop and input starts unknown, PD rises
+  with ck4 and DET still unknown; READY is checked every 10 ps through the hold, the release,
+  READY and a second power-down. 0 unknowns on the RTL and the netlist (row logic_reset).
+- Flow (``flow/run.sh``, the kit's stock OpenROAD flow): 40 cells (9 flops) in 714.9 um2, a
+  core of 46.1 by 41.6 um in a die of 50.7 by 50.7 um, routed with 0 violations. Timed on the
+  routed layout with OpenRCX parasitics, one corner at a time, at 625 MHz with a 5 % derate:
+  worst setup slack 0.148 ns at the slow corner (1.08 V, 125 C; READY to its output budget),
+  worst hold slack 0.074 ns at the fast corner (1.32 V, -40 C; between the two reset
+  synchroniser flops). ``flow/constraint.sdc`` gives READY 0.7 ns to the clock gate and bounds
+  DET and PD, both asynchronous, by one ck4 cycle.
 
 Layout
 ------
@@ -250,19 +498,56 @@ Device stress
 -------------
 
 TANK peaks at VDD plus the swing, so M2's drain and the detector follower's gate see more than
-the supply. Over the settled window of the osc bench, M2's peak drain-source voltage is 1.17,
-1.02 and 1.33 V, its peak drain-gate voltage 1.04, 0.80 and 1.31 V, and its peak drain-bulk
-voltage 1.64, 1.52 and 1.77 V at tt, ss_cold and ff_hot. The det bench, which drives TANK to
-0.5 V of swing, gives the follower's peak gate-bulk voltage as 1.70, 1.58 and 1.82 V. The
-kit's process specification ("SG13G2 Process Specification", section 2.1) gives the lv NMOS
-parameters at VGS up to 1.65 V and a drain breakdown BVDSS of at least 2.0 V for a 10 x 0.13
-um device; it states no operating limit for the drain voltage of the lv devices, so no rating
-is claimed here. The swing is held under 0.47 V at ff_hot to bound these figures.
+the supply. M2's figures are the peaks over the settled window of the osc bench (extracted
+core); the follower's come from the det bench, which drives TANK to 0.5 V of swing
+(schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Peak voltage
+     - tt
+     - ss_cold
+     - ff_hot
+     - What the kit's documents give
+   * - M2 drain-source (osc)
+     - 1.17 V
+     - 1.02 V
+     - 1.33 V
+     - no operating limit for lv devices
+   * - M2 drain-gate (osc)
+     - 1.04 V
+     - 0.80 V
+     - 1.31 V
+     - no operating limit for lv devices
+   * - M2 drain-bulk (osc)
+     - 1.64 V
+     - 1.52 V
+     - 1.77 V
+     - BVDSS at least 2.0 V (10 x 0.13 um NMOS), a breakdown figure
+   * - Follower gate-bulk (det)
+     - 1.70 V
+     - 1.58 V
+     - 1.82 V
+     - lv NMOS parameters given at VGS up to 1.65 V
+   * - Follower gate-source (det)
+     - 1.25 V
+     - 1.13 V
+     - 1.37 V
+     - lv NMOS parameters given at VGS up to 1.65 V
+
+The source of the last column is the kit's "SG13G2 Process Specification", section 2.1. It
+states no operating limit for the drain or gate voltage of the lv devices, so no rating is
+claimed here: M2's drain-bulk peak stays under the 2.0 V BVDSS, the follower's gate-source
+peak under the 1.65 V of the parameter tables, and the swing is held under 0.47 V at ff_hot to
+bound every figure. If your reliability rules set a lower limit, the
+follower's gate-bulk peak at ff_hot is the first figure to check.
 
 Benches
 -------
 
-Every bench below runs at tt, ss_cold and ff_hot, at the corner's supply and temperature.
+Every bench below runs at tt, ss_cold and ff_hot, at the corner's supply and temperature,
+except noise (tt only, as its row) and seq and flow (no analog corner).
 Where the core is in, the external tank (5 nH in parallel with 940 ohm, TANK to VDD) is on
 TANK, and where the bias block is in, 50 uA flows into IREF from a source with 1 Mohm across
 it; det and clkpath drive TANK from a sine source instead. Control inputs come
@@ -349,8 +634,8 @@ peak-to-peak of TANK about VDD over one period between rising crossings of TANK 
      - ``grebe.restart`` reads ``restart.raw``: t_ready_ns, the worst PD_N rise to READY
        after the four pulses; early_edges, CLK_OUT rising edges while READY is low;
        swing_dev_pct, the worst swing at any of the five READYs against the settled swing
-       (the mean over the 5 ns before the first pulse). Also prints the settled swing and
-       the shortest and longest pulse seen on PD_N.
+       (the mean over the 5 ns before the first pulse). Also prints the wake-up after each
+       pulse, the settled swing and the shortest and longest pulse seen on PD_N.
    * - det
      - peak_det and comparator alone (schematics), each on its own supply; DET drives a
        kit inverter.
@@ -384,7 +669,8 @@ peak-to-peak of TANK about VDD over one period between rising crossings of TANK 
        ck_ok_at_150mv: 1 if over 25 to 44 ns CK crosses 90 % rising and 10 % falling once
        per TANK cycle (within one, at least 40 cycles). ck4_ratio: mean CK4 period over
        mean TANK period, first to last rising edge in 50 to 78 ns; ck4_duty_pct: summed
-       high time over the whole CK4 cycles there.
+       high time over the whole CK4 cycles there; clk_out_duty_pct, the same for CLK_OUT
+       over its whole cycles in 62 to 78 ns, EN high.
        early_edges: CLK_OUT rising while EN is low, both releases (an edge up to 0.4 ns
        after EN's fall was launched while EN was high and does not count). ck4_low_in_pd: CK4 below 10 % of VDD over 1 to
        15 ns and 83 to 95 ns. idd_ua: the three blocks over 87 to 95 ns; also the first
@@ -399,14 +685,51 @@ peak-to-peak of TANK about VDD over one period between rising crossings of TANK 
      - Release at 5 ns; the run stops 20 ns after READY (250 ns at most).
      - idd_ma: the macro's supply current averaged over 10 ns from 5 ns after READY, with
        the tank, the detector and the clock path running.
+   * - model
+     - A command bench (``grebe/model.py``) with the core (extracted), bias, peak_det,
+       sine2cmos and a kit inverter; then the Verilog-A model alone on the tank.
+     - At six supply and temperature points of the corner (see Core model): the pair's DC
+       sweep and the loads' admittance at 2.5 GHz (one deck), and the core driven at TANK
+       by a 2.5 GHz sine of 0.4 and 0.5 V from its operating point, 6 ns each (another).
+       Then the model, kicked by 1 mA for 0.1 ns, 40 ns on the tank; and the osc deck at the
+       corner's point.
+     - swing_v and f_ghz of the model (``grebe.osc``'s measurement on its record, last
+       quarter), amp_err_pct, \|swing_v - the osc deck's swing\| over the latter, and the
+       fitted parameters at the corner's point. Writes ``grebe_core.mod`` and the points'
+       parameters.
+   * - noise
+     - A command bench (``grebe/noise.py``): a rhigh and a rppd alone; then bias, core
+       (extracted), peak_det and sine2cmos on the tank as in osc, PD_N held high.
+     - .noise at 1 MHz on each resistor against 4kT/R; operating point, .ac and .noise from
+       a 1 A AC current source across the tank to v(TANK, VDD), 2.3 to 2.7 GHz, 201 points,
+       sparse solver; the model fitted at the corner's point alone.
+     - rhigh_noise_ratio, rppd_noise_ratio; in_tank_pa_rthz, the input-referred noise at
+       the peak of \|Z\|, and each device group's share; pn_1mhz_dbc from the formula under
+       Phase noise.
+   * - seq
+     - A command bench (``grebe/seq.py``): the sequencer's RTL, and the netlist of kit
+       cells that ``rtl/synth.tcl`` makes of it with the kit's cell models, in Icarus.
+     - The self-checking bench and the reset test, each on both (see Sequencer).
+     - failures and unknowns, each summed over RTL and netlist; any compile or run error,
+       or output that does not end in its count, gives no figure.
+   * - flow
+     - ``flow/run.sh``: the kit's stock OpenROAD flow on ``rtl/wake_seq.sv`` with
+       ``flow/config.mk`` and ``flow/constraint.sdc``, two threads.
+     - Synthesis to detailed route; then OpenRCX and OpenSTA at the slow (1.08 V, 125 C)
+       and fast (1.32 V, -40 C) Liberty, one corner a session, RC scaled by 1.11 and 0.89,
+       derate 0.95 / 1.05.
+     - setup_slack_ns and hold_slack_ns, the worst of both corners; violations, the last
+       count of the detailed router.
    * - core_pd
      - The core alone (extracted, ``signoff/osc_loop.toml``), its loop closed by the bench.
      - PD high and FS low; VBG and VTG left to the core's own pull-downs. 200 ns.
      - idd_ua: the core's supply current, tank included, averaged over 100 to 200 ns.
 
-Not yet characterised
----------------------
+What these figures leave out
+----------------------------
 
-The Verilog-A model and the phase-noise estimate, the sequencer's own bench and flow, and a
-drawn layout of the blocks other than the core are not built yet. ``signoff/pending`` lists
-them.
+Only the core is drawn. The bias, detector, comparator, converter, divider and clock gate are
+schematics with estimated wire loads, so every whole-circuit figure carries their routing as
+an estimate; ``signoff/pending`` keeps the drawing of these blocks open. The extraction holds
+capacitance only. The phase noise is an estimate from a stationary ``.noise`` run, and the
+model reads the frequency drift low, as said above.

@@ -205,7 +205,7 @@ Clock path
 ----------
 
 sine2cmos does not toggle at 0.15 V peak at ss_cold
-   At ss_cold Vthn + |Vthp| is about the supply, so the self-biased inverter sits in weak
+   At ss_cold Vthn + \|Vthp\| is about the supply, so the self-biased inverter sits in weak
    inversion with a gain of about 0.5 a stage at 2.5 GHz, and CK toggles only above about
    0.40 V of swing. Three NMOS stages with rhigh loads had gain but too little and lopsided
    output swing; separately biased NMOS and PMOS gates drifted with rectification.
@@ -392,3 +392,10 @@ Asynchronous inputs bound by the wrong budget
    latency in det's and pd's arrival, and their first bounds (0.8 and 1.0 ns) set the worst
    setup slack (0.081 ns). Both are bounded by one ck4 cycle; seven pd recovery endpoints at
    -0.075 ns were repaired after the tree by repair_timing (two buffers, two upsized cells).
+
+Two fault builds deleted each other's PCell files
+   The first CI run with the tail fault failed its build: the c2 and tail faults each rebuild
+   the layout, signoff ran both at once, and the kit's PCell library writes its preprocessed
+   modules into the temporary folder under fixed names and deletes them after loading, so one
+   build found its file already gone. The Makefile now gives each layout build a temporary
+   folder of its own (build/layout/tmp).

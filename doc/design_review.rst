@@ -173,9 +173,12 @@ Review of the first circuit, and of the corners, layout and model plans
      - The paper's model neglects ro2 and prints a cos(theta)/2 that steps the current at the
        conduction edges; fitting the loads to the compared run would pass by construction.
      - high
-     - Planned for the model: tank conductance 1/Rp + g_ds2 + G_loads + G_RB1, eq. 10's
-       form, every parameter from other block runs.
-     - not built yet (signoff/pending, model)
+     - The model's tank conductance is 1/Rp + g_ds2 + G_loads + G_RB1 in eq. 10's form;
+       I_B and v_max come from a DC sweep of the extracted pair, G_loads from the loads' AC
+       admittance, g_ds2 in large signal from a driven run of the extracted core, none from
+       the free-running run that it is compared with.
+     - model bench: model_amp 2.9, 2.2 and 3.1 % at tt, ss_cold and ff_hot (run of commit
+       86112d3); leaving g_ds2 out reads the swing 28 % high; tests/test_model.py
    * - V8
      - The loop bench read gm and gds by device name, which the extracted netlist renumbers,
        and its sweep started above the faulted f0.
@@ -200,5 +203,8 @@ Review of the first circuit, and of the corners, layout and model plans
      - With fixed capacitances the model's frequency would not move with supply or
        temperature.
      - medium
-     - Planned for the model: the tank capacitance as a fitted C(V, T).
-     - not built yet (signoff/pending, model)
+     - The model's tank capacitance and every other parameter are quadratics in supply and
+       temperature, fitted at six points of each corner; the datasheet takes pushing and the
+       temperature coefficient from the fstab bench, and the model's sweeps for the swing.
+     - make sweeps: about 57 MHz/V and -15 ppm/C at tt from the model, against 68 to
+       76 MHz/V and -20 to -25 ppm/C on the extracted core (fstab)

@@ -3,7 +3,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,6 +11,7 @@ import numpy as np
 from . import raw
 from .measure import MeasureError
 from .osc import figures as osc_figures
+from .spice import SpiceError, run
 
 # Take the external tank of every bench.
 L_TANK = 5e-9
@@ -29,7 +29,7 @@ N_SIMPSON = 32
 PARAMETERS = ("ib", "vmax", "kdiv", "gds2", "grb1", "gload", "ctank")
 
 
-class ModelError(Exception):
+class ModelError(SpiceError):
     """A block simulation failed, or its output can't be read or fitted."""
 
 
@@ -219,29 +219,6 @@ xcore VDD 0 TANK vbg vtg pd fs osc_core
 """
 
 
-def run(folder, name, deck):
-    """Run a deck in folder; return its 'name = value' lines. Any ngspice error is a failure."""
-    (folder / f"{name}.sp").write_text(deck)
-    try:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    except OSError as error:
-        raise ModelError(f"ngspice: {error.strerror}") from None
-    text = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(text)
-    bad = re.search(r".*(\berror\b|timestep too small|transient op|singular matrix).*", text, re.I)
-    if done.returncode or bad:
-        raise ModelError(f"{folder.name}/{name}: ngspice failed ({bad.group(0).strip() if bad else done.returncode})")
-    values = {}
-    for line in done.stdout.splitlines():
-        key, sep, value = line.partition(" = ")
-        if sep:
-            try:
-                values[key.strip()] = float(value.split()[0])
-            except (ValueError, IndexError):
-                pass
-    return values
-
-
 def table(path, columns):
     """wrdata output: columns (x, y) pairs; return x and the y of each pair."""
     try:
@@ -407,7 +384,7 @@ def main():
         model = run_model(folder / "model", card, vdd, temp)
         progress("free-running extracted core with its blocks")
         transistors = run_transistors(folder, vdd, temp)
-    except ModelError as error:
+    except SpiceError as error:
         print(f"grebe.model: {error}", file=sys.stderr)
         return 1
     here = fitted[(vdd, temp)]

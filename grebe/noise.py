@@ -3,13 +3,12 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import model
+from . import model, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 K_B = 1.380649e-23
@@ -53,26 +52,7 @@ def estimate_dbc(in2, amp_v, r_eff, q_loaded, f0, offset):
 
 def run(name, deck):
     """Run a deck in the run folder; return its 'name = value' lines as {name: float}."""
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    (folder / f"{name}.sp").write_text(deck)
-    try:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    except OSError as error:
-        raise NoiseError(f"ngspice: {error.strerror}") from None
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    text = "\n".join(line for line in (done.stdout + done.stderr).splitlines() if "OSDI(debug)" not in line)
-    bad = re.search(r".*(\berror\b|checkvalid|transient op).*", text, re.IGNORECASE)
-    if done.returncode or bad:
-        raise NoiseError(f"{name}: ngspice failed ({bad.group(0).strip() if bad else done.returncode}); see {name}.log")
-    values = {}
-    for line in done.stdout.splitlines():
-        key, sep, value = line.rpartition(" = ")
-        if sep:
-            try:
-                values[key.strip()] = float(value)
-            except ValueError:
-                pass
-    return values
+    return spice.run(os.environ.get("SIGNOFF_DIR", "."), name, deck)
 
 
 def need(values, key, run_name):
@@ -265,7 +245,7 @@ def main():
         print(f"q_loaded = {core['q_loaded']:.4g}")
         pn = estimate_dbc(inoise ** 2, core["swing_v"], core["r_eff"], core["q_loaded"], core["f0"], OFFSET_HZ)
         print(f"pn_1mhz_dbc = {pn:.4g}")
-    except (NoiseError, model.ModelError, KeyError, OSError, ValueError) as error:
+    except (NoiseError, spice.SpiceError, KeyError, OSError, ValueError) as error:
         print(f"grebe.noise: {error}", file=sys.stderr)
         return 1
     return 0

@@ -13,6 +13,7 @@ import sys
 from pathlib import Path
 
 from .model import ModelError, run_model
+from .spice import SpiceError
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 SUPPLIES = (1.08, 1.14, 1.2, 1.26, 1.32)
@@ -63,7 +64,7 @@ def main(argv):
                 try:
                     f = run_model(folder, card, vdd, temp)
                     rows.append(f"{corner},{vdd:g},{temp:g},{f['swing_v']:.5f},{f['f_ghz']:.5f},{f['idd_ma']:.4f},ok")
-                except ModelError as error:
+                except SpiceError as error:
                     rows.append(f"{corner},{vdd:g},{temp:g},,,,failed: {error}")
                     failures += 1
     out.write_text("\n".join(rows) + "\n")
