@@ -1,7 +1,6 @@
 """The core model's describing function, its fit, and the Verilog-A against the Python"""
 
 import math
-import os
 from pathlib import Path
 
 import numpy as np
@@ -104,11 +103,11 @@ def test_phasor_of_a_known_sine():
     assert np.angle(ph) == pytest.approx(0.4, abs=1e-3)
 
 
-def test_verilog_a_agrees_with_the_describing_function(tmp_path):
+def test_verilog_a_agrees_with_the_describing_function(tmp_path, monkeypatch):
     osdi = ROOT / "build/model/grebe_core.osdi"
     assert osdi.exists(), "make model first"
     (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
-    os.environ["SPICE_USERINIT_DIR"] = str(tmp_path)
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
     p = {"ib": 1.02e-3, "vmax": 0.148, "kdiv": 0.86, "gds2": 3e-4, "grb1": 1.2e-5, "gload": 5e-5,
          "ctank": 8e-13}
     card = model.model_card("core", {key: [p[key], 0, 0, 0, 0, 0] for key in model.PARAMETERS})
