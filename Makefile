@@ -23,7 +23,7 @@ layout: build/layout/osc_loop.gds
 
 # The kit's PCell library writes its preprocessed modules into the temporary folder and
 # deletes them; a folder of this build's own keeps two builds from deleting each other's.
-build/layout/osc_loop.gds: layout/osc_loop.py
+build/layout/osc_loop.gds: layout/osc_loop.py layout/common.py
 	@mkdir -p $(@D)/tmp
 	TMPDIR=$(CURDIR)/$(@D)/tmp $(KLAYOUT_PYTHON) layout/osc_loop.py
 

@@ -399,3 +399,10 @@ Two fault builds deleted each other's PCell files
    modules into the temporary folder under fixed names and deletes them after loading, so one
    build found its file already gone. The Makefile now gives each layout build a temporary
    folder of its own (build/layout/tmp).
+
+Fault patches stopped applying once the layout helpers moved
+   After osc_loop.py's helpers moved into layout/common.py, git apply refused
+   pair_narrow_spacing.patch and tail_doubled.patch: their context lines held the kit's import
+   lines and the TAP_M1 line, which now live in the module. The patches are generated, so
+   scripts/make_fault_patch.sh was rerun on the new script; every patch applies again and the
+   osc_loop configuration's fault still fails DRC as meant.
