@@ -18,14 +18,14 @@ all: logic model wake
 
 logic: $(COSIM) $(NETLIST)
 
-# draw the core
-layout: build/layout/osc_loop.gds
+# draw the core and the trim bank
+layout: build/layout/osc_loop.gds build/layout/trim_bank.gds
 
 # The kit's PCell library writes its preprocessed modules into the temporary folder and
-# deletes them; a folder of this build's own keeps two builds from deleting each other's.
-build/layout/osc_loop.gds: layout/osc_loop.py layout/common.py
-	@mkdir -p $(@D)/tmp
-	TMPDIR=$(CURDIR)/$(@D)/tmp $(KLAYOUT_PYTHON) layout/osc_loop.py
+# deletes them; a folder of each build's own keeps two builds from deleting each other's.
+build/layout/%.gds: layout/%.py layout/common.py
+	@mkdir -p $(@D)/tmp_$*
+	TMPDIR=$(CURDIR)/$(@D)/tmp_$* $(KLAYOUT_PYTHON) layout/$*.py
 
 # compile the core's Verilog-A model for ngspice
 model: build/model/grebe_core.osdi

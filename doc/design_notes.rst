@@ -406,3 +406,45 @@ Fault patches stopped applying once the layout helpers moved
    lines and the TAP_M1 line, which now live in the module. The patches are generated, so
    scripts/make_fault_patch.sh was rerun on the new script; every patch applies again and the
    osc_loop configuration's fault still fails DRC as meant.
+
+The first bank floorplan stepped backwards
+   The first drawing spread each bit's units through a 9 x 7 array in point symmetry (every
+   bit's centroid on the centre), with six Metal4 tracks under every column, six Metal3 bit
+   buses beside each other and one switch row. Its extraction coupled the bit nodes to one
+   another (d4 to d5 73 fF, d2 to d3 14 fF, d0 to d1 3.9 fF, through the parallel tracks, the
+   buses and 0.3 um plate gaps), so that a bit's off-state parasitic depended on the other bits:
+   the AC scan of all 64 codes (build/c, the scratch schematic of that time) gave steps from
+   -0.39 to 4.8 LSB, with two steps of the wrong sign. The bank is now drawn in columns of one
+   bit each, every unit's switch fingers under its own column, every bottom plate in a window
+   of one TANK Metal5 sheet 0.25 um away, and the bits in adjacent groups; bit-to-bit coupling
+   fell to 0.2 to 0.4 fF.
+
+Common centroid given up for wiring that scales with the bit
+   A spread bit needs a route between its parts whose capacitance does not scale with the bit;
+   at the major carry, every fF that does not scale moves the step by about 0.1 LSB a bit. The
+   kit's MIM mismatch (1 % um over the root of the area, 0.7 % a unit) gives about 0.05 LSB at
+   that carry, and a gradient of 1 % a mm across the 100 um array well under 0.1 LSB. The groups
+   are placed 4, 5, 3, 2, 1, 0 from the left, so that the MSB's centroid lies on the array's
+   centre and the other five bits' together 1.7 um from it.
+
+The drawn unit is larger than the schematic's
+   Every bottom plate faces the TANK sheet on four sides, 2.6 fF a unit beside the MIM's 3.6 fF,
+   so the extracted bank steps about 4.4 fF a unit where the schematic steps 2.3 fF (64-code
+   AC scan at tt, build/c/scan and scan_sch), and its load with every bit on falls from 24 to
+   8 kohm. A wider gap cuts the fringe slowly (0.5 um: 1.6 fF a unit, 1.2 um: 1.2 fF) and costs
+   width; the unit's MIM side (and the switch width a unit) has to be re-chosen on the drawn
+   unit. Open: the bank_lsb_step row fails until then.
+
+LVS found three routing omissions
+   The first column-per-bit drawing left every column its own island (no joint between a
+   group's feet); then each group's foot joint started at its first track, leaving the first
+   column's outer drain and the last column's outer drain unconnected; then the LSB's pull-up
+   drain fell outside its group's foot joint. Each showed as extra nets in signoff extract; the
+   joint now runs from the first drain to the last drain or pull-up drain of the group.
+
+First DRC of the bank
+   pSD.j (the tie strip's pSD 0.27 um from the widest switch gates, 0.30 asked), V2.b (the
+   pull-up's drain Via2 0.21 um from a switch drain's) and TV1.a (the TopVia1 rows on the ring's
+   sides overlapping the top row at the corners). The switches now start 0.32 um above the tie
+   strip's pSD, each pull-up's drain sits over its group's last drain strip, and the side rows
+   stop below the top row.

@@ -33,6 +33,13 @@ def box(layer, x1, y1, x2, y2):
     top.shapes(ly.layer(*LAY[layer])).insert(db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
 
 
+def sheet(layer, outline, holes):
+    """A box on layer with rectangular windows cut out of it (boxes in um)."""
+    r = db.Region(db.Box(*[nm(v) for v in outline]))
+    r -= db.Region([db.Box(*[nm(v) for v in h]) for h in holes])
+    top.shapes(ly.layer(*LAY[layer])).insert(r)
+
+
 def label(layer, text, x, y):
     top.shapes(ly.layer(LAY[layer][0], 25)).insert(db.Text(text, nm(x), nm(y)))
 
@@ -67,9 +74,10 @@ def stack(x1, y1, x2, y2, lo, hi):
             vias({'M1': 'V1', 'M2': 'V2', 'M3': 'V3', 'M4': 'V4'}[m], x1 + 0.05, y1 + 0.05, x2 - 0.05, y2 - 0.05)
 
 
-def pcell(name, x, y, **p):
+def pcell(name, x, y, rot=0, **p):
+    """Place one kit PCell at (x, y), turned by rot quarter turns."""
     cell = ly.create_cell(name, 'SG13_dev', p)
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rot, False, x, y)))
     return cell
 
 
