@@ -62,6 +62,7 @@ sweeps: model
 
 plots: layout
 	$(KLAYOUT_PYTHON) scripts/plot_layout.py build/layout/osc_loop.gds doc/osc_loop_layout.png
+	$(KLAYOUT_PYTHON) scripts/plot_layout.py build/layout/trim_bank.gds doc/trim_bank_layout.png
 	$(PYTHON) scripts/plot_pvt.py build/signoff/grebe_tank doc/freq_swing_pvt.png
 	$(PYTHON) scripts/plot_wake.py build/signoff/grebe_tank/spec/wake/tt/wake.raw doc/wake_tt.png \
 		"Wake bench at tt (extracted core): release, READY, power-down with ck4 high, release again"

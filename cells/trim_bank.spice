@@ -107,14 +107,4 @@ xu5_32 TANK d5 cap_cmim w={side} l={side}
 xsw5 d5 S5 VSS VSS sg13_lv_nmos w={32*wunit-wpull} l=0.13u ng=64
 xpu5 d5 S5 PDB PDB sg13_lv_pmos w=0.15u l={lpull}
 
-* estimated wire loads
-* each unit's Metal5 bottom plate (2.7 um square with MIM.c) and its share of the route to the switch
-xw_d0 d0 VSS cparasitic c=0.4f
-xw_d1 d1 VSS cparasitic c=0.8f
-xw_d2 d2 VSS cparasitic c=1.6f
-xw_d3 d3 VSS cparasitic c=3.2f
-xw_d4 d4 VSS cparasitic c=6.4f
-xw_d5 d5 VSS cparasitic c=12.8f
-* TopMetal straps over the array
-xw_tank TANK VSS cparasitic c=4f
 .ends trim_bank

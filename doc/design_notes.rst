@@ -448,3 +448,24 @@ First DRC of the bank
    sides overlapping the top row at the corners). The switches now start 0.32 um above the tie
    strip's pSD, each pull-up's drain sits over its group's last drain strip, and the side rows
    stop below the top row.
+
+LVS refused the bank's estimated wire loads
+   The first signoff run of signoff/trim_bank.toml failed LVS: cells/trim_bank.spice as written
+   in helper B's branch (trim-bank 1869b9d) holds seven cparasitic wire loads (d0 to d5 and
+   TANK), which LVS counts as ideal elements. The drawn leaf's copy drops that group, as
+   osc_loop's did once drawn; the extracted netlist carries the wiring instead.
+
+The switch gates are not an AC ground
+   A 64-code AC scan of the bank (build/c, drawn bank, tt) with its gates and PDB from kit
+   inverters gave a step of 1.86 mean steps at the major carry (31 to 32), 1.12 at 15 to 16;
+   with each gate also held by 1 pF the same bank gave 0.98 and 0.87, and every step lay within
+   0.87 to 1.05. B's schematic gives 2.24 and 1.20 in the same two runs. Each switch's
+   gate-drain capacitance (64 fingers on S5) meets the inverter's output resistance, so the
+   off-state parasitic of the big bits depends on their driver. Open for the bank's drivers (the
+   latch's) and the benches that judge the steps.
+
+An ideal switch ignored its state in AC
+   The first known-answer test of benches/bank_lsb.sp stood in for the bank with an ngspice
+   voltage-controlled switch, and read 0 fF: in AC the switch kept its off resistance with its
+   control at 1.2 V in the operating point. The stand-in bank is now a behavioural current
+   source whose conductance follows S0 in the operating point.

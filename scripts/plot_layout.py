@@ -1,4 +1,4 @@
-"""osc_loop layout picture"""
+"""Layout picture"""
 import os
 import sys
 
