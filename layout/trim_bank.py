@@ -13,7 +13,7 @@ SW_L = 0.13
 # array
 ROWS = 2                       # units a column: its four switch fingers fit under it
 ORDER = (4, 5, 3, 2, 1, 0)     # bit groups left to right: the MSB's centroid near the other five bits'
-GAP = 0.25                     # bottom plate to the TANK sheet round it (Mn.e 0.24)
+GAP = 0.25                     # least gap, bottom plate to the TANK sheet round it (Mn.e 0.24)
 SHEET_LINE = 0.20              # TANK Metal5 between two plates (M5 minimum width)
 RING_EXT = 1.2                 # TANK sheet beyond the dummy ring, for TopVia1 to the TopMetal1 sheet
 TRACK = 0.22                   # Metal4 column track under its plates (Via4 0.19)
@@ -31,9 +31,11 @@ OUT = 'build/layout/trim_bank.gds'
 begin('trim_bank')
 BITS = len(UNITS)
 PLATE = UNIT_SIDE + 1.2                    # the PCell's Metal5, 0.6 round the MIM
-P = PLATE + 2 * GAP + SHEET_LINE           # cell pitch, both ways
-MARGIN = GAP + SHEET_LINE / 2              # cell edge to plate
-assert GAP >= MN_WIDE_SP and sorted(ORDER) == list(range(BITS))
+# cell pitch, both ways: the plate in its TANK window, or a column's switch fingers and a gate riser
+P = max(PLATE + 2 * GAP + SHEET_LINE, 0.3 + 2 * ROWS * (SW_L + 0.38) + 0.9)
+MARGIN = (P - PLATE) / 2                   # cell edge to plate
+WINDOW = MARGIN - SHEET_LINE / 2           # plate to the TANK sheet round it
+assert WINDOW >= MN_WIDE_SP and sorted(ORDER) == list(range(BITS))
 
 
 def fingers(k):
@@ -50,7 +52,6 @@ for k in ORDER:
         COLUMNS.append((k, min(ROWS, n)))
         n -= min(ROWS, n)
 NC = len(COLUMNS)
-assert all(0.3 + 2 * n * (SW_L + 0.38) + 0.9 <= P for _, n in COLUMNS), 'switch fingers wider than their column'
 
 # ---------------------------------------------------------------- floorplan
 # bottom to top: tie strip, switch row (tops aligned), gate bars, pull-up NWell band, foot joins, the array
@@ -88,7 +89,8 @@ for c in range(NC + 2):
         x, y = cell(c, r)
         cmim(x + MARGIN + 0.6, y + MARGIN + 0.6, UNIT_SIDE)
         if 0 < r <= unit_rows(c):
-            plates.append((x + MARGIN - GAP, y + MARGIN - GAP, x + MARGIN + PLATE + GAP, y + MARGIN + PLATE + GAP))
+            lo, hi = MARGIN - WINDOW, MARGIN + PLATE + WINDOW
+            plates.append((x + lo, y + lo, x + hi, y + hi))
 # TANK: one Metal5 sheet round every unit's bottom plate, the dummies' plates part of it, so that every unit
 # sees the same TANK on all four sides; TopVia1 on its outer rim to one TopMetal1 sheet over every top plate
 sheet('M5', (XA - RING_EXT, YA, RIGHT + RING_EXT, TOP + RING_EXT), plates)
@@ -159,7 +161,7 @@ worst = tie_distance()
 bb = write(OUT)
 print(f'trim_bank: {bb.width():.2f} x {bb.height():.2f} um = {bb.area():.0f} um2, written to {OUT}')
 print(f'floorplan: {NC} columns of up to {ROWS} units ({UNIT_SIDE}u cap_cmim, pitch {P:.2f} um, every plate in a TANK '
-      f'sheet {GAP} um off) in a ring of {2 * (NC + ROWS) + 4} dummies at x {XA:.2f}, y {YA:.2f}; '
+      f'sheet {WINDOW:.2f} um off) in a ring of {2 * (NC + ROWS) + 4} dummies at x {XA:.2f}, y {YA:.2f}; '
       f'{NC * ROWS - sum(UNITS)} inner dummy | switch fingers under their units, tops at y {Y_SW:.2f} | '
       f'PMOS pull-ups {WP}u/{LP}u in an NWell band on PDB at y {NW[0]:.2f}..{NW[1]:.2f}')
 x_mid = (NC + 1) / 2
@@ -172,5 +174,5 @@ low = [(c, r) for k in range(BITS - 1) for c, _, _, _ in groups[k] for r in rang
 print(f'bits 0 to {BITS - 2} together: centroid {(sum(c for c, _ in low) / len(low) - x_mid) * P:+.2f} um')
 print(f'largest substrate-tie distance = {worst:.2f} um (kept under {TIE_MAX}, LU.b 20)')
 print(f'wide-line spacings used: M1 {M1_WIDE_SP} beside > 0.30 um; M2-M5 {MN_WIDE_SP} beside > 0.39 um '
-      f'(plates {GAP} um in the TANK sheet); {MN_HUGE_SP} beside > 10 um; places nearer: {sum(slip.values())}')
+      f'(plates {WINDOW:.2f} um in the TANK sheet); {MN_HUGE_SP} beside > 10 um; places nearer: {sum(slip.values())}')
 assert worst <= TIE_MAX and not any(left.values())
