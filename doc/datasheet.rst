@@ -494,6 +494,21 @@ ties lie within 11.2 um of every N+ area, and lines beside wide lines keep the w
 spacing, both by construction of the layout script. The extraction holds capacitance only,
 so the gate resistance of the pair's 10 um fingers is not simulated.
 
+.. figure:: trim_bank_layout.png
+
+   The drawn trim bank: 32 columns of two 1.5 um MIM units in a ring of dummies, each column one
+   bit's, grouped bit 4, 5, 3, 2, 1, 0 from the left; every column's switch fingers under it
+   above the tie strip, the PMOS pull-ups on an NWell band between the switches and the array,
+   and one TANK sheet over the array.
+
+The trim bank, as drawn from the first schematic (1.5 um units), measures 119.1 by 22.1 um
+(2632 um2). Every bottom plate sits in a window of one TANK Metal5 sheet, so that all units see
+the same surroundings and the bits do not couple: in its extraction (signoff extract
+signoff/trim_bank.toml) the bit nodes carry 3.66 to 3.80 fF of wiring a unit (4.07 fF on the
+LSB's single unit), of it 2.63 to 2.78 fF a unit to TANK, and 0.2 to 0.4 fF between two bits.
+TANK carries 28 fF of fixed wiring. Substrate ties lie within 2.1 um of every N+ area, and the
+wide-line spacings hold by construction.
+
 Device stress
 -------------
 
