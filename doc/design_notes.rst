@@ -435,6 +435,12 @@ The drawn unit is larger than the schematic's
    width; the unit's MIM side (and the switch width a unit) has to be re-chosen on the drawn
    unit. Open: the bank_lsb_step row fails until then.
 
+VSS and PDB shorted in an intermediate drawing
+   While the pull-ups were still drawn as rhigh resistors under the tie strip (the scratch
+   schematic of that time), LVS reported VSS and PDB shorted: the switches' source strips ran
+   down to a fixed height that assumed the tie strip at y = 0, through the resistor rows below
+   it. Every strip now ends on the tie strip's own Metal1, wherever that lies.
+
 LVS found three routing omissions
    The first column-per-bit drawing left every column its own island (no joint between a
    group's feet); then each group's foot joint started at its first track, leaving the first
@@ -469,3 +475,9 @@ An ideal switch ignored its state in AC
    voltage-controlled switch, and read 0 fF: in AC the switch kept its off resistance with its
    control at 1.2 V in the operating point. The stand-in bank is now a behavioural current
    source whose conductance follows S0 in the operating point.
+
+A 64-code scan needs its codes unrolled
+   The scratch AC scan of every code first looped in an ngspice control block: alter took no
+   vector as a value, {vdd} is not seen there, and each analysis makes a new current plot in
+   which the loop's vectors are gone. The scan deck is now written code by code (alterparam,
+   reset, ac), and benches/bank_lsb.sp measures its two codes the same way.
