@@ -407,6 +407,12 @@ Fault patches stopped applying once the layout helpers moved
    scripts/make_fault_patch.sh was rerun on the new script; every patch applies again and the
    osc_loop configuration's fault still fails DRC as meant.
 
+A 64-code scan needs its codes unrolled
+   The scratch AC scan of every code first looped in an ngspice control block: alter took no
+   vector as a value, {vdd} is not seen there, and each analysis makes a new current plot in
+   which the loop's vectors are gone. The scan deck is now written code by code (alterparam,
+   reset, ac), and benches/bank_lsb.sp measures its two codes the same way.
+
 The first bank floorplan stepped backwards
    The first drawing spread each bit's units through a 9 x 7 array in point symmetry (every
    bit's centroid on the centre), with six Metal4 tracks under every column, six Metal3 bit
@@ -426,14 +432,6 @@ Common centroid given up for wiring that scales with the bit
    that carry, and a gradient of 1 % a mm across the 100 um array well under 0.1 LSB. The groups
    are placed 4, 5, 3, 2, 1, 0 from the left, so that the MSB's centroid lies on the array's
    centre and the other five bits' together 1.7 um from it.
-
-The drawn unit is larger than the schematic's
-   Every bottom plate faces the TANK sheet on four sides, 2.6 fF a unit beside the MIM's 3.6 fF,
-   so the extracted bank steps about 4.4 fF a unit where the schematic steps 2.3 fF (64-code
-   AC scan at tt, build/c/scan and scan_sch), and its load with every bit on falls from 24 to
-   8 kohm. A wider gap cuts the fringe slowly (0.5 um: 1.6 fF a unit, 1.2 um: 1.2 fF) and costs
-   width; the unit's MIM side (and the switch width a unit) has to be re-chosen on the drawn
-   unit. Open: the bank_lsb_step row fails until then.
 
 VSS and PDB shorted in an intermediate drawing
    While the pull-ups were still drawn as rhigh resistors under the tie strip (the scratch
@@ -455,6 +453,17 @@ First DRC of the bank
    strip's pSD, each pull-up's drain sits over its group's last drain strip, and the side rows
    stop below the top row.
 
+The drawn unit is larger than the schematic's
+   Every bottom plate faces the TANK sheet on four sides, 2.6 fF a unit beside the MIM's 3.6 fF,
+   so the extracted bank steps about 4.4 fF a unit where the schematic steps 2.3 fF (64-code
+   AC scan at tt, build/c/scan and scan_sch), and its load with every bit on falls from 24 to
+   8 kohm. A wider gap cuts the fringe slowly (0.5 um: 1.6 fF a unit, 1.2 um: 1.2 fF) and costs
+   width; the unit's MIM side (and the switch width a unit) has to be re-chosen on the drawn
+   unit. Open: the bank_lsb_step row fails until then (4.28 to 4.89 fF over the three corners).
+   A scratch copy with side 1.15 um in both the schematic and the script (1.14 um squares fall
+   short of MIM.f's 1.30 um2) steps 2.44 fF a code on average at tt, loads TANK with 19.0 kohm
+   at all-on (14.5 at ss_cold) and passes signoff/trim_bank.toml.
+
 LVS refused the bank's estimated wire loads
    The first signoff run of signoff/trim_bank.toml failed LVS: cells/trim_bank.spice as written
    in helper B's branch (trim-bank 1869b9d) holds seven cparasitic wire loads (d0 to d5 and
@@ -465,19 +474,13 @@ The switch gates are not an AC ground
    A 64-code AC scan of the bank (build/c, drawn bank, tt) with its gates and PDB from kit
    inverters gave a step of 1.86 mean steps at the major carry (31 to 32), 1.12 at 15 to 16;
    with each gate also held by 1 pF the same bank gave 0.98 and 0.87, and every step lay within
-   0.87 to 1.05. B's schematic gives 2.24 and 1.20 in the same two runs. Each switch's
-   gate-drain capacitance (64 fingers on S5) meets the inverter's output resistance, so the
-   off-state parasitic of the big bits depends on their driver. Open for the bank's drivers (the
-   latch's) and the benches that judge the steps.
+   0.87 to 1.05. B's schematic steps 2.24 and 1.20 at the major carry in the same two runs.
+   Each switch's gate-drain capacitance (64 fingers on S5) meets the inverter's output
+   resistance, so the off-state parasitic of the big bits depends on their driver. Open for the
+   bank's drivers (the latch's) and the benches that judge the steps.
 
 An ideal switch ignored its state in AC
    The first known-answer test of benches/bank_lsb.sp stood in for the bank with an ngspice
    voltage-controlled switch, and read 0 fF: in AC the switch kept its off resistance with its
    control at 1.2 V in the operating point. The stand-in bank is now a behavioural current
    source whose conductance follows S0 in the operating point.
-
-A 64-code scan needs its codes unrolled
-   The scratch AC scan of every code first looped in an ngspice control block: alter took no
-   vector as a value, {vdd} is not seen there, and each analysis makes a new current plot in
-   which the loop's vectors are gone. The scan deck is now written code by code (alterparam,
-   reset, ac), and benches/bank_lsb.sp measures its two codes the same way.
