@@ -29,46 +29,56 @@ xckload ckb ck VDD 0 sg13g2_inv_1
 * TANK route from the core to the converter, the follower and the pin (estimate)
 xw_tank TANK 0 cparasitic c=20f
 
+* frequency window
+* two isolated sines in quadrature, each on its own 1 pF, from 16 ns: their truncation error
+* holds gear to steps of 1.1 to 2.1 ps over each run's last 4 ns, where grebe.fstab reads the
+* frequency after 1 ns of settling (T1); they load no node of the circuit
+vpace1 pace1 0 sin(0 1 20g 16n 0 0)
+vpace2 pace2 0 sin(0 1 20g 16n 0 90)
+cpace1 pace1 0 1p
+cpace2 pace2 0 1p
+
 .save v(TANK) v(VDD)
 
 .control
+* six runs of 20 ns; the frequency settles to within about 0.005 % by its window
 * the corner's own point
-tran 5p 30n 0 10p
+tran 5p 20n 0 10p
 write fstab0.raw v(vdd) v(tank)
 destroy all
 
 * reference, 1.2 V 27 C
 alter vdd dc=1.2
 option temp=27
-tran 5p 30n 0 10p
+tran 5p 20n 0 10p
 write fstab1.raw v(vdd) v(tank)
 destroy all
 
 * low supply, cold
 alter vdd dc=1.08
 option temp=-40
-tran 5p 30n 0 10p
+tran 5p 20n 0 10p
 write fstab2.raw v(vdd) v(tank)
 destroy all
 
 * low supply, hot
 alter vdd dc=1.08
 option temp=105
-tran 5p 30n 0 10p
+tran 5p 20n 0 10p
 write fstab3.raw v(vdd) v(tank)
 destroy all
 
 * high supply, cold
 alter vdd dc=1.32
 option temp=-40
-tran 5p 30n 0 10p
+tran 5p 20n 0 10p
 write fstab4.raw v(vdd) v(tank)
 destroy all
 
 * high supply, hot
 alter vdd dc=1.32
 option temp=105
-tran 5p 30n 0 10p
+tran 5p 20n 0 10p
 write fstab5.raw v(vdd) v(tank)
 .endc
 .end

@@ -26,11 +26,20 @@ xckload ckb ck VDD 0 sg13g2_inv_1
 * TANK route from the core to the converter, the follower and the pin (estimate)
 xw_tank TANK 0 cparasitic c=20f
 
+* frequency window
+* two isolated sines in quadrature, each on its own 1 pF, from 136 ns: their truncation error
+* holds gear to steps of 1.1 to 2.1 ps over the run's last 4 ns, where grebe.osc reads the
+* frequency after 1 ns of settling (T1); they load no node of the circuit
+vpace1 pace1 0 sin(0 1 20g 136n 0 0)
+vpace2 pace2 0 sin(0 1 20g 136n 0 90)
+cpace1 pace1 0 1p
+cpace2 pace2 0 1p
+
 .save v(TANK) v(VDD) v(xcore.xloop.tail) v(xcore.xloop.g2) v(xcore.xloop.foot)
 
 .control
 tran 5p 140n 0 10p
-* swing and frequency: grebe.osc
+* swing over the last quarter, frequency over the last 3 ns: grebe.osc
 write osc.raw v(vdd) v(tank)
 * M2 stress
 let t = time

@@ -5,7 +5,7 @@ import sys
 
 from . import raw
 from .measure import MeasureError, report, worst
-from .osc import figures as osc_figures
+from .osc import frequency as osc_frequency
 
 # fstab0 is the corner's own point, fstab1 the 1.2 V, 27 C reference, fstab2-5 the crossings,
 # in the order of the deck's runs: name, supply (V) and temperature (C), None for the corner's own
@@ -23,7 +23,7 @@ def figures(records):
     """records: raw records in the order of POINTS. Returns dev_pct and each frequency."""
     if len(records) != len(POINTS):
         raise MeasureError(f"{len(records)} records, {len(POINTS)} needed")
-    frequency = {point: osc_figures(record)["f_ghz"] for point, record in zip(POINTS, records)}
+    frequency = {point: osc_frequency(record) for point, record in zip(POINTS, records)}
     reference = frequency["ref"]
     deviation = [abs(value - reference) / reference * 100 for point, value in frequency.items() if point != "ref"]
     values = {"dev_pct": worst(deviation)}

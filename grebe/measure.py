@@ -7,6 +7,13 @@ import numpy as np
 
 from .raw import RawError
 
+# An absolute frequency is read in the fine-stepped window at a run's end (T1): its last 3 ns,
+# at least 5 periods, at steps of at most 2.2 ps. At 2.2 ps throughout, gear reads the tank
+# 0.04 % slow; the benches' paced windows take steps of 1.1 to 2.1 ps (0.02 % slow).
+FREQUENCY_WINDOW = 3e-9
+FREQUENCY_PERIODS = 5
+SETTLED_STEP = 2.2e-12
+
 
 class MeasureError(Exception):
     """A figure can't be measured: an edge, a clock or enough periods is missing."""
@@ -46,6 +53,22 @@ def mean_period(edges, start, stop, what, least=4):
         raise MeasureError(f"{what}: {max(len(inside) - 1, 0)} periods between {start * 1e9:.2f} and "
                            f"{stop * 1e9:.2f} ns, {least} needed")
     return (inside[-1] - inside[0]) / (len(inside) - 1)
+
+
+def frequency_window(time, edges, what):
+    """Mean period of the rising edges in the last FREQUENCY_WINDOW of a run, where no step,
+    the one across the window's start included, exceeds SETTLED_STEP."""
+    stop = time[-1]
+    start = stop - FREQUENCY_WINDOW
+    first = max(int(np.searchsorted(time, start, side="right")) - 1, 0)
+    steps = np.diff(time[first:])
+    if time[0] > start or not len(steps):
+        raise MeasureError(f"{what}: the run is shorter than its {FREQUENCY_WINDOW * 1e9:g} ns frequency window")
+    largest = float(steps.max())
+    if largest > SETTLED_STEP * (1 + 1e-6):
+        raise MeasureError(f"{what}: a step of {largest * 1e12:.2f} ps in the frequency window from "
+                           f"{start * 1e9:.2f} ns, over the settled {SETTLED_STEP * 1e12:g} ps")
+    return mean_period(edges, start, stop, f"{what} in the frequency window", least=FREQUENCY_PERIODS)
 
 
 def envelope(time, value, centre, edges):

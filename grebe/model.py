@@ -294,7 +294,9 @@ def model_card(name, coefficients):
 
 
 def deck_model(card, vdd, temp, stop_ns=40):
-    """The Verilog-A core on the tank, kicked by a 0.1 ns current pulse."""
+    """The Verilog-A core on the tank, kicked by a 0.1 ns current pulse. With no header the
+    deck integrates by ngspice's default, trapezoidal: at steps of 2 ps it reads within 0.01 %
+    of the converged frequency (T1)."""
     return f"""* Core model on the tank
 .temp {temp:g}
 vdd VDD 0 {vdd:g}
@@ -303,7 +305,7 @@ rtank TANK VDD {R_TANK:g}
 ikick VDD TANK pulse(0 1m 0 10p 10p 100p 1)
 {card}ncore VDD 0 TANK core
 .control
-tran 2p {stop_ns}n 0 4p
+tran 2p {stop_ns}n 0 2p
 write model.raw v(vdd) v(tank)
 meas tran idd avg i(vdd) from={stop_ns * 0.75:g}n to={stop_ns:g}n
 .endc

@@ -15,10 +15,19 @@ def case(name):
 
 
 def sine_record(spec):
-    period = 1 / spec["frequency_hz"]
-    time = np.arange(0, spec["duration_s"], period / spec["samples_per_period"])
+    """A tank sine about the supply: steps of step_s, then window_step_s over the last window_s,
+    as the benches' paced windows take them. early_frequency_hz, where given, holds before the
+    window, with the phase continuous."""
+    stop, window = spec["duration_s"], spec["window_s"]
+    count = int(round(window / spec["window_step_s"]))
+    coarse = np.arange(0, stop - window - 0.5 * spec["step_s"], spec["step_s"])
+    time = np.concatenate([coarse, np.linspace(stop - window, stop, count + 1)])
+    frequency = spec["frequency_hz"]
+    early = spec.get("early_frequency_hz", frequency)
+    phase = 2 * np.pi * np.where(time < stop - window, early * time,
+                                 early * (stop - window) + frequency * (time - (stop - window)))
     vdd = np.full_like(time, spec["vdd_v"])
-    tank = vdd + spec["amplitude_v"] * np.sin(2 * np.pi * spec["frequency_hz"] * time + 0.3)
+    tank = vdd + spec["amplitude_v"] * np.sin(phase + 0.3)
     return {"time": time, "v(vdd)": vdd, "v(tank)": tank}
 
 

@@ -15,18 +15,79 @@ from synthetic import case, sine_record, wake_record, write
 def test_sine_frequency_and_swing(tmp_path):
     spec = case("sine_tank")
     values = osc.figures(raw.read(write(tmp_path / "osc.raw", sine_record(spec))))
-    print(f"measured {values['f_ghz']:.5f} GHz, {values['swing_v']:.5f} V")
-    assert values["f_ghz"] == pytest.approx(spec["frequency_hz"] * 1e-9, rel=1e-4)
+    print(f"measured {values['f_ghz']:.6f} GHz, {values['swing_v']:.5f} V")
+    assert values["f_ghz"] == pytest.approx(spec["frequency_hz"] * 1e-9, rel=1e-5)
     assert values["swing_v"] == pytest.approx(spec["amplitude_v"], rel=5e-3)
 
 
-@pytest.mark.parametrize("factor", [0.5, 2.0])
-def test_sine_factor_of_two_is_seen(tmp_path, factor):
+@pytest.mark.parametrize("factor", [0.8, 2.0])
+def test_sine_factor_is_seen(tmp_path, factor):
     spec = case("sine_tank")
     wrong = dict(spec, frequency_hz=spec["frequency_hz"] * factor, amplitude_v=spec["amplitude_v"] * factor)
     values = osc.figures(raw.read(write(tmp_path / "osc.raw", sine_record(wrong))))
-    assert values["f_ghz"] != pytest.approx(spec["frequency_hz"] * 1e-9, rel=0.1)
-    assert values["swing_v"] != pytest.approx(spec["amplitude_v"], rel=0.1)
+    assert values["f_ghz"] == pytest.approx(spec["frequency_hz"] * factor * 1e-9, rel=1e-5)
+    assert values["swing_v"] == pytest.approx(spec["amplitude_v"] * factor, rel=5e-3)
+
+
+# the fine window
+
+def test_frequency_comes_from_the_window_alone(tmp_path):
+    # 0.7 % slow before the window, as gear at 10 ps reads the tank; the window's 2.5 GHz counts
+    spec = dict(case("sine_tank"), early_frequency_hz=2.5e9 * (1 - 0.007))
+    values = osc.figures(raw.read(write(tmp_path / "osc.raw", sine_record(spec))))
+    assert values["f_ghz"] == pytest.approx(2.5, rel=1e-5)
+
+
+@pytest.mark.parametrize("step", [1.0e-12, 2.15e-12])
+def test_window_at_or_under_the_settled_step_is_read(tmp_path, step):
+    spec = dict(case("sine_tank"), window_step_s=step)
+    values = osc.figures(raw.read(write(tmp_path / "osc.raw", sine_record(spec))))
+    assert values["f_ghz"] == pytest.approx(2.5, rel=1e-5)
+
+
+@pytest.mark.parametrize("step", [2.3e-12, 10e-12])
+def test_window_over_the_settled_step_fails(tmp_path, capsys, step):
+    spec = dict(case("sine_tank"), window_step_s=step)
+    path = write(tmp_path / "osc.raw", sine_record(spec))
+    with pytest.raises(MeasureError, match="step"):
+        osc.figures(raw.read(path))
+    assert osc.main([str(path)]) == 1
+    assert "=" not in capsys.readouterr().out
+
+
+def test_one_coarse_step_in_the_window_fails(tmp_path):
+    record = sine_record(case("sine_tank"))
+    time = record["time"]
+    # drop three points in the middle of the window: one step of 6 ps
+    keep = np.ones(len(time), dtype=bool)
+    keep[len(time) - 1500:len(time) - 1497] = False
+    record = {name: vector[keep] for name, vector in record.items()}
+    with pytest.raises(MeasureError, match="step of 6.00 ps"):
+        osc.figures(raw.read(write(tmp_path / "osc.raw", record)))
+
+
+def test_window_opened_too_late_fails(tmp_path):
+    # the paced window covers only the last 2 ns of the 3 ns read; steps of 10 ps before it
+    spec = dict(case("sine_tank"), window_s=2e-9)
+    with pytest.raises(MeasureError, match="step"):
+        osc.figures(raw.read(write(tmp_path / "osc.raw", sine_record(spec))))
+
+
+def test_window_with_too_few_periods_fails(tmp_path, capsys):
+    # 1.2 GHz gives 3 or 4 periods in the 3 ns window, under the 5 needed
+    spec = dict(case("sine_tank"), frequency_hz=1.2e9)
+    path = write(tmp_path / "osc.raw", sine_record(spec))
+    with pytest.raises(MeasureError, match="periods"):
+        osc.figures(raw.read(path))
+    assert osc.main([str(path)]) == 1
+    assert "=" not in capsys.readouterr().out
+
+
+def test_record_without_the_tank_fails(tmp_path):
+    record = sine_record(case("sine_tank"))
+    del record["v(tank)"]
+    path = write(tmp_path / "osc.raw", record)
+    assert osc.main([str(path)]) == 1
 
 
 # edges and signs
@@ -119,8 +180,8 @@ def test_ready_that_never_rises_fails(tmp_path, capsys):
 
 
 def test_too_few_periods_fail(tmp_path):
-    spec = dict(case("sine_tank"), duration_s=2e-9)
-    with pytest.raises(MeasureError, match="periods"):
+    spec = dict(case("sine_tank"), duration_s=2.5e-9, window_s=2.5e-9)
+    with pytest.raises(MeasureError, match="periods|shorter"):
         osc.figures(raw.read(write(tmp_path / "osc.raw", sine_record(spec))))
 
 
@@ -186,3 +247,23 @@ def test_drift_with_a_missing_record_fails(tmp_path):
     for index in range(5):
         write(tmp_path / f"fstab{index}.raw", sine_record(spec))
     assert fstab.main([str(tmp_path)]) == 1
+
+
+@pytest.mark.parametrize("spoilt", [0, 3])
+def test_drift_with_one_unpaced_record_fails(tmp_path, capsys, spoilt):
+    spec = case("sine_tank")
+    for index in range(6):
+        point = dict(spec, window_step_s=10e-12) if index == spoilt else spec
+        write(tmp_path / f"fstab{index}.raw", sine_record(point))
+    assert fstab.main([str(tmp_path)]) == 1
+    assert "=" not in capsys.readouterr().out
+
+
+def test_drift_with_a_garbled_record_fails(tmp_path, capsys):
+    spec = case("sine_tank")
+    for index in range(6):
+        write(tmp_path / f"fstab{index}.raw", sine_record(spec))
+    path = tmp_path / "fstab4.raw"
+    path.write_bytes(path.read_bytes().replace(b"Variables:", b"Variablez:", 1))
+    assert fstab.main([str(tmp_path)]) == 1
+    assert "=" not in capsys.readouterr().out

@@ -114,5 +114,6 @@ def test_verilog_a_agrees_with_the_describing_function(tmp_path, monkeypatch):
     figures = model.run_model(tmp_path / "run", card, 1.2, 27.0)
     assert figures["swing_v"] == pytest.approx(model.df_amplitude(p), rel=5e-3)
     f_lc = 1 / (2 * math.pi * math.sqrt(model.L_TANK * p["ctank"])) / 1e9
-    assert figures["f_ghz"] == pytest.approx(f_lc, rel=2e-3)
+    # the deck's settled step reads within 0.02 % of the tank's own frequency (0.034 % low at 4 ps)
+    assert figures["f_ghz"] == pytest.approx(f_lc, rel=2e-4)
     assert figures["idd_ma"] == pytest.approx(1.02, rel=1e-2)
