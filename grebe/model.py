@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import raw
-from .measure import MeasureError
+from .measure import SETTLED_STEP, MeasureError
 from .osc import figures as osc_figures
 from .spice import SpiceError, run
 
@@ -127,12 +127,20 @@ def fit_pair(v_i, i_d2):
 
 
 def phasor(time, value, frequency, periods):
-    """Complex amplitude of value at frequency over its last whole periods."""
+    """Complex amplitude of value at frequency over its last whole periods, on the simulator's
+    own steps, none of which may exceed the settled step there: gear's derivative at 4 ps reads
+    the core's capacitance 0.13 % high."""
     start = time[-1] - periods / frequency
-    keep = time >= start - 1e-15
-    t, x = time[keep], value[keep]
-    if len(t) < 16 * periods:
+    first = int(np.searchsorted(time, start, side="right"))
+    if first < 1 or len(time) - first < 16 * periods:
         raise ModelError("too few points in the driven run's window")
+    # the window starts between two steps: interpolate there, so that it spans whole periods
+    t = np.concatenate([[start], time[first:]])
+    x = np.concatenate([[np.interp(start, time, value)], value[first:]])
+    largest = float(np.max(np.diff(time[first - 1:])))
+    if largest > SETTLED_STEP * (1 + 1e-6):
+        raise ModelError(f"a step of {largest * 1e12:.2f} ps in the driven run's window, over the "
+                         f"settled {SETTLED_STEP * 1e12:g} ps")
     span = t[-1] - t[0]
     return 2.0 / span * np.trapezoid(x * np.exp(-2j * math.pi * frequency * t), t)
 
@@ -203,7 +211,6 @@ def deck_driven(vdd, temp):
     """The core driven at TANK, its own divider on G1, at each drive amplitude."""
     runs = "".join(f"""alter @vt[sin] = [ {vdd:g} {amplitude:g} {F_DRIVE:g} 0 0 0 ]
 tran 2p 6n 0 4p
-linearize
 wrdata driven_{index}.txt -i(vt) v(tank) v(xcore.g1)
 destroy all
 """ for index, amplitude in enumerate(DRIVE_AMPLITUDES))
@@ -212,6 +219,12 @@ destroy all
 .include cells/osc_core.spice
 vt TANK 0 dc {{vdd}} sin({{vdd}} 0.1 {F_DRIVE:g} 0 0 0)
 xcore VDD 0 TANK vbg vtg pd fs osc_core
+* frequency window: two isolated sines in quadrature, each on its own 1 pF, from 4.2 ns hold
+* gear to steps of 1.1 to 2.1 ps over the phasors' last four periods (T1)
+vpace1 pace1 0 sin(0 1 20g 4.2n 0 0)
+vpace2 pace2 0 sin(0 1 20g 4.2n 0 90)
+cpace1 pace1 0 1p
+cpace2 pace2 0 1p
 .save i(vt) v(tank) v(xcore.g1)
 .control
 {runs}.endc

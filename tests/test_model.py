@@ -103,6 +103,24 @@ def test_phasor_of_a_known_sine():
     assert np.angle(ph) == pytest.approx(0.4, abs=1e-3)
 
 
+def test_phasor_on_uneven_steps():
+    # steps of 1.1 to 2.1 ps, as in the paced window, with the window's start between two steps
+    rng = np.random.default_rng(3)
+    time = np.concatenate([[0.0], np.cumsum(rng.uniform(1.1e-12, 2.1e-12, 3000))])
+    value = 0.3 * np.cos(2 * math.pi * 2.5e9 * time + 0.4) + 0.1
+    ph = model.phasor(time, value, 2.5e9, 4)
+    assert abs(ph) == pytest.approx(0.3, rel=1e-4)
+    assert np.angle(ph) == pytest.approx(0.4, abs=1e-3)
+
+
+def test_phasor_over_a_coarse_step_fails():
+    # 4 ps, the driven run's step outside its paced window
+    time = np.linspace(0, 4e-9, 1001)
+    value = 0.3 * np.cos(2 * math.pi * 2.5e9 * time)
+    with pytest.raises(model.ModelError, match="step"):
+        model.phasor(time, value, 2.5e9, 4)
+
+
 def test_verilog_a_agrees_with_the_describing_function(tmp_path, monkeypatch):
     osdi = ROOT / "build/model/grebe_core.osdi"
     assert osdi.exists(), "make model first"
