@@ -571,21 +571,24 @@ peak-to-peak of TANK about VDD over one period between rising crossings of TANK 
        a kit inverter, 20 fF of TANK route.
      - PD_N rises at 2 ns (its inverter driven with 100 ps edges); no kick and no
        initial condition, so the oscillation starts from the release edge alone. 140 ns,
-       steps of up to 10 ps.
-     - ``grebe.osc`` reads ``osc.raw``: swing_v, the mean swing, and f_ghz, from the mean
-       period of the rising crossings of TANK - VDD, both over the last quarter (105 to
-       140 ns). Over the same window: M2's peak Vds (TANK - tail), Vgd (TANK - g2) and Vdb
-       (TANK), and tail_vds_min_v, the tail units' lowest Vds (tail - foot). The tail row
-       also runs over ten mismatch samples at tt.
+       steps of up to 10 ps, and of 1.1 to 2.1 ps over the last 4 ns, where two isolated
+       20 GHz sines in quadrature, each on its own 1 pF, pace gear (T1).
+     - ``grebe.osc`` reads ``osc.raw``: swing_v, the mean swing over the last quarter (105
+       to 140 ns), and f_ghz, from the mean period of the rising crossings of TANK - VDD
+       over the last 3 ns, with no figure where a step there exceeds 2.2 ps or fewer than
+       five periods fit. Over the last quarter: M2's peak Vds (TANK - tail), Vgd (TANK -
+       g2) and Vdb (TANK), and tail_vds_min_v, the tail units' lowest Vds (tail - foot).
+       The tail row also runs over ten mismatch samples at tt.
    * - fstab
      - As osc.
      - PD_N held high; each run starts from the operating point, so the gate bias is
        settled, and 1 mA for 0.2 ns into TANK at 0.5 ns (about 0.25 V of swing) starts
-       the oscillation. Six runs of 30 ns at the corner's process and passives: the
-       corner's own supply and temperature, then 1.2 V 27 C (the reference), 1.08 V at
-       -40 and 105 C, and 1.32 V at -40 and 105 C, which the deck sets itself.
+       the oscillation. Six runs of 20 ns, each paced over its last 4 ns as in osc, at the
+       corner's process and passives: the corner's own supply and temperature, then 1.2 V
+       27 C (the reference), 1.08 V at -40 and 105 C, and 1.32 V at -40 and 105 C, which
+       the deck sets itself.
      - ``grebe.fstab`` takes each frequency from the rising crossings of TANK - VDD over
-       the last quarter of its run (22.5 to 30 ns) and prints dev_pct, the worst
+       the last 3 ns of its run (17 to 20 ns), as osc, and prints dev_pct, the worst
        \|f - f(1.2 V, 27 C)\| / f(1.2 V, 27 C) of the other five runs, in percent, and
        each frequency.
    * - loop
@@ -690,13 +693,14 @@ peak-to-peak of TANK about VDD over one period between rising crossings of TANK 
        sine2cmos and a kit inverter; then the Verilog-A model alone on the tank.
      - At six supply and temperature points of the corner (see Core model): the pair's DC
        sweep and the loads' admittance at 2.5 GHz (one deck), and the core driven at TANK
-       by a 2.5 GHz sine of 0.4 and 0.5 V from its operating point, 6 ns each (another).
-       Then the model, kicked by 1 mA for 0.1 ns, 40 ns on the tank; and the osc deck at the
-       corner's point.
-     - swing_v and f_ghz of the model (``grebe.osc``'s measurement on its record, last
-       quarter), amp_err_pct, \|swing_v - the osc deck's swing\| over the latter, and the
-       fitted parameters at the corner's point. Writes ``grebe_core.mod`` and the points'
-       parameters.
+       by a 2.5 GHz sine of 0.4 and 0.5 V from its operating point, 6 ns each, paced as in
+       osc over the last 1.8 ns (another). Then the model, kicked by 1 mA for 0.1 ns, 40 ns on
+       the tank at steps of up to 2 ps (trapezoidal, as the deck has no header); and the osc
+       deck at the corner's point.
+     - swing_v and f_ghz of the model (``grebe.osc``'s measurement on its record: the
+       swing over the last quarter, the frequency over the last 3 ns), amp_err_pct,
+       \|swing_v - the osc deck's swing\| over the latter, and the fitted parameters at the
+       corner's point. Writes ``grebe_core.mod`` and the points' parameters.
    * - noise
      - A command bench (``grebe/noise.py``): a rhigh and a rppd alone; then bias, core
        (extracted), peak_det and sine2cmos on the tank as in osc, PD_N held high.

@@ -399,3 +399,98 @@ Two fault builds deleted each other's PCell files
    modules into the temporary folder under fixed names and deletes them after loading, so one
    build found its file already gone. The Makefile now gives each layout build a temporary
    folder of its own (build/layout/tmp).
+
+Frequency readings
+------------------
+
+Every frequency read 0.7 % slow, and f_typ was centred on it
+   Every absolute frequency came from gear at steps of up to 10 ps, 40 points a cycle: the
+   osc deck read 2.4999 GHz at tt where the same circuit gives 2.5173 GHz as the step goes
+   to zero, 0.69 % slow (0.77 % at ss_cold, 0.65 % at ff_hot), and f_typ had been centred
+   on that figure. Gear's second-order formula runs a sine slow by about (2 pi f h)^2 / 3 at
+   step h, and ngspice keeps the tran line's maximum step for the whole run, so a finer
+   step would have cost the whole run. Each frequency is now read in a window at the run's
+   end: two isolated 20 GHz sines in quadrature, each on its own 1 pF, start 4 ns before the
+   end, and their truncation error holds gear to steps of 1.1 to 2.05 ps (1.47 ps mean);
+   grebe.osc and grebe.fstab read the last 3 ns and print no figure where that window
+   holds fewer than five periods or any step over 2.2 ps (0.04 % slow even if every step
+   were that long). The study, on the osc deck with the core extracted and the other blocks
+   schematic, paced from 120 ns and read from 130 to 140 ns (the unpaced row from 105 to
+   120 ns), fits f = f0 (1 - c h^2), h the rms step, to 0.2 ppm, with c = 0.0080, 0.0076
+   and 0.0084 %/ps^2 at tt, ss_cold and ff_hot:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Pacing
+        - Mean / largest step
+        - tt
+        - ss_cold
+        - ff_hot
+      * - none
+        - 8.0 to 9.8 / 10 ps
+        - 2.49986 GHz, -0.691 %
+        - 2.44081 GHz, -0.771 %
+        - 2.56040 GHz, -0.649 %
+      * - 12 GHz
+        - 2.45 / 3.42 ps
+        - 2.51586 GHz, -0.055 %
+        - 2.45849 GHz, -0.053 %
+        - 2.57565 GHz, -0.058 %
+      * - 18 GHz
+        - 1.63 / 2.28 ps
+        - 2.51663 GHz, -0.025 %
+        - 2.45921 GHz, -0.023 %
+        - 2.57648 GHz, -0.026 %
+      * - 20 GHz (the benches)
+        - 1.47 / 2.05 ps
+        - -0.020 % (fit)
+        - -0.019 % (fit)
+        - -0.021 % (fit)
+      * - 24 GHz
+        - 1.23 / 1.71 ps
+        - 2.51690 GHz, -0.014 %
+        - 2.45946 GHz, -0.013 %
+        - 2.57677 GHz, -0.015 %
+      * - 48 GHz
+        - 0.61 / 0.86 ps
+        - 2.51716 GHz, -0.0035 %
+        - 2.45970 GHz, -0.0033 %
+        - 2.57705 GHz, -0.0036 %
+      * - converged
+        -
+        - 2.51725 GHz
+        - 2.45978 GHz
+        - 2.57714 GHz
+
+   The window settles at once: against the settled value, a 3 ns reading that starts with the
+   pacing lies 0.003 % low, and one that starts 1 ns later (the benches') 0.0014 %; successive
+   3 ns readings agree to 2 ppm. The swing was read low too, by gear's numerical loss: it
+   rises by 1.1, 1.2 and 0.8 % at tt, ss_cold and ff_hot once the steps are fine. The swing
+   and stress figures keep the last quarter, of which the paced 4 ns are a ninth (swing
+   0.4355 V before, 0.4360 V now at tt).
+
+   fstab's runs from the operating point follow the same fit: at the reference point (1.2 V,
+   27 C, read from 27 to 30 ns) they converge to 2.51752, 2.46431 and 2.57552 GHz at tt,
+   ss_cold and ff_hot, and 20 GHz reads them 0.020, 0.019 and 0.021 % slow. After the kick
+   the frequency creeps up by 0.004 % from 17 to 30 ns and 0.001 % more to its plateau, for
+   any kick from 1 to 3.5 mA (the bias, not the swing, settles), so the runs end at 20 ns,
+   each with its window. The osc deck, 140 ns from release, reads 0.011 % under fstab's
+   plateau at tt. The relative figure moved too: at 10 ps the six points took different
+   steps and read 0.52 to 0.77 % slow, and f_stab at tt falls from 0.567 to 0.472 % (worst
+   at 1.08 V, 105 C).
+
+   The model's deck has no header, so ngspice integrates it by trap, whose error is a quarter
+   of gear's (0.0021 %/ps^2): within 0.02 % of converged from 3 ps; it runs at 2 ps (-0.008,
+   -0.008 and -0.009 % at tt, ss_cold and ff_hot). The driven core, whose fundamental gives
+   the model its tank capacitance, read C 0.13 % high at 4 ps, gear's derivative error, or
+   0.063 % of the model's frequency; it is paced over its phasors' last four periods too
+   (0.018 % high), and the phasors take the simulator's own steps, which a linearised grid
+   would hide. The model's frequency at tt moves from 2.5098 to 2.5118 GHz, still 0.19 %
+   under the transistors' 2.5167 GHz: that gap is the model's, not the step's.
+
+   With the core extracted and the other blocks schematic, osc now reads 2.5167, 2.4593 and
+   2.5766 GHz at tt, ss_cold and ff_hot, each 0.02 % under its converged value, and f_stab
+   is 0.47, 0.45 and 0.51 %; f_typ is to be re-centred on the first of these. At tt, osc
+   takes 76 s as before, fstab 127 s against 139 s, and the model bench 163 s against 135 s
+   (the paced driven runs).
