@@ -29,8 +29,13 @@ rfin fin 0 1meg
 .model stim_wait d_buffer(rise_delay=20n fall_delay=10p)
 .model stim_out dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 
+* trim code: pins from kit inverters (benches/trim_pins.inc); a row's .param trim comes later and wins
+.param trim=0
+.include benches/trim_pins.inc
+xtrimpins TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 AUX 0 trim_pins
+
 * macro
-xdut VDD 0 IREF PD_N TANK CLK_OUT READY grebe_tank
+xdut VDD 0 IREF PD_N TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TANK CLK_OUT READY grebe_tank
 
 * output loads
 xlclk clk_load CLK_OUT AUX 0 sg13g2_inv_1

@@ -29,6 +29,21 @@ xckload ckb ck VDD 0 sg13g2_inv_1
 * TANK route from the core to the converter, the follower and the pin (estimate)
 xw_tank TANK 0 cparasitic c=20f
 
+* trim code: pins from kit inverters (benches/trim_pins.inc); a row's .param trim comes later and wins
+.param trim=0
+.include benches/trim_pins.inc
+xtrimpins TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VDD 0 trim_pins
+* trim latch held open and running (LE high, PD low, each from a kit inverter): this deck starts
+* from a running operating point, where no DC solution knows what a holding latch holds
+vle_n le_n 0 0
+xleinv le le_n VDD 0 sg13g2_inv_1
+vpdl_n pdl_n 0 {vdd}
+xpdlinv pdl pdl_n VDD 0 sg13g2_inv_1
+xtrim VDD 0 pdl le TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 s0 s1 s2 s3 s4 s5 pdbt trim_latch
+xbank TANK 0 pdbt s0 s1 s2 s3 s4 s5 trim_bank
+* TANK route on to the trim bank (estimate)
+xw_tank_trim TANK 0 cparasitic c=5f
+
 .save v(TANK) v(VDD)
 
 .control

@@ -26,6 +26,16 @@ xckload ckb ck VDD 0 sg13g2_inv_1
 * TANK route from the core to the converter, the follower and the pin (estimate)
 xw_tank TANK 0 cparasitic c=20f
 
+* trim code: pins from kit inverters (benches/trim_pins.inc); a row's .param trim comes later and wins
+.param trim=0
+.include benches/trim_pins.inc
+xtrimpins TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VDD 0 trim_pins
+* trim latch and bank on TANK; the latch's PD and LE are the bias block's stretched pd
+xtrim VDD 0 pd pd TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 s0 s1 s2 s3 s4 s5 pdbt trim_latch
+xbank TANK 0 pdbt s0 s1 s2 s3 s4 s5 trim_bank
+* TANK route on to the trim bank (estimate)
+xw_tank_trim TANK 0 cparasitic c=5f
+
 .save v(TANK) v(VDD) v(xcore.xloop.tail) v(xcore.xloop.g2) v(xcore.xloop.foot)
 
 .control

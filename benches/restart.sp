@@ -65,8 +65,13 @@ rfin fin 0 1meg
 * PD_N through a kit inverter, with real edges
 xpd PD_N pd_req VDD 0 sg13g2_inv_1
 
+* trim code: pins from kit inverters (benches/trim_pins.inc); a row's .param trim comes later and wins
+.param trim=0
+.include benches/trim_pins.inc
+xtrimpins TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VDD 0 trim_pins
+
 * macro
-xdut VDD 0 IREF PD_N TANK CLK_OUT READY grebe_tank
+xdut VDD 0 IREF PD_N TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TANK CLK_OUT READY grebe_tank
 
 * output loads: a kit inverter and 20 fF each
 xlclk clk_load CLK_OUT VDD 0 sg13g2_inv_1

@@ -13,6 +13,8 @@ from .measure import MeasureError
 from .osc import figures as osc_figures
 from .spice import SpiceError, run
 
+ROOT = Path(__file__).resolve().parent.parent
+
 # Take the external tank of every bench.
 L_TANK = 5e-9
 R_TANK = 940.0
@@ -157,7 +159,9 @@ def header(vdd, temp):
     lines = Path(os.environ["SIGNOFF_HEADER"]).read_text().splitlines()
     kept = [line for line in lines
             if not re.match(r"\s*\.temp\b", line, re.I) and not re.match(r"\s*\.param\s+vdd\s*=", line, re.I)]
-    return "\n".join(kept) + f"\n.temp {temp:g}\n.param vdd={vdd:g}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
+    # trim: the centre code unless the corner's header sets one, which comes later and wins
+    return (".param trim=0\n" + "\n".join(kept) + f"\n.temp {temp:g}\n.param vdd={vdd:g}\n"
+            f".include {os.environ['SIGNOFF_NETLIST']}\n.include {ROOT}/benches/trim_pins.inc\n")
 
 
 SUPPLY = """vdd VDD 0 {vdd}
@@ -170,7 +174,8 @@ vfs fs 0 0
 
 
 def deck_dc(vdd, temp):
-    """Pair DC sweep (TANK at VDD, G1 = VBG + v_i with FB on G1) and the loads' admittance."""
+    """Pair DC sweep (TANK at VDD, G1 = VBG + v_i with FB on G1) and the loads' admittance, the trim
+    bank and its latch at the code among them."""
     return f"""* Core pair and loads, DC and AC
 {header(vdd, temp)}{SUPPLY}
 vt TANK 0 dc {{vdd}}
@@ -181,6 +186,16 @@ xdet VDD 0 TL idet pd_b vpk vth peak_det
 xs2c VDD 0 TL pd_b ck sine2cmos
 xckload ckb ck VDD 0 sg13g2_inv_1
 xw_tank TL 0 cparasitic c=20f
+xtrimpins TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VDD 0 trim_pins
+* trim latch held open and running (LE high, PD low, each from a kit inverter): the deck starts
+* from a running operating point, where no DC solution knows what a holding latch holds
+vle_n le_n 0 0
+xleinv le le_n VDD 0 sg13g2_inv_1
+vpdl_n pdl_n 0 {{vdd}}
+xpdlinv pdl pdl_n VDD 0 sg13g2_inv_1
+xtrim VDD 0 pdl le TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 s0 s1 s2 s3 s4 s5 pdbt trim_latch
+xbank TL 0 pdbt s0 s1 s2 s3 s4 s5 trim_bank
+xw_tank_trim TL 0 cparasitic c=5f
 .control
 op
 echo "op_vbg = $&v(vbg)"

@@ -23,7 +23,7 @@ CHECKED = {"rhigh": "w=1u l=40u", "rppd": "w=0.5u l=30u"}
 LEAST_RATIO = 0.5
 
 # blocks on the tank besides the core, which the bench's cell list has signoff supply
-BLOCKS = ("bias", "peak_det", "sine2cmos")
+BLOCKS = ("bias", "peak_det", "sine2cmos", "trim_bank", "trim_latch")
 
 
 class NoiseError(Exception):
@@ -62,8 +62,9 @@ def need(values, key, run_name):
 
 
 def head():
-    """The deck's first lines: title, corner header, sparse (KLU breaks .noise)."""
-    return f"* {{title}}\n.include {Path(os.environ['SIGNOFF_HEADER']).resolve()}\n.options sparse\n"
+    """The deck's first lines: title, the centre trim code, corner header (a trim there wins), sparse
+    (KLU breaks .noise)."""
+    return f"* {{title}}\n.param trim=0\n.include {Path(os.environ['SIGNOFF_HEADER']).resolve()}\n.options sparse\n"
 
 
 # resistor check
@@ -120,6 +121,18 @@ xs2c VDD 0 TANK pd ck sine2cmos
 xckload ckb ck VDD 0 sg13g2_inv_1
 * TANK route (estimate)
 xw_tank TANK 0 cparasitic c=20f
+* trim latch and bank at the code
+.include {ROOT}/benches/trim_pins.inc
+xtrimpins TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VDD 0 trim_pins
+* trim latch held open and running (LE high, PD low, each from a kit inverter): the deck starts
+* from a running operating point, where no DC solution knows what a holding latch holds
+vle_n le_n 0 0
+xleinv le le_n VDD 0 sg13g2_inv_1
+vpdl_n pdl_n 0 {{vdd}}
+xpdlinv pdl pdl_n VDD 0 sg13g2_inv_1
+xtrim VDD 0 pdl le TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 s0 s1 s2 s3 s4 s5 pdbt trim_latch
+xbank TANK 0 pdbt s0 s1 s2 s3 s4 s5 trim_bank
+xw_tank_trim TANK 0 cparasitic c=5f
 * input: 1 A across the tank
 iin VDD TANK dc 0 ac 1
 """
@@ -198,9 +211,9 @@ print all
     # a device's total is a name that no shorter name extends with '_generator'
     devices = [n for n in names if not any(n[:i] in names for i, c in enumerate(n) if c == "_")]
     core = roles(os.environ["SIGNOFF_NETLIST"])
-    blocks = {"xbias": "bias", "xdet": "peak_det", "xs2c": "sine2cmos", "rtank": "tank"}
+    blocks = {"xbias": "bias", "xdet": "peak_det", "xs2c": "sine2cmos", "xbank": "trim_bank", "xtrim": "trim_latch", "rtank": "tank"}
     shares = dict.fromkeys(["tank", "m1", "m2", "tail", "rb1", "rb2", "footer", "core_other",
-                            "bias", "peak_det", "sine2cmos", "other"], 0.0)
+                            "bias", "peak_det", "sine2cmos", "trim_bank", "trim_latch", "other"], 0.0)
     for name in devices:
         path = name[len("onoise_"):].removeprefix("n.").split(".")
         if path[0] == "xcore" and len(path) > 2:
