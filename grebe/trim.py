@@ -476,6 +476,18 @@ def main_ac():
     return figures
 
 
+def run_model(folder, card, inductance):
+    folder.mkdir(parents=True, exist_ok=True)
+    run(folder, "model", deck_model(card, inductance))
+    return window_figures(folder / "model.raw")
+
+
+def run_transistors(folder, code, inductance):
+    folder.mkdir(parents=True, exist_ok=True)
+    run(folder, "run", deck_transistors(code, inductance))
+    return window_figures(folder / "run.raw")
+
+
 def main_search():
     """trim: the model fitted at 1.2 V and 27 C, calibrated on one transistor run at the centre
     code, the search for each inductor, and transistor runs at the chosen codes."""
@@ -486,48 +498,41 @@ def main_search():
     centre = CODES.index(CENTRE)
     progress("core model, block runs at 1.2 V 27 C")
     p = model.point_parameters(folder / "model", vdd, temp)
-    figures = {"model_ctank_ff": 1e15 * p["ctank"]}
 
-    # the model's frequency against the transistors' at the centre code, 5 nH
+    # the model and the transistors on the 5 nH tank at the centre code
+    progress("model at the centre code, 5 nH")
+    on_model = run_model(folder / "model_c0_l5v0", code_card(p, p["ctank"], 0.0, 0.0), 5e-9)
     progress("transistors at the centre code, 5 nH")
-    centre_run = folder / "tran_c0_l5"
-    centre_run.mkdir(parents=True, exist_ok=True)
-    run(centre_run, "run", deck_transistors(CENTRE, 5e-9))
-    measured = window_figures(centre_run / "run.raw")
-    model_f = lc_frequency(5e-9, p["ctank"])
-    figures["model_f_centre_ghz"] = model_f / 1e9
-    figures["tran_f_centre_ghz"] = measured["f_hz"] / 1e9
-    figures["model_err_pct"] = 100.0 * (model_f - measured["f_hz"]) / measured["f_hz"]
-    # calibration: the model's tank takes the capacitance that the measured centre frequency gives
-    c_core = 1.0 / ((2 * math.pi * measured["f_hz"]) ** 2 * 5e-9)
+    measured = run_transistors(folder / "tran_c0_l5v0", CENTRE, 5e-9)
+    figures = {"model_ctank_ff": 1e15 * p["ctank"], "model_f_centre_ghz": on_model["f_hz"] / 1e9,
+               "tran_f_centre_ghz": measured["f_hz"] / 1e9,
+               "model_err_pct": 100.0 * (on_model["f_hz"] - measured["f_hz"]) / measured["f_hz"]}
+    # The model runs below its tank's LC resonance by a share that its harmonics set; the
+    # calibration gives its tank the capacitance that puts the centre code on the measurement.
+    share = on_model["f_hz"] / lc_frequency(5e-9, p["ctank"])
+    c_core = 1.0 / ((2 * math.pi * measured["f_hz"] / share) ** 2 * 5e-9)
+    figures["model_share"] = share
     figures["calibration_ff"] = 1e15 * (c_core - p["ctank"])
 
     errors = []
     confirmed = {(CENTRE, 5e-9): measured}
     for inductance in INDUCTORS:
         name = f"{inductance * 1e9:.1f}".replace(".", "v")
-        code, predicted = search(c_core, c_bank, inductance)
-        # the model on the tank at the chosen code, with the bank's change in capacitance and loss
-        card_code = code_card(p, c_core, c_bank[CODES.index(code)] - c_bank[centre],
-                              g_bank[CODES.index(code)] - g_bank[centre])
-        model_run = folder / f"model_{name}"
-        model_run.mkdir(parents=True, exist_ok=True)
+        code, predicted = search(c_core, c_bank, inductance, TARGET_HZ / share)
+        # the calibrated model on the tank at the chosen code, with the bank's change in C and loss
         progress(f"model at code {code}, {inductance * 1e9:g} nH")
-        run(model_run, "model", deck_model(card_code, inductance))
-        on_model = window_figures(model_run / "model.raw")
+        card = code_card(p, c_core, c_bank[CODES.index(code)] - c_bank[centre],
+                         g_bank[CODES.index(code)] - g_bank[centre])
+        on_model = run_model(folder / f"model_l{name}", card, inductance)
         if (code, inductance) not in confirmed:
             progress(f"transistors at code {code}, {inductance * 1e9:g} nH")
-            tran_run = folder / f"tran_{name}"
-            tran_run.mkdir(parents=True, exist_ok=True)
-            run(tran_run, "run", deck_transistors(code, inductance))
-            confirmed[(code, inductance)] = window_figures(tran_run / "run.raw")
+            confirmed[(code, inductance)] = run_transistors(folder / f"tran_l{name}", code, inductance)
         result = confirmed[(code, inductance)]
-        error = 100.0 * abs(result["f_hz"] - TARGET_HZ) / TARGET_HZ
-        errors.append(error)
+        errors.append(100.0 * abs(result["f_hz"] - TARGET_HZ) / TARGET_HZ)
         figures[f"code_l{name}"] = code
         figures[f"f_l{name}_ghz"] = result["f_hz"] / 1e9
         figures[f"model_f_l{name}_ghz"] = on_model["f_hz"] / 1e9
-        figures[f"search_f_l{name}_ghz"] = predicted / 1e9
+        figures[f"search_f_l{name}_ghz"] = share * predicted / 1e9
         figures[f"swing_l{name}_v"] = result["swing_v"]
         figures[f"model_swing_l{name}_v"] = on_model["swing_v"]
     figures["error_pct"] = max(errors)

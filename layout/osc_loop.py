@@ -10,7 +10,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  (registers SG13_dev)
 # re-centring constants
 N_TAIL = 20          # tail units of 50 uA (16u/0.5u, one finger each)
 C1_SIDE = 52.0       # um, cap_cmim squares
-C2_SIDE = 8.49
+C2_SIDE = 8.40
 CB_SIDE = 58.0
 RB1_L = 40.0         # um, rhigh 1 um wide
 RB2_L = 15.0
