@@ -37,6 +37,8 @@ xbank TANK 0 pdbt s0 s1 s2 s3 s4 s5 trim_bank
 xw_tank_trim TANK 0 cparasitic c=5f
 
 .save v(TANK) v(VDD) v(xcore.xloop.tail) v(xcore.xloop.g2) v(xcore.xloop.foot)
+* trim switches: drains and gates
+.save v(xbank.d0) v(xbank.d1) v(xbank.d2) v(xbank.d3) v(xbank.d4) v(xbank.d5) v(s0) v(s1) v(s2) v(s3) v(s4) v(s5)
 
 .control
 tran 5p 140n 0 10p
@@ -53,6 +55,54 @@ let vdbmax = vecmax(v(TANK)*w60)
 echo "vds_m2_max_v = $&vdsmax"
 echo "vgd_m2_max_v = $&vgdmax"
 echo "vdb_m2_max_v = $&vdbmax"
+* trim switch stress: the off switches' drains carry TANK's swing over PDB; the largest
+* drain-gate and drain-bulk peaks over the six (an on switch's drain sits near 0 V)
+let vgd0 = vecmax((v(xbank.d0) - v(s0))*w60)
+let vdb0 = vecmax(v(xbank.d0)*w60)
+let vgd1 = vecmax((v(xbank.d1) - v(s1))*w60)
+let vdb1 = vecmax(v(xbank.d1)*w60)
+let vgd2 = vecmax((v(xbank.d2) - v(s2))*w60)
+let vdb2 = vecmax(v(xbank.d2)*w60)
+let vgd3 = vecmax((v(xbank.d3) - v(s3))*w60)
+let vdb3 = vecmax(v(xbank.d3)*w60)
+let vgd4 = vecmax((v(xbank.d4) - v(s4))*w60)
+let vdb4 = vecmax(v(xbank.d4)*w60)
+let vgd5 = vecmax((v(xbank.d5) - v(s5))*w60)
+let vdb5 = vecmax(v(xbank.d5)*w60)
+let vgdsw = vgd0
+let vdbsw = vdb0
+if vgd1 > vgdsw
+  let vgdsw = vgd1
+end
+if vdb1 > vdbsw
+  let vdbsw = vdb1
+end
+if vgd2 > vgdsw
+  let vgdsw = vgd2
+end
+if vdb2 > vdbsw
+  let vdbsw = vdb2
+end
+if vgd3 > vgdsw
+  let vgdsw = vgd3
+end
+if vdb3 > vdbsw
+  let vdbsw = vdb3
+end
+if vgd4 > vgdsw
+  let vgdsw = vgd4
+end
+if vdb4 > vdbsw
+  let vdbsw = vdb4
+end
+if vgd5 > vgdsw
+  let vgdsw = vgd5
+end
+if vdb5 > vdbsw
+  let vdbsw = vdb5
+end
+echo "vgd_trim_sw_max_v = $&vgdsw"
+echo "vdb_trim_sw_max_v = $&vdbsw"
 * tail headroom
 let vtail = v(xcore.xloop.tail) - v(xcore.xloop.foot)
 let tail_vds_min_v = vecmin(vtail*w60 + 9*(1 - w60))

@@ -399,3 +399,64 @@ Two fault builds deleted each other's PCell files
    modules into the temporary folder under fixed names and deletes them after loading, so one
    build found its file already gone. The Makefile now gives each layout build a temporary
    folder of its own (build/layout/tmp).
+
+Frequency trim
+--------------
+
+Resistive pull-ups weighted the small bits low
+   The first bank held each off bit's node at PDB through an rhigh. In an AC study of the bank
+   alone at tt (schematic, gates from ideal sources), a 30 um rhigh (97 kohm) put 1.5 fF of
+   substrate capacitance on each bit's node, and one of 10 um (32 kohm) shorted the LSB's node
+   at 2.5 GHz, where a 3.6 fF unit and its 2 fF of junction present about 25 kohm. The per-unit
+   weights ran from 1.92 fF (LSB) to 2.59 fF (MSB), and the carry into the MSB stepped 0.37 %.
+   No rhigh is both above 100 kohm and below a few tenths of a femtofarad. The pull-ups are
+   PMOS of 0.15u/1u, gated by their bit's own switch gate (on only while the bit is off, about
+   50 kohm and 0.7 fF, no current while it is on), and every bit's switch is 2 um narrower than
+   its units' share, so the junction it loses stands in for the pull-up: the per-unit weights
+   agree within 1 % at all three corners.
+
+The switch gates' drive set the bank's weights
+   With kit inverters on the switch gates (trimac at tt, first version), an off switch's gate
+   was neither at AC ground nor floating: the MSB's 30 fF of gate-drain overlap on 4 kohm cost
+   32 uS at TANK, the per-unit weights rose from 2.24 to 2.40 fF with the bit's size, and the
+   carry into the MSB stepped 0.31 %. The latch's drivers have 1 um of NMOS pull-down for each
+   unit of their bit (32 um for the MSB, 700 ohm a unit), so every off gate stays at AC ground;
+   the largest step is 0.155 % at tt. The bank's AC runs drive it through the latch for this
+   reason, not through kit inverters.
+
+A holding latch has no operating point of its own
+   Decks that start from a running operating point (loop, vbgbuf, fstab, the model's and the
+   noise bench's decks, trim's) left the latch's state to the solver. A .nodeset at the code
+   was lost in gmin stepping: the loop bench at code -32 read the centre code. The latch has
+   its own LE (transparent while high), which the macro ties to pd; those decks hold LE high,
+   so the pins set its state there.
+
+The operating point failed at ss_cold with the latch on the bias block's pd
+   The loop bench and trimac's tank run at ss_cold went through failed gmin and source
+   stepping into a transient operating point that ran for over ten minutes. With the latch's
+   PD from a kit inverter held low, as pd is while running, both converge; the decks that
+   start running do so.
+
+A floating node in the latch's feedback at -40 C
+   The first latch closed its loop with a clocked inverter, whose stack nodes float while the
+   latch is open. One of the 64 operating points of the bank's AC run at ss_cold fell back to a
+   transient operating point, which voids the run. The loop is two inverters closed by a pass
+   gate, so no node floats.
+
+The tank's small-signal capacitance is not the running tank's
+   Im(Y)/w of everything on TANK at 2.5 GHz read 857 fF at tt, against the 811 fF that the
+   running tank's 2.500 GHz gives, since the core's susceptance moves with frequency. trimac
+   takes 1/(w0^2 L) at the loop gain's zero-phase frequency (819 fF at tt, about 1 % above the
+   running tank's), so its range figures lean low by about 1 % of themselves.
+
+The drivers moved the centre code's frequency
+   Holding the off gates at AC ground puts their gate-drain overlap fully on the bit nodes:
+   the centre code read 2.4973 GHz at tt with C2 at 8.49 um (osc deck, window paced at
+   20 GHz from 134 ns). C2 is 8.40 um: 2.4998 GHz.
+
+The core model's absolute frequency
+   Fitted at 1.2 V and 27 C, the model reads 0.31 to 0.33 % below the transistors at the
+   centre code (trim at tt, ss_cold and ff_hot), far more than the few hundredths of a percent
+   that a trim needs. The trim bench calibrates the model's tank capacitance on one transistor
+   run at the centre code (about -5.2 fF at every corner), as a user trims from a measurement of
+   CLK_OUT.
