@@ -10,7 +10,7 @@
 * switch width per unit: 63 units on load TANK with 17 kohm at ss_cold
 .param wunit=3.5u
 * taken off every bit's switch: that junction stands in for the pull-up's own capacitance at d_k,
-* so the per-unit weights of the six bits agree within 1 % at every corner
+* so the per-unit weights of the six bits agree within about 2 % at every corner
 .param wpull=2u
 * pull-up length: about 50 kohm while its bit is off
 .param lpull=1u

@@ -413,7 +413,8 @@ Resistive pull-ups weighted the small bits low
    PMOS of 0.15u/1u, gated by their bit's own switch gate (on only while the bit is off, about
    50 kohm and 0.7 fF, no current while it is on), and every bit's switch is 2 um narrower than
    its units' share, so the junction it loses stands in for the pull-up: the per-unit weights
-   agree within 1 % at all three corners.
+   agree within 1 % at all three corners with ideal gate drive, and within 1.7 to 2.1 % with
+   the latch's drivers and the estimated wire loads (trimac, schematic bank).
 
 The switch gates' drive set the bank's weights
    With kit inverters on the switch gates (trimac at tt, first version), an off switch's gate
@@ -460,3 +461,12 @@ The core model's absolute frequency
    that a trim needs. The trim bench calibrates the model's tank capacitance on one transistor
    run at the centre code (about -5.2 fF at every corner), as a user trims from a measurement of
    CLK_OUT.
+
+The extreme-code rows exceed their CPU budget
+   Measured one run at a time on this machine: the osc bench's six extreme-code runs take
+   11.5 single-thread minutes, the fstab bench's two at ff_hot 7.8 (six transients each), the
+   wake bench's one at ss_cold 5.8, the loop bench's six 0.7 and the pd bench's two 0.4: 26
+   minutes against about 19. Not mended here. The bank and its latch also slow every bench
+   that holds them, by more devices at the same number of time points (wake: 26 784 against
+   26 986): osc 95 to 106 s at tt (+11 %), wake 254 to 312 s (+23 %), active 330 to 484 s
+   (+46 %). Each of the 63 units is its own MIM instance, and each adds a node.
