@@ -26,6 +26,16 @@ xckload ckb ck VDD 0 sg13g2_inv_1
 * TANK route from the core to the converter, the follower and the pin (estimate)
 xw_tank TANK 0 cparasitic c=20f
 
+* trim code: pins from kit inverters (benches/trim_pins.inc); a row's .param trim comes later and wins
+.param trim=0
+.include benches/trim_pins.inc
+xtrimpins TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VDD 0 trim_pins
+* trim latch and bank on TANK; the latch's PD and LE are the bias block's stretched pd
+xtrim VDD 0 pd pd TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 s0 s1 s2 s3 s4 s5 pdbt trim_latch
+xbank TANK 0 pdbt s0 s1 s2 s3 s4 s5 trim_bank
+* TANK route on to the trim bank (estimate)
+xw_tank_trim TANK 0 cparasitic c=5f
+
 * frequency window
 * two isolated sines in quadrature, each on its own 1 pF, from 136 ns: their truncation error
 * holds gear to steps of 1.1 to 2.1 ps over the run's last 4 ns, where grebe.osc reads the
@@ -36,6 +46,8 @@ cpace1 pace1 0 1p
 cpace2 pace2 0 1p
 
 .save v(TANK) v(VDD) v(xcore.xloop.tail) v(xcore.xloop.g2) v(xcore.xloop.foot)
+* trim switches: drains and gates
+.save v(xbank.d0) v(xbank.d1) v(xbank.d2) v(xbank.d3) v(xbank.d4) v(xbank.d5) v(s0) v(s1) v(s2) v(s3) v(s4) v(s5)
 
 .control
 tran 5p 140n 0 10p
@@ -52,6 +64,54 @@ let vdbmax = vecmax(v(TANK)*w60)
 echo "vds_m2_max_v = $&vdsmax"
 echo "vgd_m2_max_v = $&vgdmax"
 echo "vdb_m2_max_v = $&vdbmax"
+* trim switch stress: the off switches' drains carry TANK's swing over PDB; the largest
+* drain-gate and drain-bulk peaks over the six (an on switch's drain sits near 0 V)
+let vgd0 = vecmax((v(xbank.d0) - v(s0))*w60)
+let vdb0 = vecmax(v(xbank.d0)*w60)
+let vgd1 = vecmax((v(xbank.d1) - v(s1))*w60)
+let vdb1 = vecmax(v(xbank.d1)*w60)
+let vgd2 = vecmax((v(xbank.d2) - v(s2))*w60)
+let vdb2 = vecmax(v(xbank.d2)*w60)
+let vgd3 = vecmax((v(xbank.d3) - v(s3))*w60)
+let vdb3 = vecmax(v(xbank.d3)*w60)
+let vgd4 = vecmax((v(xbank.d4) - v(s4))*w60)
+let vdb4 = vecmax(v(xbank.d4)*w60)
+let vgd5 = vecmax((v(xbank.d5) - v(s5))*w60)
+let vdb5 = vecmax(v(xbank.d5)*w60)
+let vgdsw = vgd0
+let vdbsw = vdb0
+if vgd1 > vgdsw
+  let vgdsw = vgd1
+end
+if vdb1 > vdbsw
+  let vdbsw = vdb1
+end
+if vgd2 > vgdsw
+  let vgdsw = vgd2
+end
+if vdb2 > vdbsw
+  let vdbsw = vdb2
+end
+if vgd3 > vgdsw
+  let vgdsw = vgd3
+end
+if vdb3 > vdbsw
+  let vdbsw = vdb3
+end
+if vgd4 > vgdsw
+  let vgdsw = vgd4
+end
+if vdb4 > vdbsw
+  let vdbsw = vdb4
+end
+if vgd5 > vgdsw
+  let vgdsw = vgd5
+end
+if vdb5 > vdbsw
+  let vdbsw = vdb5
+end
+echo "vgd_trim_sw_max_v = $&vgdsw"
+echo "vdb_trim_sw_max_v = $&vdbsw"
 * tail headroom
 let vtail = v(xcore.xloop.tail) - v(xcore.xloop.foot)
 let tail_vds_min_v = vecmin(vtail*w60 + 9*(1 - w60))

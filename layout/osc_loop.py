@@ -5,7 +5,7 @@ from common import (TAP_M1, Mos, band_vias, begin, box, cmim, label, ntap, pcell
 # re-centring constants
 N_TAIL = 20          # tail units of 50 uA (16u/0.5u, one finger each)
 C1_SIDE = 52.0       # um, cap_cmim squares
-C2_SIDE = 14.3
+C2_SIDE = 8.40
 CB_SIDE = 58.0
 RB1_L = 40.0         # um, rhigh 1 um wide
 RB2_L = 15.0
