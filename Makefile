@@ -65,7 +65,7 @@ plots: layout
 	$(KLAYOUT_PYTHON) scripts/plot_layout.py build/layout/trim_bank.gds doc/trim_bank_layout.png
 	$(PYTHON) scripts/plot_pvt.py build/signoff/grebe_tank doc/freq_swing_pvt.png
 	$(PYTHON) scripts/plot_wake.py build/signoff/grebe_tank/spec/wake/tt/wake.raw doc/wake_tt.png \
-		"Wake bench at tt (extracted core): release, READY, power-down with ck4 high, release again"
+		"Wake bench at tt (extracted core): release, fast start, DET, READY and CLK_OUT"
 
 test: logic model pytest signoff
 

@@ -16,13 +16,15 @@ rref VDD IREF 1meg
 
 * power-down pulses (bench logic)
 * shift register q1 to q4: pulse k from q_k's rise to its copy's, delayed by the width
+* the first is taken at the first rising ck4 edge once armed, so ck4 is high when it comes
 vhold hold 0 pwl(0 {vdd} 10n {vdd} 10.05n 0)
-asense [hold READY] [hold_d ready_d] stim_in
+asense [hold READY xdut.ck4] [hold_d ready_d ck4_d] stim_in
 aone one_d stim_one
 azero zero_d stim_zero
 asettle ready_d settle_d stim_settle
 await ready_d wait_d stim_wait
-aq1 one_d settle_d zero_d zero_d q1 q1b stim_dff
+aarm one_d settle_d zero_d zero_d armed armedb stim_dff
+aq1 armed ck4_d zero_d zero_d q1 q1b stim_dff
 aq2 q1 wait_d zero_d zero_d q2 q2b stim_dff
 aq3 q2 wait_d zero_d zero_d q3 q3b stim_dff
 aq4 q3 wait_d zero_d zero_d q4 q4b stim_dff
@@ -74,14 +76,17 @@ clclk CLK_OUT 0 20f
 xlrdy rdy_load READY VDD 0 sg13g2_inv_1
 clrdy READY 0 20f
 
-.save v(VDD) v(PD_N) v(TANK) v(READY) v(CLK_OUT) v(fin)
+.save v(VDD) v(PD_N) v(TANK) v(READY) v(CLK_OUT) v(fin) v(xdut.det) v(xdut.ck4) v(xdut.xcore.xloop.g2)
 
 .control
 * a run that never reaches its fifth READY ends at 1.2 us, and grebe.restart says so;
 * steps of up to 0.1 ns in power-down, where nothing moves (the tank's own steps are near 4 ps)
 stop when v(fin) > 0.5
 tran 10p 1200n 0 100p
-write restart.raw v(vdd) v(pd_n) v(tank) v(ready) v(clk_out)
+let det = v(xdut.det)
+let ck4 = v(xdut.ck4)
+let gate = v(xdut.xcore.xloop.g2)
+write restart.raw v(vdd) v(pd_n) v(tank) v(ready) v(clk_out) det ck4 gate
 .endc
 
 .end

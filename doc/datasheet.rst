@@ -100,9 +100,13 @@ and each release wakes as the first one did.
      - 89.8 ns
 
 Power-down cuts CLK_OUT's last high pulse short when it comes while ck4 is high. The wake
-bench gives the shortest such pulse as 0.55, 0.71 and 0.40 ns at tt, ss_cold and ff_hot,
-against 0.75 ns for a whole pulse (extracted core). If logic that CLK_OUT clocks cannot take
-a 0.40 ns pulse, stop using the clock before you lower PD_N.
+bench of the run named above, which then took its power-down just after a rising ck4 edge,
+gave the shortest such pulse as 0.55, 0.71 and 0.40 ns at tt, ss_cold and ff_hot, against
+0.75 ns for a whole pulse (extracted core). The restart bench takes its first power-down in
+the same way now and reads 0.557 ns at tt against 0.753 ns (``signoff sim`` of the restart
+bench at tt, branch bench-time; its bench logic adds 10 ps between the ck4 edge and PD_N).
+If logic that CLK_OUT clocks cannot take a 0.40 ns pulse, stop using the clock before you
+lower PD_N.
 
 Characteristics
 ---------------
@@ -304,8 +308,8 @@ row that those benches feed was met there, and ``doc/design_notes.rst`` lists th
 
 .. figure:: wake_tt.png
 
-   The wake bench at tt: release at 10 ns, the fast start, READY, power-down taken while
-   ck4 is high, and a second release.
+   The wake bench at tt: release at 10 ns, the fast start, the tank's growth, DET and READY,
+   and CLK_OUT ungated (``signoff sim`` of the wake bench at tt, branch bench-time).
 
 Core model
 ----------
@@ -630,30 +634,35 @@ peak-to-peak of TANK about VDD over one period between rising crossings of TANK 
    * - wake
      - The whole macro, grebe_tank; core extracted, sequencer in d_cosim. CLK_OUT and
        READY each drive a kit inverter and 20 fF.
-     - VDD rises from 0 over 2 ns with PD_N held low; release at 10 ns. Power-down is
-       asked for 5 ns after READY and taken at the next rising ck4 edge, so ck4 is high
-       when it comes; release again 15 ns later. The run stops 12 ns after the second
-       READY (450 ns at most); steps of up to 50 ps.
-     - ``grebe.wake`` reads ``wake.raw``: t_ready_ns, the worst PD_N rise to READY rise;
+     - VDD rises from 0 over 2 ns with PD_N held low; release at 10 ns. The run stops
+       12 ns after READY (250 ns at most); steps of up to 50 ps. Power-down while running,
+       and with ck4 high, is the restart bench's.
+     - ``grebe.wake`` reads ``wake.raw``: t_ready_ns, PD_N rise to READY rise;
        period_err_pct, the first whole CLK_OUT period after READY against the mean over
        the last 10 ns; ratio, CLK_OUT over tank period over the last 10 ns; early_edges,
-       CLK_OUT rising edges while READY is low over the whole run; the tank swing at the
-       first DET rise and at READY (the last whole period before each); gate_settle_ns,
-       from release until g2, averaged over a tank period, stays within 5 mV of its value
-       at READY; and the
-       shortest CLK_OUT pulse that power-down cuts, against a whole one. It fails where
-       DET rose at a swing below 0.12 V or power-down came while ck4 was low.
+       CLK_OUT rising edges while READY is low over the whole run; det_swing_v and
+       ready_swing_v, the tank swing at the first DET rise and at READY (the last whole
+       period before each); gate_settle_ns, from release until g2, averaged over a tank
+       period, stays within 5 mV of its value at READY; pulse_ns, the mean whole CLK_OUT
+       pulse over the last 10 ns. It fails where DET rose at a swing below 0.12 V, where
+       PD_N falls again, or where READY leaves less than the last 10 ns.
    * - restart
      - As wake.
      - VDD rises over 2 ns with PD_N held low; release at 10 ns. PD_N falls for 0.5 ns
-       20 ns after the first READY, once the swing has settled, then for 2, 15 and 300 ns,
-       each 3 ns after the READY that follows the pulse before. The run stops 2 ns after
-       the fifth READY (1.2 us at most); steps of up to 0.1 ns.
+       at the first rising ck4 edge from 20 ns after the first READY, once the swing has
+       settled, so ck4 is high when it comes; then for 2, 15 and 300 ns, each 3 ns after
+       the READY that follows the pulse before. The run stops 2 ns after the fifth READY
+       (1.2 us at most); steps of up to 0.1 ns.
      - ``grebe.restart`` reads ``restart.raw``: t_ready_ns, the worst PD_N rise to READY
        after the four pulses; early_edges, CLK_OUT rising edges while READY is low;
        swing_dev_pct, the worst swing at any of the five READYs against the settled swing
-       (the mean over the 5 ns before the first pulse). Also prints the wake-up after each
-       pulse, the settled swing and the shortest and longest pulse seen on PD_N.
+       (the mean over the 5 ns before the first pulse); det_swing_v, ready_swing_v and
+       gate_settle_ns as in wake, the worst of the five releases; pd_pulse_ns, the CLK_OUT
+       pulse that the first power-down cuts, against pulse_ns, the mean whole pulse over
+       the settled window. Also prints the wake-up after each pulse, the settled swing and
+       the shortest and longest pulse seen on PD_N. It fails where DET rose at a swing
+       below 0.12 V or only after READY, or where the first power-down came while ck4 was
+       low.
    * - det
      - peak_det and comparator alone (schematics), each on its own supply; DET drives a
        kit inverter.

@@ -285,6 +285,96 @@ The active bench takes 4.4 CPU-minutes against its budget of 1.5
    stops 20 ns after READY, and a looser reltol gained only a third, so the budget stays
    missed; it is the only bench over its share, and CI as a whole takes 42 CPU-minutes.
 
+The sign-off would take about 175 bench minutes against its budget of 150
+   On main after the frequency readings, the sign-off's 68 bench runs take about 137 minutes
+   of single-thread bench time, and the trim bank, its latch and their rows add 35 to 40.
+   The benches now reach the same figures in less simulated or less finely stepped time,
+   with no row dropped; the entries below give each change and its study.
+
+The wake bench spent half its run on a second release
+   The second release (power-down asked 5 ns after READY, taken at the next rising ck4
+   edge, 15 ns long) existed for the clock gate's reset (R4) and for the cut CLK_OUT pulse
+   (V3), and took 13 600 of the run's 27 000 steps. The restart bench already powers the
+   running macro down four times; its first pulse is now taken at the first rising ck4 edge
+   once 20 ns have passed from READY (ck4 at 1.199 V when PD_N falls, 132 ps after the
+   edge, at tt), and grebe.restart measures the cut pulse there (pd_pulse_ns, against
+   pulse_ns over its settled window), and det_swing_v, ready_swing_v and gate_settle_ns over
+   all five releases. The wake bench releases once and stops 12 ns after READY (its last
+   10 ns intact); grebe.wake fails on a second release or where READY leaves less than that
+   window. At tt (``signoff sim``, build/d/wake_base and restart_base on 15b3705 against
+   wake_new and restart_new): wake 253 s to 115 s, restart 542 s before and 663 s after at
+   steps of 63 643 and 63 918 (the times were taken beside other runs; the step counts
+   differ by 0.4 %).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - before
+        - after
+        - difference
+      * - wake t_ready_ns (release 1; release 2 read 101.547)
+        - 102.281
+        - 102.280
+        - -0.001
+      * - wake period_err_pct (release 2; release 1 read 0.0115)
+        - 0.0118
+        - 0.0116
+        - -0.0002
+      * - wake ratio
+        - 4.00004
+        - 4.00003
+        - -0.00001
+      * - wake early_edges
+        - 0
+        - 0
+        - 0
+      * - wake det_swing_v (release 1; release 2 read 0.4536)
+        - 0.4491
+        - 0.4490
+        - -0.0001
+      * - wake ready_swing_v (release 2; release 1 read 0.4425)
+        - 0.4424
+        - 0.4425
+        - +0.0001
+      * - wake gate_settle_ns (release 1; release 2 read 40.99)
+        - 42.29
+        - 42.29
+        - 0
+      * - pd_pulse_ns (wake before, restart after)
+        - 0.546
+        - 0.557
+        - +0.011
+      * - pulse_ns (wake before, restart after)
+        - 0.7526
+        - 0.7526
+        - 0
+      * - restart t_ready_ns
+        - 101.688
+        - 101.684
+        - -0.004
+      * - restart swing_dev_pct
+        - 0.337
+        - 0.360
+        - +0.023
+      * - restart early_edges
+        - 0
+        - 0
+        - 0
+
+   The cut pulse is 11 ps longer because the restart bench's pulse passes one more 10 ps bench
+   gate between the ck4 edge and PD_N. The settled window before the first pulse moved by
+   up to one ck4 cycle, which moves the settled swing by 0.1 mV and swing_dev_pct with it.
+   After the 15 ns pulse the restart bench reads what the wake bench's second release read:
+   DET's swing 0.4535 V (0.4536), READY's 0.4424 V (0.4424), the wake-up 101.51 ns
+   (101.55) and the gate's settling 40.94 ns (40.99).
+
+The restart bench's whole pulse read 0.67 ns on a known 0.8 ns
+   In the first version of grebe.restart the window for the whole CLK_OUT pulse ended at
+   the first power-down, and on the synthetic record, where CLK_OUT falls with PD_N, the cut
+   pulse's fall lay inside it and was averaged in. The window now ends at the cut pulse's
+   rise.
+
 Crossings
 ---------
 

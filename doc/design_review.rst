@@ -35,20 +35,23 @@ First review
      - high
      - A fast-start switch shorts RB1 and RB2 for 10 to 20 ns after release, fed by a VBG
        buffer that sources 0.4 mA meanwhile.
-     - wake bench, ``gate_settle_ns``
+     - wake bench, ``gate_settle_ns``; restart bench, the same figure over its five releases
    * - R3
      - The detector's hold cap keeps vpk through power-down, so the comparator fires at the
        first ck4 edge of the next release.
      - high
      - A PMOS header turns the detector off in power-down and vpk is reset to VSS.
-     - wake bench, second release and ``det_swing_v``
+     - restart bench, ``det_swing_v`` over the releases after four power-downs while running;
+       grebe.restart fails where DET rises below 0.12 V or only after READY
    * - R4
      - Power-down asserted while ck4 is high leaves the clock gate's latch enabled, and the
        first ck4 pulse after release reaches CLK_OUT.
      - high
      - The power-down reset of div4 forces ck4 low, so the latch is transparent in
        power-down and takes READY = 0.
-     - wake bench, ``early_edges`` over both releases (row clock_held)
+     - restart bench, first power-down taken at a rising ck4 edge, ``early_edges`` over the
+       four restarts (row restart_clock_held); wake bench, ``early_edges`` over its release
+       (row clock_held)
    * - R5
      - The 1 Mohm across the off reference source draws 1.3 uA through a pin pulled to VSS.
      - high
@@ -80,8 +83,8 @@ First review
      - high
      - DET is decided afresh every ck4 cycle and the sequencer counts only consecutive cycles
        with DET high.
-     - wake bench ``det_swing_v`` and ``ready_swing_v``; grebe.wake fails when DET rises
-       below 0.12 V
+     - wake bench ``det_swing_v`` and ``ready_swing_v``, and the restart bench's over its five
+       releases; grebe.wake and grebe.restart fail when DET rises below 0.12 V
    * - R10
      - A READY that never rises lets a stale ngspice measure pass the wake row.
      - high
@@ -152,7 +155,8 @@ Review of the first circuit, and of the corners, layout and model plans
      - low
      - The datasheet states the shortest pulse at power-down; a stop on the next falling
        edge is left for a later mode.
-     - wake bench ``pd_pulse_ns`` against ``pulse_ns``; tests/test_measure.py
+     - restart bench ``pd_pulse_ns`` against ``pulse_ns``, at its first power-down, taken at a
+       rising ck4 edge; tests/test_restart.py
    * - V4
      - This table no longer said what the design does (R1, R7).
      - low

@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from . import raw
-from .measure import MeasureError, amplitude_at, crossings, envelope, first_after, mean_period, report, vector, worst
+from .measure import MeasureError, amplitude_at, crossings, envelope, first_after, mean_period, report, vector
 
 # The detector must not fire on a swing below this, so runt decisions are caught.
 LEAST_DET_SWING_V = 0.12
@@ -24,8 +24,11 @@ def figures(record):
 
     releases = crossings(time, pd_n, half, rising=True)
     downs = crossings(time, pd_n, half, rising=False)
-    if len(releases) < 2:
-        raise MeasureError(f"{len(releases)} power-down releases in the record, 2 needed")
+    if len(releases) != 1:
+        raise MeasureError(f"{len(releases)} power-down releases in the record, 1 needed")
+    if np.any(downs > releases[0]):
+        raise MeasureError("PD_N falls again after the release, which the wake bench never does")
+    release = releases[0]
 
     # tank envelope about the supply
     tank_edges = crossings(time, tank - vdd, 0.0, rising=True)
@@ -36,61 +39,39 @@ def figures(record):
     ready_rises = crossings(time, ready, half, rising=True)
     det_rises = crossings(time, det, half, rising=True)
 
-    # final period and ratio over the last window
+    # READY, and the final window after it
     stop = time[-1]
+    t_ready = first_after(ready_rises, release, "READY after the release")
+    if t_ready > stop - FINAL_WINDOW_S:
+        raise MeasureError(f"READY at {t_ready * 1e9:.2f} ns leaves less than the final "
+                           f"{FINAL_WINDOW_S * 1e9:g} ns window before the end at {stop * 1e9:.2f} ns")
+
+    # final period and ratio over the last window
     final = mean_period(clk_edges, stop - FINAL_WINDOW_S, stop, "CLK_OUT in the final window")
     tank_period = mean_period(tank_edges, stop - FINAL_WINDOW_S, stop, "TANK in the final window", least=16)
 
-    # each release
-    wake, error, det_swing, ready_swing, settle = [], [], [], [], []
-    for index, release in enumerate(releases):
-        end = first_after(downs, release, "") if np.any(downs > release) else stop
-        t_ready = first_after(ready_rises, release, f"READY after release {index + 1}")
-        if t_ready > end:
-            raise MeasureError(f"READY never rose after release {index + 1}")
-        wake.append(t_ready - release)
-
-        after = clk_edges[clk_edges > t_ready]
-        if len(after) < 2:
-            raise MeasureError(f"CLK_OUT has fewer than two edges after READY of release {index + 1}")
-        error.append(abs(after[1] - after[0] - final) / final * 100)
-
-        t_det = first_after(det_rises, release, f"DET after release {index + 1}")
-        det_swing.append(amplitude_at(t_det, mids, swing))
-        ready_swing.append(amplitude_at(t_ready, mids, swing))
-
-        settle.append(_settling(time, gate, release, t_ready, tank_period) - release)
-
-    # power-down taken while ck4 is high, so the clock gate's reset is exercised
-    ck4 = vector(record, "ck4")
-    taken = downs[downs > releases[0]]
-    if not len(taken):
-        raise MeasureError("the record has no power-down between the releases")
-    if np.any(np.interp(taken, time, ck4) < half):
-        raise MeasureError("power-down came while ck4 was low")
-
-    # the last CLK_OUT pulse of each run, cut by power-down, against a whole one
-    cut = [_last_pulse(clk_edges, clk_falls, down, releases) for down in taken]
-    whole = _pulse_width(clk_edges, clk_falls, stop - FINAL_WINDOW_S, stop)
+    after = clk_edges[clk_edges > t_ready]
+    if len(after) < 2:
+        raise MeasureError("CLK_OUT has fewer than two edges after READY")
+    t_det = first_after(det_rises, release, "DET after the release")
 
     # edges while READY is low, over the whole record
     low = np.interp(clk_edges, time, ready) < half
     early = int(np.count_nonzero(low))
 
     return {
-        "t_ready_ns": worst(wake) * 1e9,
-        "period_err_pct": worst(error),
+        "t_ready_ns": (t_ready - release) * 1e9,
+        "period_err_pct": abs(after[1] - after[0] - final) / final * 100,
         "ratio": final / tank_period,
         "early_edges": early,
-        "det_swing_v": worst(det_swing, highest=False),
-        "ready_swing_v": worst(ready_swing, highest=False),
-        "gate_settle_ns": worst(settle) * 1e9,
-        "pd_pulse_ns": worst(cut, highest=False) * 1e9,
-        "pulse_ns": whole * 1e9,
+        "det_swing_v": amplitude_at(t_det, mids, swing),
+        "ready_swing_v": amplitude_at(t_ready, mids, swing),
+        "gate_settle_ns": (settling(time, gate, release, t_ready, tank_period) - release) * 1e9,
+        "pulse_ns": pulse_width(clk_edges, clk_falls, stop - FINAL_WINDOW_S, stop) * 1e9,
     }
 
 
-def _last_pulse(rises, falls, down, releases):
+def last_pulse(rises, falls, down, releases):
     """Width of the last CLK_OUT high pulse that starts before the release after a power-down."""
     later = releases[releases > down]
     end = later[0] if len(later) else np.inf
@@ -101,7 +82,7 @@ def _last_pulse(rises, falls, down, releases):
     return first_after(falls, start, "CLK_OUT falling at power-down") - start
 
 
-def _pulse_width(rises, falls, start, stop):
+def pulse_width(rises, falls, start, stop, what="the final window"):
     """Mean high time of the CLK_OUT pulses that rise and fall within [start, stop]."""
     widths = []
     for rise in rises[(rises >= start) & (rises <= stop)]:
@@ -109,11 +90,11 @@ def _pulse_width(rises, falls, start, stop):
         if len(after) and after[0] <= stop:
             widths.append(after[0] - rise)
     if not widths:
-        raise MeasureError("no whole CLK_OUT pulse in the final window")
+        raise MeasureError(f"no whole CLK_OUT pulse in {what}")
     return float(np.mean(widths))
 
 
-def _settling(time, gate, start, stop, period):
+def settling(time, gate, start, stop, period):
     """The last moment in [start, stop] at which the period-averaged gate lies SETTLE_V from its value at stop."""
     inside = (time >= start) & (time <= stop)
     t, v = time[inside], gate[inside]
@@ -129,7 +110,7 @@ def _settling(time, gate, start, stop, period):
 
 
 def check(values):
-    """Stop with an error where the detector fired on a runt swing."""
+    """Stop with an error where the detector fired on a runt swing (the restart bench's too)."""
     if values["det_swing_v"] < LEAST_DET_SWING_V:
         raise MeasureError(f"DET rose at a swing of {values['det_swing_v']:.3f} V, below {LEAST_DET_SWING_V} V")
 

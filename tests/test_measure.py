@@ -102,17 +102,26 @@ def test_rising_and_falling_edges_are_not_swapped():
 
 
 def test_wake_time_has_the_right_sign_and_size(tmp_path):
-    spec = case("wake_two_releases")
+    spec = case("wake_one_release")
     values = wake.figures(raw.read(write(tmp_path / "wake.raw", wake_record(spec))))
     print(values)
-    longest = max(entry["ready_after_s"] for entry in spec["releases"]) * 1e9
-    assert values["t_ready_ns"] == pytest.approx(longest, abs=0.05)
+    assert values["t_ready_ns"] == pytest.approx(spec["releases"][0]["ready_after_s"] * 1e9, abs=0.05)
     assert values["ratio"] == pytest.approx(4.0, rel=1e-3)
     assert values["early_edges"] == 0
     assert 0.15 < values["det_swing_v"] < 0.22
     assert values["ready_swing_v"] == pytest.approx(spec["final_swing_v"], rel=0.02)
     assert values["period_err_pct"] < 0.5
-    assert 0 < values["gate_settle_ns"] < 30
+    assert values["gate_settle_ns"] == pytest.approx(spec["gate_settle_s"] * 1e9, abs=1.0)
+    assert values["pulse_ns"] == pytest.approx(0.8, abs=0.03)
+
+
+@pytest.mark.parametrize("factor", [0.5, 2.0])
+def test_wake_time_factor_is_seen(tmp_path, factor):
+    spec = copy.deepcopy(case("wake_one_release"))
+    spec["releases"][0]["ready_after_s"] *= factor
+    spec["end_s"] = spec["releases"][0]["release_s"] + spec["releases"][0]["ready_after_s"] + 12e-9
+    values = wake.figures(raw.read(write(tmp_path / "wake.raw", wake_record(spec))))
+    assert values["t_ready_ns"] == pytest.approx(100 * factor, abs=0.05)
 
 
 # the worst figure, wherever it stands
@@ -123,17 +132,8 @@ def test_worst_in_either_order(values):
     assert worst(values, highest=False) == 1.0
 
 
-@pytest.mark.parametrize("slow_first", [True, False])
-def test_slower_release_is_reported_first_or_last(tmp_path, slow_first):
-    spec = copy.deepcopy(case("wake_two_releases"))
-    first, second = spec["releases"]
-    first["ready_after_s"], second["ready_after_s"] = (120e-9, 80e-9) if slow_first else (80e-9, 120e-9)
-    values = wake.figures(raw.read(write(tmp_path / "wake.raw", wake_record(spec))))
-    assert values["t_ready_ns"] == pytest.approx(120, abs=0.05)
-
-
 def test_early_clock_edges_are_counted(tmp_path):
-    spec = case("wake_two_releases")
+    spec = case("wake_one_release")
     record = wake_record(spec)
     time, vdd = record["time"], spec["vdd_v"]
     glitch = (time > 30e-9) & (time < 30.3e-9)
@@ -168,7 +168,7 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_ready_that_never_rises_fails(tmp_path, capsys):
-    spec = case("wake_two_releases")
+    spec = case("wake_one_release")
     record = wake_record(spec)
     record["v(ready)"] = np.zeros_like(record["time"])
     record["v(clk_out)"] = np.zeros_like(record["time"])
@@ -186,43 +186,29 @@ def test_too_few_periods_fail(tmp_path):
 
 
 def test_detection_on_a_runt_swing_fails(tmp_path):
-    spec = dict(case("wake_two_releases"), det_threshold_v=0.05)
+    spec = dict(case("wake_one_release"), det_threshold_v=0.05)
     path = write(tmp_path / "wake.raw", wake_record(spec))
     assert wake.main([str(path)]) == 1
 
 
-def test_power_down_with_ck4_low_fails(tmp_path):
-    record = wake_record(case("wake_two_releases"))
-    record["ck4"] = np.zeros_like(record["time"])
-    with pytest.raises(MeasureError, match="ck4"):
-        wake.figures(raw.read(write(tmp_path / "wake.raw", record)))
+def test_second_release_fails(tmp_path, capsys):
+    # the wake bench releases once; a record with a power-down after it is another bench's
+    spec = copy.deepcopy(case("wake_one_release"))
+    spec["releases"][0]["power_down_s"] = 130e-9
+    spec["releases"].append({"release_s": 145e-9, "ready_after_s": 100e-9, "power_down_s": None})
+    spec["end_s"] = 257e-9
+    path = write(tmp_path / "wake.raw", wake_record(spec))
+    with pytest.raises(MeasureError, match="release"):
+        wake.figures(raw.read(path))
+    assert wake.main([str(path)]) == 1
+    assert "=" not in capsys.readouterr().out
 
 
-# the last CLK_OUT pulse at power-down
-
-def test_pulse_cut_by_power_down(tmp_path):
-    spec = copy.deepcopy(case("wake_two_releases"))
-    # ck4 rises at 150.4 ns, so power-down at 150.8 ns cuts CLK_OUT's pulse to half its 0.8 ns
-    spec["releases"][0]["power_down_s"] = 150.8e-9
-    values = wake.figures(raw.read(write(tmp_path / "wake.raw", wake_record(spec))))
-    assert values["pd_pulse_ns"] == pytest.approx(0.4, abs=0.03)
-    assert values["pulse_ns"] == pytest.approx(0.8, abs=0.03)
-
-
-def test_whole_pulse_before_power_down_with_clock_low(tmp_path):
-    values = wake.figures(raw.read(write(tmp_path / "wake.raw", wake_record(case("wake_two_releases")))))
-    assert values["pd_pulse_ns"] == pytest.approx(0.8, abs=0.03)
-
-
-@pytest.mark.parametrize("downs", [(150.8e-9, 280.6e-9), (151.0e-9, 280.4e-9)])
-def test_shortest_cut_pulse_in_either_order(tmp_path, downs):
-    spec = copy.deepcopy(case("wake_two_releases"))
-    spec["releases"][0]["power_down_s"] = downs[0]
-    spec["releases"][1]["power_down_s"] = downs[1]
-    spec["releases"].append({"release_s": 300e-9, "ready_after_s": 90e-9, "power_down_s": None})
-    spec["end_s"] = 420e-9
-    values = wake.figures(raw.read(write(tmp_path / "wake.raw", wake_record(spec))))
-    assert values["pd_pulse_ns"] == pytest.approx(0.4, abs=0.03)
+def test_run_that_ends_inside_the_final_window_fails(tmp_path):
+    # READY 5 ns before the end: the last 10 ns would take CLK_OUT while it is still gated
+    spec = dict(case("wake_one_release"), end_s=115e-9)
+    with pytest.raises(MeasureError, match="final"):
+        wake.figures(raw.read(write(tmp_path / "wake.raw", wake_record(spec))))
 
 
 # frequency drift over supply and temperature

@@ -33,6 +33,12 @@ def test_known_record(tmp_path):
     assert values["settled_swing_v"] == pytest.approx(spec["settled_swing_v"], rel=1e-3)
     assert values["pulse_min_ns"] == pytest.approx(0.5, abs=0.02)
     assert values["pulse_max_ns"] == pytest.approx(300, abs=0.02)
+    assert 0.12 < values["det_swing_v"] <= spec["det_threshold_v"]
+    assert values["ready_swing_v"] == pytest.approx(0.41, rel=0.01)
+    assert values["gate_settle_ns"] == pytest.approx(spec["gate_settle_s"] * 1e9, abs=1.0)
+    # the first pulse comes 0.4 ns after ck4 rises: half of CLK_OUT's 0.8 ns pulse
+    assert values["pd_pulse_ns"] == pytest.approx(0.4, abs=0.03)
+    assert values["pulse_ns"] == pytest.approx(0.8, abs=0.03)
 
 
 def test_wake_after_each_pulse_in_order(tmp_path):
@@ -92,6 +98,27 @@ def test_worst_swing_first_or_last_and_either_side(tmp_path, worst_at, sign):
     assert measure(tmp_path, spec)["swing_dev_pct"] == pytest.approx(6.0, abs=0.05)
 
 
+@pytest.mark.parametrize("worst_at", [0, 4])
+def test_lowest_detection_swing_first_or_last(tmp_path, worst_at):
+    spec = copy.deepcopy(case("restart_four_pulses"))
+    spec["releases"][worst_at]["det_threshold_v"] = 0.10
+    assert 0.07 < measure(tmp_path, spec)["det_swing_v"] <= 0.10
+    assert measure(tmp_path, case("restart_four_pulses"))["det_swing_v"] > 0.12
+
+
+@pytest.mark.parametrize("worst_at", [0, 4])
+def test_slowest_gate_first_or_last(tmp_path, worst_at):
+    spec = copy.deepcopy(case("restart_four_pulses"))
+    spec["releases"][worst_at]["gate_settle_s"] = 30e-9
+    assert measure(tmp_path, spec)["gate_settle_ns"] == pytest.approx(30, abs=1.0)
+
+
+@pytest.mark.parametrize("delay", [0.2e-9, 0.6e-9])
+def test_cut_pulse_follows_the_power_down(tmp_path, delay):
+    spec = dict(case("restart_four_pulses"), ck4_delay_s=delay)
+    assert measure(tmp_path, spec)["pd_pulse_ns"] == pytest.approx(delay * 1e9, abs=0.03)
+
+
 # clock edges while READY is low
 
 def test_early_clock_edges_are_counted(tmp_path):
@@ -118,6 +145,38 @@ def test_ready_that_never_rises_fails(tmp_path, capsys, missing):
     record["v(clk_out)"] = np.where(lost, 0.0, record["v(clk_out)"])
     path = write(tmp_path / "restart.raw", record)
     with pytest.raises(MeasureError, match="READY"):
+        restart.figures(raw.read(path))
+    assert restart.main([str(path)]) == 1
+    assert "=" not in capsys.readouterr().out
+
+
+def test_first_power_down_with_ck4_low_fails(tmp_path, capsys):
+    # 1 ns after ck4 rises it is low again: the clock gate's reset would go unexercised
+    spec = dict(case("restart_four_pulses"), ck4_delay_s=1.0e-9)
+    path = write(tmp_path / "restart.raw", restart_record(spec))
+    with pytest.raises(MeasureError, match="ck4"):
+        restart.figures(raw.read(path))
+    assert restart.main([str(path)]) == 1
+    assert "=" not in capsys.readouterr().out
+
+
+def test_detection_on_a_runt_swing_fails(tmp_path, capsys):
+    spec = copy.deepcopy(case("restart_four_pulses"))
+    spec["releases"][2]["det_threshold_v"] = 0.05
+    path = write(tmp_path / "restart.raw", restart_record(spec))
+    assert restart.main([str(path)]) == 1
+    assert "=" not in capsys.readouterr().out
+
+
+def test_detector_held_through_a_pulse_fails(tmp_path, capsys):
+    # DET stays high through the 2 ns pulse, as a hold cap kept through power-down would hold it
+    spec = case("restart_four_pulses")
+    record = restart_record(spec)
+    releases, readies, downs = restart_schedule(spec)
+    held = (record["time"] >= downs[1]) & (record["time"] < readies[2])
+    record["det"] = np.where(held, spec["vdd_v"], record["det"])
+    path = write(tmp_path / "restart.raw", record)
+    with pytest.raises(MeasureError, match="DET"):
         restart.figures(raw.read(path))
     assert restart.main([str(path)]) == 1
     assert "=" not in capsys.readouterr().out
