@@ -72,7 +72,8 @@ let yall = -i(vac)
 let tank_load_kohm = 1e-3/real(yall)
 echo "tank_load_kohm = $&tank_load_kohm"
 
-tran 2p 110n
+* steps of up to 8 ps; at 4 ps the duty cycles move by under 0.03 % of a cycle (design notes)
+tran 2p 110n 0 8p
 let vh = v(vdd)[0]/2
 let n = length(time)
 let nm = n-1

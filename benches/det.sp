@@ -38,7 +38,8 @@ xidet detb det vdd 0 sg13g2_inv_1
 
 .ic v(vpk)=0.9
 .save v(det) v(env) v(vpk) v(vth) v(xpk.vrep) v(tank) v(xpk.hpk) v(vhalf) i(vddpk) i(vddcmp)
-.tran 5p 225n
+* steps of up to 10 ps; at 5 ps the figures move by less than their rows need (design notes)
+.tran 5p 225n 0 10p
 
 .control
 run

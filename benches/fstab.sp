@@ -38,21 +38,32 @@ vpace2 pace2 0 sin(0 1 20g 16n 0 90)
 cpace1 pace1 0 1p
 cpace2 pace2 0 1p
 
-.save v(TANK) v(VDD)
+* the run's temperature, on a node of its own, so the deck knows the reference point
+btemp temperature 0 v = temper
+rtemp temperature 0 1meg
+
+.save v(TANK) v(VDD) v(temperature)
 
 .control
 * six runs of 20 ns; the frequency settles to within about 0.005 % by its window
 * the corner's own point
 tran 5p 20n 0 10p
 write fstab0.raw v(vdd) v(tank)
-destroy all
+let own_is_reference = (abs(v(vdd)[0] - 1.2) lt 1e-6) & (abs(v(temperature)[0] - 27) lt 1e-6)
 
 * reference, 1.2 V 27 C
-alter vdd dc=1.2
-option temp=27
-tran 5p 20n 0 10p
-write fstab1.raw v(vdd) v(tank)
-destroy all
+* where the own point is the reference (tt), its run is the reference's
+if own_is_reference
+  write fstab1.raw v(vdd) v(tank)
+  destroy all
+else
+  destroy all
+  alter vdd dc=1.2
+  option temp=27
+  tran 5p 20n 0 10p
+  write fstab1.raw v(vdd) v(tank)
+  destroy all
+end
 
 * low supply, cold
 alter vdd dc=1.08

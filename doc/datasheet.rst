@@ -605,7 +605,8 @@ peak-to-peak of TANK about VDD over one period between rising crossings of TANK 
        the oscillation. Six runs of 20 ns, each paced over its last 4 ns as in osc, at the
        corner's process and passives: the corner's own supply and temperature, then 1.2 V
        27 C (the reference), 1.08 V at -40 and 105 C, and 1.32 V at -40 and 105 C, which
-       the deck sets itself.
+       the deck sets itself. Where the corner's own point is the reference (tt), its run
+       is written as both, and five runs are made.
      - ``grebe.fstab`` takes each frequency from the rising crossings of TANK - VDD over
        the last 3 ns of its run (17 to 20 ns), as osc, and prints dev_pct, the worst
        \|f - f(1.2 V, 27 C)\| / f(1.2 V, 27 C) of the other five runs, in percent, and
@@ -672,7 +673,7 @@ peak-to-peak of TANK about VDD over one period between rising crossings of TANK 
        FS high 10 to 30 ns, over before the swing nears the detection level (the macro's
        fast start runs 41 to 54 ns while the core is held); IDET 10 uA with 1 Mohm across,
        off in power-down; CK4 625 MHz through a kit NOR that holds it low in power-down.
-       vpk starts at 0.9 V. 225 ns.
+       vpk starts at 0.9 V. 225 ns, steps of up to 10 ps.
      - det_amp_v: A at the first rise of DET after release (also over ten mismatch samples
        at tt). det_low_after_drop: 1 if DET rose and stays below VDD/2 over 190 to 200 ns
        (vpk falls only as fast as the bleed, 8 mV/ns). vth_v, vrep_v, vpk_v: means over
@@ -690,7 +691,7 @@ peak-to-peak of TANK about VDD over one period between rising crossings of TANK 
        a kit inverter, 50 ps edges) high to 15 ns, and again from the first CK4 high after
        80 ns, as the divider's phase differs by corner, to 95 ns. EN (a kit buffer) rises
        at 60 ns, falls with the second power-down and stays low. .ac at 2.5 GHz, then
-       110 ns.
+       110 ns, steps of up to 8 ps.
      - tank_load_ff: Im(Y)/(2 pi f) of the converter alone, and tank_load_kohm: 1/Re(Y) of
        the converter and detector together, Y the current into TANK per volt.
        ck_ok_at_150mv: 1 if over 25 to 44 ns CK crosses 90 % rising and 10 % falling once

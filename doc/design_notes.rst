@@ -375,6 +375,129 @@ The restart bench's whole pulse read 0.67 ns on a known 0.8 ns
    pulse's fall lay inside it and was averaged in. The window now ends at the cut pulse's
    rise.
 
+The det bench stepped 5 ps where nothing asked for it
+   Its ``.tran 5p 225n`` gave no maximum step, so ngspice took the print step, and 94 % of
+   the 46 727 steps sat at 5 ps, the power-downs included. The maximum step is 10 ps:
+   24 361 steps and 82 400 Newton iterations against 145 400, 38 s against 55 s at tt
+   (build/d/study, beside one other run). The detection is decided at a ck4 edge, so
+   det_amp_v moves only where vpk - vth changes sign at another edge: it rises by 4.6 mV a
+   cycle there, and 10 ps moves it by 0.008 mV from 5 ps at tt (20 ps: 0.13 mV). idd_ua,
+   2.8 ck4 cycles of supply current in power-down, is the one figure that moves by more
+   than its last digit: it reads 1.8 nA more at 10 ps, against the 2 uA budget of the pd
+   row that holds the whole macro.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt, 2.5 ps
+        - tt, 5 ps (before)
+        - tt, 10 ps (after)
+        - ff_hot, 5 ps
+        - ff_hot, 10 ps
+      * - det_amp_v (V)
+        - 0.176331
+        - 0.176331
+        - 0.176333
+        - 0.168835
+        - 0.168837
+      * - det_low_after_drop
+        - 1
+        - 1
+        - 1
+        - 1
+        - 1
+      * - vth_v, vrep_v (V)
+        - 0.87879, 0.81394
+        - 0.87879, 0.81394
+        - 0.87879, 0.81394
+        - 1.06482, 1.01347
+        - 1.06482, 1.01347
+      * - vpk_v (V)
+        - 1.07251
+        - 1.07252
+        - 1.07252
+        - 1.23335
+        - 1.23350
+      * - idd_ua
+        - 0.0173
+        - 0.0170
+        - 0.0188
+        - 0.2051
+        - 0.2057
+      * - iact_pk_ua, iact_cmp_ua
+        - 9.849, 66.24
+        - 9.848, 66.25
+        - 9.843, 66.23
+        - 9.985, 77.37
+        - 9.979, 77.43
+      * - fol_vgs_max_v, fol_vgd_max_v (V)
+        - 1.2464, 1.2462
+        - 1.2464, 1.2462
+        - 1.2464, 1.2461
+        - 1.3659, 1.3656
+        - 1.3659, 1.3655
+      * - fol_vgb_max_v (V)
+        - 1.6990
+        - 1.6990
+        - 1.6988
+        - 1.8189
+        - 1.8187
+
+   vpk_pd_v (1.5 uV at tt, 26 uV at ff_hot) and det_pd_max_v (0.2 mV) stay where they were.
+
+The clkpath bench stepped 2 ps throughout
+   ``tran 2p 110n`` held 99.8 % of its 55 062 steps at 2 ps, the 29 ns of power-down
+   included. The duty cycles are the figures that move with the step, and clk_out_duty
+   lies 0.72 % above its 45 % limit at ss_cold; at 8 ps it moves by 0.023 % of a cycle
+   from 4 ps there, and 4 ps by 0.006 % from 2 ps. The maximum step is 8 ps: 38.6 s against
+   137 s at tt. The AC figures (tank_load_ff, tank_load_kohm) do not depend on it.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt 2 / 4 / 8 ps
+        - ss_cold 2 / 4 / 8 ps
+      * - ck_ok_at_150mv
+        - 1 / 1 / 1
+        - 1 / 1 / 1
+      * - ck4_ratio
+        - 4.00046 / 4.00046 / 4.00045
+        - 4.00101 / 4.00101 / 4.00101
+      * - ck4_duty_pct
+        - 49.1455 / 49.1388 / 49.1212
+        - 48.7135 / 48.7068 / 48.6803
+      * - clk_out_duty_pct
+        - 47.4296 / 47.4239 / 47.4133
+        - 45.7246 / 45.7183 / 45.6951
+      * - early_edges, ck4_low_in_pd
+        - 0, 1 at each
+        - 0, 1 at each
+      * - idd_ua
+        - 0.02805 / 0.02804 / 0.02806
+        - 0.02711 / 0.02712 / 0.02713
+      * - s2c_ma, div4_ma
+        - 0.32598 / 0.32610 / 0.32655, 0.11314 / 0.11313 / 0.11313
+        - 0.25545 / 0.25549 / 0.25568, 0.10490 / 0.10495 / 0.10510
+
+A coarse fast start made the osc bench slower
+   With a 50 ps maximum step and two isolated sines in quadrature from 40 ns (before any
+   corner's tank grows) pacing the oscillating part, the osc deck at tt took 14 714 steps
+   against 17 175, but 6095 rejected ones against 2940 and 68 100 Newton iterations against
+   64 400: 94.8 s against 84.6 s at 3.0 GHz, 87 s at 3.3 GHz, and 91.2 s at 3.0 GHz with
+   a 20 ps maximum. The pacing and the tank's own truncation error together step the
+   oscillation finer than the 10 ps bound alone (8.5 ps rms against 9.0 ps at 3.0 GHz), so
+   swing_v rose by 1.1 mV (1.5 mV at 3.3 GHz), while tail_vds_min_v, the stress figures and
+   f_ghz moved by under 0.03 mV and 0.001 %. The osc deck keeps its 10 ps bound.
+
+fstab's own point repeated the reference at tt
+   At tt the corner's own point is 1.2 V and 27 C, the reference's. The deck now reads the
+   run's supply and temperature (``temper`` on a node of its own) after the first run and,
+   where they are the reference's, writes that run as the reference too: five runs at tt,
+   128 s against 167 s (beside one other run each), and the same figures (dev_pct 0.471882,
+   f_own_ghz = f_ref_ghz = 2.51689); ss_cold still runs six (dev_pct 0.45049).
+
 Crossings
 ---------
 
