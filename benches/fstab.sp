@@ -45,7 +45,7 @@ rtemp temperature 0 1meg
 .save v(TANK) v(VDD) v(temperature)
 
 .control
-* six runs of 20 ns; the frequency settles to within about 0.005 % by its window
+* six runs of 20 ns (five at tt); the frequency settles to within about 0.005 % by its window
 * the corner's own point
 tran 5p 20n 0 10p
 write fstab0.raw v(vdd) v(tank)

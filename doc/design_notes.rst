@@ -289,12 +289,18 @@ The sign-off would take about 175 bench minutes against its budget of 150
    On main after the frequency readings, the sign-off's 68 bench runs take about 137 minutes
    of single-thread bench time, and the trim bank, its latch and their rows add 35 to 40.
    The benches now reach the same figures in less simulated or less finely stepped time,
-   with no row dropped; the entries below give each change and its study.
+   with no row dropped; the entries below give each change and its study. Each old and new
+   deck ran side by side at tt, and the ratio of their times, applied to the earlier
+   measurement of each bench (runs counted as there), gives the saving: wake 287 to 131 s
+   (ratio 0.455) over 9 runs, 23.5 minutes; det 58 to 33 s (0.566) over 13, 5.4; clkpath
+   111 to 34 s (0.306) over 3, 3.9; fstab one of six runs at tt, 0.35; restart unchanged
+   (0.4 % more Newton iterations): about 33 minutes in all.
 
 The wake bench spent half its run on a second release
    The second release (power-down asked 5 ns after READY, taken at the next rising ck4
-   edge, 15 ns long) existed for the clock gate's reset (R4) and for the cut CLK_OUT pulse
-   (V3), and took 13 600 of the run's 27 000 steps. The restart bench already powers the
+   edge, 15 ns long) existed for the clock gate's reset (R4), for the cut CLK_OUT pulse (V3)
+   and for a detector released after running (R3), and took 13 600 of the run's 27 000
+   steps. The restart bench already powers the
    running macro down four times; its first pulse is now taken at the first rising ck4 edge
    once 20 ns have passed from READY (ck4 at 1.199 V when PD_N falls, 132 ps after the
    edge, at tt), and grebe.restart measures the cut pulse there (pd_pulse_ns, against
@@ -302,9 +308,8 @@ The wake bench spent half its run on a second release
    all five releases. The wake bench releases once and stops 12 ns after READY (its last
    10 ns intact); grebe.wake fails on a second release or where READY leaves less than that
    window. At tt (``signoff sim``, build/d/wake_base and restart_base on 15b3705 against
-   wake_new and restart_new): wake 253 s to 115 s, restart 542 s before and 663 s after at
-   steps of 63 643 and 63 918 (the times were taken beside other runs; the step counts
-   differ by 0.4 %).
+   wake_new and restart_new): wake 253 s to 115 s; restart 512 s before and 505 s after,
+   run side by side, at 290 700 and 291 900 Newton iterations.
 
    .. list-table::
       :header-rows: 1
@@ -368,6 +373,11 @@ The wake bench spent half its run on a second release
    After the 15 ns pulse the restart bench reads what the wake bench's second release read:
    DET's swing 0.4535 V (0.4536), READY's 0.4424 V (0.4424), the wake-up 101.51 ns
    (101.55) and the gate's settling 40.94 ns (40.99).
+   The first release is the slower one under mismatch too: the old deck at tt woke in
+   100.43 and 99.30 ns at its two releases in mismatch sample 1 and in 103.05 and 101.89 ns
+   in sample 2 (build/d/wake_old_mc), so wake_mc's figure, the worst of the samples, was
+   the first release's, and the gate settled last and DET fired at the lower swing there
+   as well.
 
 The restart bench's whole pulse read 0.67 ns on a known 0.8 ns
    In the first version of grebe.restart the window for the whole CLK_OUT pulse ended at
@@ -378,8 +388,8 @@ The restart bench's whole pulse read 0.67 ns on a known 0.8 ns
 The det bench stepped 5 ps where nothing asked for it
    Its ``.tran 5p 225n`` gave no maximum step, so ngspice took the print step, and 94 % of
    the 46 727 steps sat at 5 ps, the power-downs included. The maximum step is 10 ps:
-   24 361 steps and 82 400 Newton iterations against 145 400, 38 s against 55 s at tt
-   (build/d/study, beside one other run). The detection is decided at a ck4 edge, so
+   24 361 steps and 82 400 Newton iterations against 142 900, 40.3 s against 71.1 s at tt,
+   the two decks run side by side. The detection is decided at a ck4 edge, so
    det_amp_v moves only where vpk - vth changes sign at another edge: it rises by 4.6 mV a
    cycle there, and 10 ps moves it by 0.008 mV from 5 ps at tt (20 ps: 0.13 mV). idd_ua,
    2.8 ck4 cycles of supply current in power-down, is the one figure that moves by more
@@ -450,8 +460,9 @@ The clkpath bench stepped 2 ps throughout
    ``tran 2p 110n`` held 99.8 % of its 55 062 steps at 2 ps, the 29 ns of power-down
    included. The duty cycles are the figures that move with the step, and clk_out_duty
    lies 0.72 % above its 45 % limit at ss_cold; at 8 ps it moves by 0.023 % of a cycle
-   from 4 ps there, and 4 ps by 0.006 % from 2 ps. The maximum step is 8 ps: 38.6 s against
-   137 s at tt. The AC figures (tank_load_ff, tank_load_kohm) do not depend on it.
+   from 4 ps there, and 4 ps by 0.006 % from 2 ps. The maximum step is 8 ps: 14 016 steps
+   and 50 700 Newton iterations against 55 062 and 152 400, 39.2 s against 128.0 s at tt,
+   side by side. The AC figures (tank_load_ff, tank_load_kohm) do not depend on it.
 
    .. list-table::
       :header-rows: 1

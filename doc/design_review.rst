@@ -68,7 +68,10 @@ First review
        CPU-minutes.
      - medium
      - Every bench has a run-time budget, fstab starts from its operating point, the active
-       bench stops 20 ns after READY, and the circuit fault aims at the loop bench.
+       bench stops 20 ns after READY, the wake bench releases once and stops 12 ns after
+       READY (power-down while running is the restart bench's), det and clkpath step at up
+       to 10 and 8 ps as their step studies allow, and the circuit fault aims at the loop
+       bench.
      - CI prints the wall time of every ngspice run, which is its CPU time where the run had
        a core, and the wall time of the whole run
    * - R8
