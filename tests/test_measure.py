@@ -204,6 +204,15 @@ def test_second_release_fails(tmp_path, capsys):
     assert "=" not in capsys.readouterr().out
 
 
+@pytest.mark.parametrize("name", ["det", "gate"])
+def test_wake_record_without_a_probe_fails(tmp_path, capsys, name):
+    record = wake_record(case("wake_one_release"))
+    del record[name]
+    path = write(tmp_path / "wake.raw", record)
+    assert wake.main([str(path)]) == 1
+    assert "=" not in capsys.readouterr().out
+
+
 def test_run_that_ends_inside_the_final_window_fails(tmp_path):
     # READY 5 ns before the end: the last 10 ns would take CLK_OUT while it is still gated
     spec = dict(case("wake_one_release"), end_s=115e-9)

@@ -182,6 +182,15 @@ def test_detector_held_through_a_pulse_fails(tmp_path, capsys):
     assert "=" not in capsys.readouterr().out
 
 
+@pytest.mark.parametrize("name", ["det", "ck4", "gate"])
+def test_record_without_a_probe_fails(tmp_path, capsys, name):
+    record = restart_record(case("restart_four_pulses"))
+    del record[name]
+    path = write(tmp_path / "restart.raw", record)
+    assert restart.main([str(path)]) == 1
+    assert "=" not in capsys.readouterr().out
+
+
 def test_missing_pulse_fails(tmp_path, capsys):
     spec = copy.deepcopy(case("restart_four_pulses"))
     del spec["releases"][-1]
