@@ -509,6 +509,14 @@ fstab's own point repeated the reference at tt
    128 s against 167 s (beside one other run each), and the same figures (dev_pct 0.471882,
    f_own_ghz = f_ref_ghz = 2.51689); ss_cold still runs six (dev_pct 0.45049).
 
+A copy of the restart deck ran on without its sequencer
+   The timing copies of the restart deck (build/d/study) were made without the run folder's
+   link to the compiled sequencer, and ngspice did not stop on it: they were still running
+   after 14 minutes, past the 9 in which the bench reaches its fifth READY, and were ended
+   there. Without the sequencer READY
+   never rises, so the bench's post fails such a run (READY never rose after the first
+   release), and signoff always places the link; the copies now keep it.
+
 Crossings
 ---------
 
