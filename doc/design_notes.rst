@@ -285,6 +285,238 @@ The active bench takes 4.4 CPU-minutes against its budget of 1.5
    stops 20 ns after READY, and a looser reltol gained only a third, so the budget stays
    missed; it is the only bench over its share, and CI as a whole takes 42 CPU-minutes.
 
+The sign-off would take about 175 bench minutes against its budget of 150
+   On main after the frequency readings, the sign-off's 68 bench runs take about 137 minutes
+   of single-thread bench time, and the trim bank, its latch and their rows add 35 to 40.
+   The benches now reach the same figures in less simulated or less finely stepped time,
+   with no row dropped; the entries below give each change and its study. Each old and new
+   deck ran side by side at tt, and the ratio of their times, applied to the earlier
+   measurement of each bench (runs counted as there), gives the saving: wake 287 to 131 s
+   (ratio 0.455) over 9 runs, 23.5 minutes; det 58 to 33 s (0.566) over 13, 5.4; clkpath
+   111 to 34 s (0.306) over 3, 3.9; fstab one of six runs at tt, 0.35; restart unchanged
+   (0.4 % more Newton iterations): about 33 minutes in all.
+
+The wake bench spent half its run on a second release
+   The second release (power-down asked 5 ns after READY, taken at the next rising ck4
+   edge, 15 ns long) existed for the clock gate's reset (R4), for the cut CLK_OUT pulse (V3)
+   and for a detector released after running (R3), and took 13 600 of the run's 27 000
+   steps. The restart bench already powers the
+   running macro down four times; its first pulse is now taken at the first rising ck4 edge
+   once 20 ns have passed from READY (ck4 at 1.199 V when PD_N falls, 132 ps after the
+   edge, at tt), and grebe.restart measures the cut pulse there (pd_pulse_ns, against
+   pulse_ns over its settled window), and det_swing_v, ready_swing_v and gate_settle_ns over
+   all five releases. The wake bench releases once and stops 12 ns after READY (its last
+   10 ns intact); grebe.wake fails on a second release or where READY leaves less than that
+   window. At tt (``signoff sim``, build/d/wake_base and restart_base on 15b3705 against
+   wake_new and restart_new): wake 253 s to 115 s; restart 512 s before and 505 s after,
+   run side by side, at 290 700 and 291 900 Newton iterations.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - before
+        - after
+        - difference
+      * - wake t_ready_ns (release 1; release 2 read 101.547)
+        - 102.281
+        - 102.280
+        - -0.001
+      * - wake period_err_pct (release 2; release 1 read 0.0115)
+        - 0.0118
+        - 0.0116
+        - -0.0002
+      * - wake ratio
+        - 4.00004
+        - 4.00003
+        - -0.00001
+      * - wake early_edges
+        - 0
+        - 0
+        - 0
+      * - wake det_swing_v (release 1; release 2 read 0.4536)
+        - 0.4491
+        - 0.4490
+        - -0.0001
+      * - wake ready_swing_v (release 2; release 1 read 0.4425)
+        - 0.4424
+        - 0.4425
+        - +0.0001
+      * - wake gate_settle_ns (release 1; release 2 read 40.99)
+        - 42.29
+        - 42.29
+        - 0
+      * - pd_pulse_ns (wake before, restart after)
+        - 0.546
+        - 0.557
+        - +0.011
+      * - pulse_ns (wake before, restart after)
+        - 0.7526
+        - 0.7526
+        - 0
+      * - restart t_ready_ns
+        - 101.688
+        - 101.684
+        - -0.004
+      * - restart swing_dev_pct
+        - 0.337
+        - 0.360
+        - +0.023
+      * - restart early_edges
+        - 0
+        - 0
+        - 0
+
+   The cut pulse is 11 ps longer because the restart bench's pulse passes one more 10 ps bench
+   gate between the ck4 edge and PD_N. The settled window before the first pulse moved by
+   up to one ck4 cycle, which moves the settled swing by 0.1 mV and swing_dev_pct with it.
+   After the 15 ns pulse the restart bench reads what the wake bench's second release read:
+   DET's swing 0.4535 V (0.4536), READY's 0.4424 V (0.4424), the wake-up 101.51 ns
+   (101.55) and the gate's settling 40.94 ns (40.99).
+   The first release is the slower one under mismatch too: the old deck at tt woke in
+   100.43 and 99.30 ns at its two releases in mismatch sample 1 and in 103.05 and 101.89 ns
+   in sample 2 (build/d/wake_old_mc), so wake_mc's figure, the worst of the samples, was
+   the first release's, and the gate settled last and DET fired at the lower swing there
+   as well.
+
+The restart bench's whole pulse read 0.67 ns on a known 0.8 ns
+   In the first version of grebe.restart the window for the whole CLK_OUT pulse ended at
+   the first power-down, and on the synthetic record, where CLK_OUT falls with PD_N, the cut
+   pulse's fall lay inside it and was averaged in. The window now ends at the cut pulse's
+   rise.
+
+The det bench stepped 5 ps where nothing asked for it
+   Its ``.tran 5p 225n`` gave no maximum step, so ngspice took the print step, and 94 % of
+   the 46 727 steps sat at 5 ps, the power-downs included. The maximum step is 10 ps:
+   24 361 steps and 82 400 Newton iterations against 142 900, 40.3 s against 71.1 s at tt,
+   the two decks run side by side. The detection is decided at a ck4 edge, so
+   det_amp_v moves only where vpk - vth changes sign at another edge: it rises by 4.6 mV a
+   cycle there, and 10 ps moves it by 0.008 mV from 5 ps at tt (20 ps: 0.13 mV). idd_ua,
+   2.8 ck4 cycles of supply current in power-down, is the one figure that moves by more
+   than its last digit: it reads 1.8 nA more at 10 ps, against the 2 uA budget of the pd
+   row that holds the whole macro.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt, 2.5 ps
+        - tt, 5 ps (before)
+        - tt, 10 ps (after)
+        - ff_hot, 5 ps
+        - ff_hot, 10 ps
+      * - det_amp_v (V)
+        - 0.176331
+        - 0.176331
+        - 0.176333
+        - 0.168835
+        - 0.168837
+      * - det_low_after_drop
+        - 1
+        - 1
+        - 1
+        - 1
+        - 1
+      * - vth_v, vrep_v (V)
+        - 0.87879, 0.81394
+        - 0.87879, 0.81394
+        - 0.87879, 0.81394
+        - 1.06482, 1.01347
+        - 1.06482, 1.01347
+      * - vpk_v (V)
+        - 1.07251
+        - 1.07252
+        - 1.07252
+        - 1.23335
+        - 1.23350
+      * - idd_ua
+        - 0.0173
+        - 0.0170
+        - 0.0188
+        - 0.2051
+        - 0.2057
+      * - iact_pk_ua, iact_cmp_ua
+        - 9.849, 66.24
+        - 9.848, 66.25
+        - 9.843, 66.23
+        - 9.985, 77.37
+        - 9.979, 77.43
+      * - fol_vgs_max_v, fol_vgd_max_v (V)
+        - 1.2464, 1.2462
+        - 1.2464, 1.2462
+        - 1.2464, 1.2461
+        - 1.3659, 1.3656
+        - 1.3659, 1.3655
+      * - fol_vgb_max_v (V)
+        - 1.6990
+        - 1.6990
+        - 1.6988
+        - 1.8189
+        - 1.8187
+
+   vpk_pd_v (1.5 uV at tt, 26 uV at ff_hot) and det_pd_max_v (0.2 mV) stay where they were.
+
+The clkpath bench stepped 2 ps throughout
+   ``tran 2p 110n`` held 99.8 % of its 55 062 steps at 2 ps, the 29 ns of power-down
+   included. The duty cycles are the figures that move with the step, and clk_out_duty
+   lies 0.72 % above its 45 % limit at ss_cold; at 8 ps it moves by 0.023 % of a cycle
+   from 4 ps there, and 4 ps by 0.006 % from 2 ps. The maximum step is 8 ps: 14 016 steps
+   and 50 700 Newton iterations against 55 062 and 152 400, 39.2 s against 128.0 s at tt,
+   side by side. The AC figures (tank_load_ff, tank_load_kohm) do not depend on it.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt 2 / 4 / 8 ps
+        - ss_cold 2 / 4 / 8 ps
+      * - ck_ok_at_150mv
+        - 1 / 1 / 1
+        - 1 / 1 / 1
+      * - ck4_ratio
+        - 4.00046 / 4.00046 / 4.00045
+        - 4.00101 / 4.00101 / 4.00101
+      * - ck4_duty_pct
+        - 49.1455 / 49.1388 / 49.1212
+        - 48.7135 / 48.7068 / 48.6803
+      * - clk_out_duty_pct
+        - 47.4296 / 47.4239 / 47.4133
+        - 45.7246 / 45.7183 / 45.6951
+      * - early_edges, ck4_low_in_pd
+        - 0, 1 at each
+        - 0, 1 at each
+      * - idd_ua
+        - 0.02805 / 0.02804 / 0.02806
+        - 0.02711 / 0.02712 / 0.02713
+      * - s2c_ma, div4_ma
+        - 0.32598 / 0.32610 / 0.32655, 0.11314 / 0.11313 / 0.11313
+        - 0.25545 / 0.25549 / 0.25568, 0.10490 / 0.10495 / 0.10510
+
+A coarse fast start made the osc bench slower
+   With a 50 ps maximum step and two isolated sines in quadrature from 40 ns (before any
+   corner's tank grows) pacing the oscillating part, the osc deck at tt took 14 714 steps
+   against 17 175, but 6095 rejected ones against 2940 and 68 100 Newton iterations against
+   64 400: 94.8 s against 84.6 s at 3.0 GHz, 87 s at 3.3 GHz, and 91.2 s at 3.0 GHz with
+   a 20 ps maximum. The pacing and the tank's own truncation error together step the
+   oscillation finer than the 10 ps bound alone (8.5 ps rms against 9.0 ps at 3.0 GHz), so
+   swing_v rose by 1.1 mV (1.5 mV at 3.3 GHz), while tail_vds_min_v, the stress figures and
+   f_ghz moved by under 0.03 mV and 0.001 %. The osc deck keeps its 10 ps bound.
+
+fstab's own point repeated the reference at tt
+   At tt the corner's own point is 1.2 V and 27 C, the reference's. The deck now reads the
+   run's supply and temperature (``temper`` on a node of its own) after the first run and,
+   where they are the reference's, writes that run as the reference too: five runs at tt,
+   128 s against 167 s (beside one other run each), and the same figures (dev_pct 0.471882,
+   f_own_ghz = f_ref_ghz = 2.51689); ss_cold still runs six (dev_pct 0.45049).
+
+A copy of the restart deck ran on without its sequencer
+   The timing copies of the restart deck (build/d/study) were made without the run folder's
+   link to the compiled sequencer, and ngspice did not stop on it: they were still running
+   after 14 minutes, past the 9 in which the bench reaches its fifth READY, and were ended
+   there. Without the sequencer READY
+   never rises, so the bench's post fails such a run (READY never rose after the first
+   release), and signoff always places the link; the copies now keep it.
+
 Crossings
 ---------
 
