@@ -6,6 +6,8 @@
 * LE high, since no DC solution knows what a holding latch holds
 * S5 is the inverted TRIM5 (TRIM all low is the centre code 100000)
 * in power-down (PD high) S0 to S5 and PDBT are low, so no node of the bank has a voltage across it
+* nine devices a bit: a pass gate into a keeper whose feedback inverter is weak, so the open pass
+* gate overrides it and the operating point is the pin's, and one driver stage
 
 * latch clock
 xmlei_n lei LE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
@@ -18,27 +20,21 @@ xmpdbt_n PDBT PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xmpdbt_p PDBT PD VDD VDD sg13_lv_pmos w=3u l=0.2u
 
 * bit 0
-* pass gate, open while LE is high
+* pass gate, open while LE is high; 0.3 um against the keeper's 0.15/1 um
 xmtn0 q0 LE TRIM0 VSS sg13_lv_nmos w=0.3u l=0.13u
 xmtp0 q0 lei TRIM0 VDD sg13_lv_pmos w=0.3u l=0.2u
-* storage: two inverters of minimum width, NMOS at L 0.13 um and PMOS at 0.2 um, which leak least,
-* the loop closed by a pass gate while LE is low, so that no node floats at an operating point
+* forward inverter: minimum width, NMOS at L 0.13 um and PMOS at 0.2 um, which leak least
 xmin0 qb0 q0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xmip0 qb0 q0 VDD VDD sg13_lv_pmos w=0.15u l=0.2u
-xmfn0 qf0 qb0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xmfp0 qf0 qb0 VDD VDD sg13_lv_pmos w=0.15u l=0.2u
-xmftn0 q0 lei qf0 VSS sg13_lv_nmos w=0.15u l=0.13u
-xmftp0 q0 LE qf0 VDD sg13_lv_pmos w=0.15u l=0.2u
-* driver input x = NOR(latch, PD): low in power-down, so no driver gate holds a voltage
-xmnor_p1_0 xp0 PD VDD VDD sg13_lv_pmos w=0.3u l=0.2u
-xmnor_p2_0 x0 q0 xp0 VDD sg13_lv_pmos w=0.3u l=0.2u
-xmnor_n1_0 x0 q0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xmnor_n2_0 x0 PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-* switch driver: PMOS from PDBT, so S_k cannot rise in power-down, where a small NMOS on PD holds it
-* low; the pull-down is 1 um a unit of its bit (700 ohm a unit), so the off switch's gate stays
-* at AC ground: 4 kohm on the MSB's 30 fF of gate-drain overlap would cost 30 uS at TANK
-xmdp0 S0 x0 PDBT VDD sg13_lv_pmos w=1u l=0.13u
-xmdn0 S0 x0 VSS VSS sg13_lv_nmos w=1u l=0.13u
+* weak feedback inverter: L 1 um, about a tenth of the pass gate's current, and leaks least
+xmkn0 q0 qb0 VSS VSS sg13_lv_nmos w=0.15u l=1u
+xmkp0 q0 qb0 VDD VDD sg13_lv_pmos w=0.15u l=1u
+* switch driver from qb (S0 = TRIM0): PMOS from PDBT, so S_k cannot rise in power-down, where
+* the small NMOS on PD holds it low; the pull-down is 1 um a unit of its bit (700 ohm a unit),
+* so the off switch's gate stays at AC ground: 4 kohm on the MSB's 30 fF of gate-drain overlap
+* would cost 30 uS at TANK
+xmdp0 S0 qb0 PDBT VDD sg13_lv_pmos w=1u l=0.13u
+xmdn0 S0 qb0 VSS VSS sg13_lv_nmos w=1u l=0.13u
 xmdpd0 S0 PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * bit 1
@@ -46,16 +42,10 @@ xmtn1 q1 LE TRIM1 VSS sg13_lv_nmos w=0.3u l=0.13u
 xmtp1 q1 lei TRIM1 VDD sg13_lv_pmos w=0.3u l=0.2u
 xmin1 qb1 q1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xmip1 qb1 q1 VDD VDD sg13_lv_pmos w=0.15u l=0.2u
-xmfn1 qf1 qb1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xmfp1 qf1 qb1 VDD VDD sg13_lv_pmos w=0.15u l=0.2u
-xmftn1 q1 lei qf1 VSS sg13_lv_nmos w=0.15u l=0.13u
-xmftp1 q1 LE qf1 VDD sg13_lv_pmos w=0.15u l=0.2u
-xmnor_p1_1 xp1 PD VDD VDD sg13_lv_pmos w=0.3u l=0.2u
-xmnor_p2_1 x1 q1 xp1 VDD sg13_lv_pmos w=0.3u l=0.2u
-xmnor_n1_1 x1 q1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xmnor_n2_1 x1 PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xmdp1 S1 x1 PDBT VDD sg13_lv_pmos w=1u l=0.13u
-xmdn1 S1 x1 VSS VSS sg13_lv_nmos w=2u l=0.13u
+xmkn1 q1 qb1 VSS VSS sg13_lv_nmos w=0.15u l=1u
+xmkp1 q1 qb1 VDD VDD sg13_lv_pmos w=0.15u l=1u
+xmdp1 S1 qb1 PDBT VDD sg13_lv_pmos w=1u l=0.13u
+xmdn1 S1 qb1 VSS VSS sg13_lv_nmos w=2u l=0.13u
 xmdpd1 S1 PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * bit 2
@@ -63,16 +53,10 @@ xmtn2 q2 LE TRIM2 VSS sg13_lv_nmos w=0.3u l=0.13u
 xmtp2 q2 lei TRIM2 VDD sg13_lv_pmos w=0.3u l=0.2u
 xmin2 qb2 q2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xmip2 qb2 q2 VDD VDD sg13_lv_pmos w=0.15u l=0.2u
-xmfn2 qf2 qb2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xmfp2 qf2 qb2 VDD VDD sg13_lv_pmos w=0.15u l=0.2u
-xmftn2 q2 lei qf2 VSS sg13_lv_nmos w=0.15u l=0.13u
-xmftp2 q2 LE qf2 VDD sg13_lv_pmos w=0.15u l=0.2u
-xmnor_p1_2 xp2 PD VDD VDD sg13_lv_pmos w=0.3u l=0.2u
-xmnor_p2_2 x2 q2 xp2 VDD sg13_lv_pmos w=0.3u l=0.2u
-xmnor_n1_2 x2 q2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xmnor_n2_2 x2 PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xmdp2 S2 x2 PDBT VDD sg13_lv_pmos w=1u l=0.13u
-xmdn2 S2 x2 VSS VSS sg13_lv_nmos w=4u l=0.13u
+xmkn2 q2 qb2 VSS VSS sg13_lv_nmos w=0.15u l=1u
+xmkp2 q2 qb2 VDD VDD sg13_lv_pmos w=0.15u l=1u
+xmdp2 S2 qb2 PDBT VDD sg13_lv_pmos w=1u l=0.13u
+xmdn2 S2 qb2 VSS VSS sg13_lv_nmos w=4u l=0.13u
 xmdpd2 S2 PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * bit 3
@@ -80,16 +64,10 @@ xmtn3 q3 LE TRIM3 VSS sg13_lv_nmos w=0.3u l=0.13u
 xmtp3 q3 lei TRIM3 VDD sg13_lv_pmos w=0.3u l=0.2u
 xmin3 qb3 q3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xmip3 qb3 q3 VDD VDD sg13_lv_pmos w=0.15u l=0.2u
-xmfn3 qf3 qb3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xmfp3 qf3 qb3 VDD VDD sg13_lv_pmos w=0.15u l=0.2u
-xmftn3 q3 lei qf3 VSS sg13_lv_nmos w=0.15u l=0.13u
-xmftp3 q3 LE qf3 VDD sg13_lv_pmos w=0.15u l=0.2u
-xmnor_p1_3 xp3 PD VDD VDD sg13_lv_pmos w=0.3u l=0.2u
-xmnor_p2_3 x3 q3 xp3 VDD sg13_lv_pmos w=0.3u l=0.2u
-xmnor_n1_3 x3 q3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xmnor_n2_3 x3 PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xmdp3 S3 x3 PDBT VDD sg13_lv_pmos w=1u l=0.13u
-xmdn3 S3 x3 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
+xmkn3 q3 qb3 VSS VSS sg13_lv_nmos w=0.15u l=1u
+xmkp3 q3 qb3 VDD VDD sg13_lv_pmos w=0.15u l=1u
+xmdp3 S3 qb3 PDBT VDD sg13_lv_pmos w=1u l=0.13u
+xmdn3 S3 qb3 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
 xmdpd3 S3 PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * bit 4
@@ -97,16 +75,10 @@ xmtn4 q4 LE TRIM4 VSS sg13_lv_nmos w=0.3u l=0.13u
 xmtp4 q4 lei TRIM4 VDD sg13_lv_pmos w=0.3u l=0.2u
 xmin4 qb4 q4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xmip4 qb4 q4 VDD VDD sg13_lv_pmos w=0.15u l=0.2u
-xmfn4 qf4 qb4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xmfp4 qf4 qb4 VDD VDD sg13_lv_pmos w=0.15u l=0.2u
-xmftn4 q4 lei qf4 VSS sg13_lv_nmos w=0.15u l=0.13u
-xmftp4 q4 LE qf4 VDD sg13_lv_pmos w=0.15u l=0.2u
-xmnor_p1_4 xp4 PD VDD VDD sg13_lv_pmos w=0.3u l=0.2u
-xmnor_p2_4 x4 q4 xp4 VDD sg13_lv_pmos w=0.3u l=0.2u
-xmnor_n1_4 x4 q4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xmnor_n2_4 x4 PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xmdp4 S4 x4 PDBT VDD sg13_lv_pmos w=1u l=0.13u
-xmdn4 S4 x4 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4
+xmkn4 q4 qb4 VSS VSS sg13_lv_nmos w=0.15u l=1u
+xmkp4 q4 qb4 VDD VDD sg13_lv_pmos w=0.15u l=1u
+xmdp4 S4 qb4 PDBT VDD sg13_lv_pmos w=1u l=0.13u
+xmdn4 S4 qb4 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4
 xmdpd4 S4 PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * bit 5, inverted
@@ -114,16 +86,11 @@ xmtn5 q5 LE TRIM5 VSS sg13_lv_nmos w=0.3u l=0.13u
 xmtp5 q5 lei TRIM5 VDD sg13_lv_pmos w=0.3u l=0.2u
 xmin5 qb5 q5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xmip5 qb5 q5 VDD VDD sg13_lv_pmos w=0.15u l=0.2u
-xmfn5 qf5 qb5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xmfp5 qf5 qb5 VDD VDD sg13_lv_pmos w=0.15u l=0.2u
-xmftn5 q5 lei qf5 VSS sg13_lv_nmos w=0.15u l=0.13u
-xmftp5 q5 LE qf5 VDD sg13_lv_pmos w=0.15u l=0.2u
-xmnor_p1_5 xp5 PD VDD VDD sg13_lv_pmos w=0.3u l=0.2u
-xmnor_p2_5 x5 qb5 xp5 VDD sg13_lv_pmos w=0.3u l=0.2u
-xmnor_n1_5 x5 qb5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xmnor_n2_5 x5 PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xmdp5 S5 x5 PDBT VDD sg13_lv_pmos w=1u l=0.13u
-xmdn5 S5 x5 VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8
+xmkn5 q5 qb5 VSS VSS sg13_lv_nmos w=0.15u l=1u
+xmkp5 q5 qb5 VDD VDD sg13_lv_pmos w=0.15u l=1u
+* driver from q5, so S5 = not TRIM5
+xmdp5 S5 q5 PDBT VDD sg13_lv_pmos w=1u l=0.13u
+xmdn5 S5 q5 VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8
 xmdpd5 S5 PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * estimated wire loads
@@ -131,28 +98,16 @@ xw_lei lei VSS cparasitic c=3f
 xw_pdbt PDBT VSS cparasitic c=10f
 xw_q0 q0 VSS cparasitic c=1f
 xw_qb0 qb0 VSS cparasitic c=1f
-xw_qf0 qf0 VSS cparasitic c=1f
-xw_x0 x0 VSS cparasitic c=2f
 xw_q1 q1 VSS cparasitic c=1f
 xw_qb1 qb1 VSS cparasitic c=1f
-xw_qf1 qf1 VSS cparasitic c=1f
-xw_x1 x1 VSS cparasitic c=2f
 xw_q2 q2 VSS cparasitic c=1f
 xw_qb2 qb2 VSS cparasitic c=1f
-xw_qf2 qf2 VSS cparasitic c=1f
-xw_x2 x2 VSS cparasitic c=2f
 xw_q3 q3 VSS cparasitic c=1f
 xw_qb3 qb3 VSS cparasitic c=1f
-xw_qf3 qf3 VSS cparasitic c=1f
-xw_x3 x3 VSS cparasitic c=2f
 xw_q4 q4 VSS cparasitic c=1f
 xw_qb4 qb4 VSS cparasitic c=1f
-xw_qf4 qf4 VSS cparasitic c=1f
-xw_x4 x4 VSS cparasitic c=2f
 xw_q5 q5 VSS cparasitic c=1f
 xw_qb5 qb5 VSS cparasitic c=1f
-xw_qf5 qf5 VSS cparasitic c=1f
-xw_x5 x5 VSS cparasitic c=2f
 * S0 to S5: routes to the bank's switches and pull-ups
 xw_s0 S0 VSS cparasitic c=5f
 xw_s1 S1 VSS cparasitic c=5f

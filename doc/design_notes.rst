@@ -882,3 +882,24 @@ The extreme-code rows exceed their CPU budget
    that holds them, by more devices at the same number of time points (wake: 26 784 against
    26 986): osc 95 to 106 s at tt (+11 %), wake 254 to 312 s (+23 %), active 330 to 484 s
    (+46 %). Each of the 63 units is its own MIM instance, and each adds a node.
+
+The latch's 94 devices slowed every bench that holds it
+   The first latch held 15 devices a bit and four shared: a pass gate, two inverters closed by
+   a second pass gate, a NOR of the bit with PD, and a driver of three. The latch now holds nine
+   a bit (58 in all): the pass gate writes a keeper whose feedback inverter is 0.15/1 um, about
+   a tenth of the pass gate's current, so the open pass gate overrides it and the operating
+   point is the pin's; the driver takes qb (q for the inverted MSB), its PMOS from PDBT and
+   0.3 um of NMOS on PD, so that no NOR is needed: in power-down the PMOS has no supply and the
+   small NMOS holds S_k low whatever the latch holds. trimac (schematic bank, build/b/r2,
+   trimac_CORNER_new against trimac_CORNER_old) reads the same AC figures to the last digit
+   with either latch, no latch error at tt, ss_cold or ff_hot, and a wake run at ss_cold at
+   code +31 reads 121.33 ns (wake_ss_p31_newlatch; 121.44 ns with the first latch). In
+   power-down the bank and latch draw 0.035 uA at ff_hot (worst of codes 0, -32 and +31;
+   0.024 uA with the first latch), 0.0020 uA at tt and 0.00016 uA at ss_cold: the drivers'
+   gates of the bits whose qb is high now sit at VDD in power-down, where the NOR held them
+   low, and their gate and drain leakage is the difference (code +31, all such gates low,
+   reads 0.020 uA). Run times at tt, trim 0, each bench alone (``signoff sim -j 1``, one
+   after the other): osc 106 s before and 102 s after, wake 154 s and 160 s. The same two
+   wake decks run by hand side by side with ``rusage`` took 63 773 and 63 877 Newton
+   iterations on 1889 and 1763 equations, in 138.9 and 130.5 s of analysis (-6 %), so the
+   single runs' order is the machine's spread; the 63 MIM units' nodes remain.
