@@ -903,3 +903,21 @@ The latch's 94 devices slowed every bench that holds it
    wake decks run by hand side by side with ``rusage`` took 63 773 and 63 877 Newton
    iterations on 1889 and 1763 equations, in 138.9 and 130.5 s of analysis (-6 %), so the
    single runs' order is the machine's spread; the 63 MIM units' nodes remain.
+
+The extreme-code swing rows took 11.5 minutes on the osc bench
+   Each of the six osc runs at codes -32 and +31 simulates 140 ns from release. The swing rows
+   now read the trim bench's own transistor runs at both extreme codes on the 5 nH tank at the
+   corner's supply and temperature, from the running operating point with a kick and a
+   settled window, as its confirmation runs (16 to 22.5 ns, paced at 20 GHz): 39 and 38 s at
+   tt (build/b/r2/trim_tt_new, schematic bank), where the code -32 reads 0.4192 V at
+   2.6460 GHz and +31 0.4312 V at 2.4042 GHz; extreme_swing_min_v and extreme_swing_max_v are
+   the rows' figures. loop, fstab, pd and wake keep their extreme-code runs.
+   At the centre code at tt the two starts agree where the steps agree (build/b/r2/trimwin_tt,
+   a study through grebe.trim's deck, and osc_tt_newlatch): the op-started window reads
+   0.4219 V, and the last 3.5 ns of osc's record, paced alike, 0.4221 V. osc's swing_v, the
+   mean of its last quarter, reads 0.4188 V, since 31 of those 35 ns lie at steps of up to
+   10 ps, where gear loses 1.2 % of the swing (the op-started envelope rises from 0.4171 to
+   0.4222 V once paced). Both then settle slowly downwards: run on to 140 ns, the op-started
+   tank reads 0.4210 V in the same paced window, and at 10 ps steps it falls 0.16 % from 16 to
+   136 ns, while osc's falls 0.9 % from 84 to 132 ns and still lies 0.34 % above it at 132 ns.
+   A shorter window (16 to 20 ns) saved 11 % of a run and read 0.06 % lower; the window stays.

@@ -27,6 +27,8 @@ R_TANK = 940.0
 POINT = (1.2, 27.0)
 # Power-down current at the centre and both extreme codes.
 PD_CODES = (0, -32, 31)
+# The swing at both extreme codes, on the 5 nH tank at the corner's own supply and temperature.
+EXTREME_CODES = (-32, 31)
 # Transistor runs start from the running operating point with a kick; the tank has settled
 # within 0.01 % of its converged frequency 14 ns after it (tt), and the window is paced at FP (T1).
 KICK_NS = 0.5
@@ -482,16 +484,42 @@ def run_model(folder, card, inductance):
     return window_figures(folder / "model.raw")
 
 
-def run_transistors(folder, code, inductance):
+def run_transistors(folder, code, inductance, vdd=POINT[0], temp=POINT[1]):
     folder.mkdir(parents=True, exist_ok=True)
-    run(folder, "run", deck_transistors(code, inductance))
+    run(folder, "run", deck_transistors(code, inductance, vdd, temp))
     return window_figures(folder / "run.raw")
+
+
+def code_name(code):
+    """m32 for -32, p31 for 31: a code in a figure's name."""
+    return f"{'m' if check_code(code) < 0 else 'p'}{abs(code)}"
+
+
+def extreme_figures(results):
+    """Swing and frequency at each extreme code, and the least and the greatest of the two swings;
+    results maps each code to its window's figures."""
+    figures, swings = {}, []
+    for code in EXTREME_CODES:
+        if code not in results:
+            raise TrimError(f"no run at the extreme code {code}")
+        swing, frequency = results[code].get("swing_v"), results[code].get("f_hz")
+        if swing is None or frequency is None or not (math.isfinite(swing) and swing > 0) \
+                or not (math.isfinite(frequency) and frequency > 0):
+            raise TrimError(f"the run at code {code} gives no swing or frequency")
+        figures[f"swing_{code_name(code)}_v"] = swing
+        figures[f"f_{code_name(code)}_ghz"] = frequency / 1e9
+        swings.append(swing)
+    figures["extreme_swing_min_v"] = min(swings)
+    figures["extreme_swing_max_v"] = max(swings)
+    return figures
 
 
 def main_search():
     """trim: the model fitted at 1.2 V and 27 C, calibrated on one transistor run at the centre
-    code, the search for each inductor, and transistor runs at the chosen codes."""
+    code, the search for each inductor, transistor runs at the chosen codes, and the extreme codes'
+    swing at the corner's own supply and temperature."""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    corner_vdd, corner_temp = corner()
     vdd, temp = POINT
     progress("bank at every code, 1.2 V 27 C")
     c_bank, g_bank = bank_ac(folder, vdd, temp)
@@ -536,6 +564,17 @@ def main_search():
         figures[f"swing_l{name}_v"] = result["swing_v"]
         figures[f"model_swing_l{name}_v"] = on_model["swing_v"]
     figures["error_pct"] = max(errors)
+
+    # the extreme codes on the 5 nH tank at the corner's supply and temperature
+    extremes = {}
+    for code in EXTREME_CODES:
+        if (corner_vdd, corner_temp) == POINT and (code, 5e-9) in confirmed:
+            extremes[code] = confirmed[(code, 5e-9)]
+            continue
+        progress(f"transistors at code {code}, 5 nH, {corner_vdd:g} V {corner_temp:g} C")
+        extremes[code] = run_transistors(folder / f"tran_{code_name(code)}_corner", code, 5e-9,
+                                         corner_vdd, corner_temp)
+    figures |= extreme_figures(extremes)
     return figures
 
 

@@ -187,3 +187,36 @@ def test_window_cut_short_or_garbled_fails(tmp_path):
     garbled.write_bytes(path.read_bytes()[:300])
     with pytest.raises(trim.TrimError):
         trim.window_figures(garbled)
+
+
+# the extreme codes' swing
+
+@pytest.mark.parametrize("order", [(0.31, 0.47), (0.47, 0.31)])
+def test_extreme_swing_picks_the_least_and_the_greatest(order):
+    low_code, high_code = trim.EXTREME_CODES
+    results = {low_code: {"swing_v": order[0], "f_hz": 2.60e9}, high_code: {"swing_v": order[1], "f_hz": 2.39e9}}
+    figures = trim.extreme_figures(results)
+    assert figures["extreme_swing_min_v"] == 0.31 and figures["extreme_swing_max_v"] == 0.47
+    assert figures["swing_m32_v"] == order[0] and figures["swing_p31_v"] == order[1]
+    assert figures["f_m32_ghz"] == pytest.approx(2.60) and figures["f_p31_ghz"] == pytest.approx(2.39)
+
+
+@pytest.mark.parametrize("damage", ["missing", "nan", "no swing", "zero frequency"])
+def test_extreme_swing_without_a_run_fails(damage):
+    results = {-32: {"swing_v": 0.42, "f_hz": 2.6e9}, 31: {"swing_v": 0.43, "f_hz": 2.4e9}}
+    if damage == "missing":
+        del results[31]
+    elif damage == "nan":
+        results[-32]["swing_v"] = float("nan")
+    elif damage == "no swing":
+        del results[31]["swing_v"]
+    else:
+        results[31]["f_hz"] = 0.0
+    with pytest.raises(trim.TrimError):
+        trim.extreme_figures(results)
+
+
+def test_code_names():
+    assert trim.code_name(-32) == "m32" and trim.code_name(31) == "p31" and trim.code_name(0) == "p0"
+    with pytest.raises(trim.TrimError):
+        trim.code_name(40)
