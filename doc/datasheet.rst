@@ -500,18 +500,28 @@ so the gate resistance of the pair's 10 um fingers is not simulated.
 
 .. figure:: trim_bank_layout.png
 
-   The drawn trim bank: 32 columns of two 1.5 um MIM units in a ring of dummies, each column one
-   bit's, grouped bit 4, 5, 3, 2, 1, 0 from the left; every column's switch fingers under it
-   above the tie strip, the PMOS pull-ups on an NWell band between the switches and the array,
-   and one TANK sheet over the array.
+   The drawn trim bank: 17 columns of up to four 1.15 um MIM units between two columns of
+   dummies, each column one bit's, grouped bit 4, 5, 3, 2, 1, 0 from the left; each bit's switch
+   as pairs of fingers under its own columns above the tie strip, the PMOS pull-ups on an NWell
+   band between the switches and the array, and one TANK sheet over the array.
 
-The trim bank, as drawn from the first schematic (1.5 um units), measures 119.1 by 22.1 um
-(2632 um2). Every bottom plate sits in a window of one TANK Metal5 sheet, so that all units see
-the same surroundings and the bits do not couple: in its extraction (signoff extract
-signoff/trim_bank.toml) the bit nodes carry 3.66 to 3.80 fF of wiring a unit (4.07 fF on the
-LSB's single unit), of it 2.63 to 2.78 fF a unit to TANK, and 0.2 to 0.4 fF between two bits.
-TANK carries 28 fF of fixed wiring. Substrate ties lie within 2.1 um of every N+ area, and the
-wide-line spacings hold by construction.
+The trim bank measures 65.7 by 32.2 um (2115 um2). Every bottom plate sits in a window of one
+TANK Metal5 sheet, 0.4 um from it, so that all units see the same surroundings and the bits do
+not couple; each bit's track runs under its own plates only. Each bit's switch is one pair of
+fingers (two fingers on one drain strip) for every eight units, or one pair for bits 0 to 3,
+and the wiring reaches its plates through one Metal3 foot and a Metal4 track a column: 26 MOS
+with the pull-ups and 71 MIMs with the eight dummies. In its extraction (signoff extract
+signoff/trim_bank.toml) the bit nodes carry 2.22 to 2.45 fF of wiring a unit (2.63 fF on the
+LSB's single unit), of it 1.52 to 1.54 fF a unit to TANK, and 0.1 to 0.3 fF between two bits;
+TANK carries 16 fF of fixed wiring. Substrate ties lie within 12.3 um of every N+ area, and the
+wide-line spacings hold by construction. The extraction holds capacitance only, so the
+resistance of the switches' 12 um gate fingers, fed from one end, is not simulated.
+
+On its extraction (trimac at tt, ss_cold and ff_hot) the bank moves the frequency from the
+centre code by -3.85, -3.95 and -3.72 % at code +31 and by 4.54, 4.67 and 4.36 % at code -32,
+in steps of at most 0.154, 0.158 and 0.149 %, every step the same way; with every bit on it
+loads TANK with 22.4, 17.9 and 23.0 kohm, and at the centre code it holds 180.3, 188.1 and
+172.6 fF.
 
 Device stress
 -------------

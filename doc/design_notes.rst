@@ -882,3 +882,179 @@ The extreme-code rows exceed their CPU budget
    that holds them, by more devices at the same number of time points (wake: 26 784 against
    26 986): osc 95 to 106 s at tt (+11 %), wake 254 to 312 s (+23 %), active 330 to 484 s
    (+46 %). Each of the 63 units is its own MIM instance, and each adds a node.
+
+The first floorplan of fewer fingers coupled the LSB to bit 1
+   Redrawn for fewer devices (columns of four units, one pair of fingers for eight units), the
+   bank first put bits 0 and 1 in one column, bit 1's Metal4 track passing under bit 0's plate:
+   its extraction coupled d0 to d1 by 0.57 fF, a quarter of the LSB's node. A track turned in
+   from the column's edge under the sheet line halved that (0.29 fF), but drew 0.17 fF a unit
+   more from TANK for bit 1 than for any other bit. Every bit now has columns of its own, its
+   units from the bottom up and its track under its own plates only, so that every track
+   crosses one sheet line a unit: TANK's fringe is 1.52 to 1.54 fF a unit on all six bits, and
+   d0 to d1 is 0.12 fF.
+
+Two pull-ups closer than pSD.b
+   In that first redrawing the pull-ups of bits 2, 1 and 0, each over its bit's first drain,
+   stood 0.10 and 0.30 um apart in pSD (0.31 asked). The script now places each bit's first
+   drain at least a pull-up pitch (2.45 um) from the one before and asserts it.
+
+TopVia1 outside the TopMetal1 sheet
+   With the dummy rows gone, the TopVia1 rows on the sheet's sides started below the TopMetal1
+   sheet's lower edge, which MIM.e holds 0.6 um below the bottom row's MIMs (TV1.d). The sheet
+   now takes its TopVia1 on its top rim only, one row, and its sides and bottom are 0.5 um rims.
+
+The schematic's wpull made the drawn small bits heavy
+   With 2 um taken off every bit's switch (the schematic's figure, chosen there for the
+   pull-up's junction), the drawn bits 0 to 3 weighed 2 to 5 % more a unit than the MSB at every
+   corner (each bit alone on, trimac's AC runs), since each drawn bit carries wiring and a pair
+   of fingers' ends whatever its size, and the carry into the MSB stepped 0.81 to 0.83 mean
+   steps. With 1 um the LSB fell 7 % light and the carry stepped 1.30 to 1.33. At 1.65 um the
+   carry steps 0.996 to 1.015 and every step lies within 0.95 to 1.09 mean steps at all three
+   corners; bits 1 and 2 stay 2 to 3 % heavy, which no single width mends.
+
+The drawn bank's sizes were chosen on its extraction
+   The schematic's sizes (1.5 um units, 3.5 um of switch a unit, 2 um off each bit), drawn with
+   every plate in the TANK sheet 0.25 um off, make a unit of 6.1 fF, the MIM's 3.6 fF and
+   2.5 fF of plate fringe, and the extracted bank stepped about twice the schematic's. The bank's
+   layout key is now in signoff/grebe_tank.toml, so every bench there simulates the extracted
+   bank, and its sizes were chosen on trimac. A unit is its MIM and fringe, Cx, which an off
+   switch leaves in series with its node's capacitance to AC ground, Cp (0.75 fF a um of
+   switch: junction, overlap and the fingers' Metal1, and about 0.3 fF of wiring); a unit steps
+   Cx^2 / (Cx + Cp), the load with every bit on falls as Cx^2 over the switch width, and the
+   centre code holds 32 Cx, 31 off units and the 16 fF of TANK's fixed wiring. Two targets
+   bind: the range down at ff_hot, where the MIM's -10 % takes 7 % off a unit's step but only
+   3.4 % off the tank, and the load at ss_cold, where the switches' resistance is 12 % above
+   tt's. A wider switch holds the load but adds Cp and takes range; more Cx gives range but
+   costs load and centre. Trimac on the extracted bank at each try (build/c/TRY_CORNER):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Try: side, gap, wunit, wpull (um)
+        - Corner
+        - down %
+        - up %
+        - step %
+        - monotonic
+        - load kohm
+        - centre fF
+      * - first-round drawing: 1.5, 0.25, 3.5, 2.0
+        - tt
+        - -6.26
+        - 7.98
+        - 0.284
+        - 1
+        - 7.96
+        - 290.4
+      * - n1, columns of four, pairs: 1.5, 0.25, 3.5, 2.0
+        - tt / ss_cold / ff_hot
+        - -6.31 / -6.45 / -6.12
+        - 8.09 / 8.31 / 7.78
+        - 0.283 / 0.290 / 0.272
+        - 1 / 1 / 1
+        - 9.50 / 7.61 / 9.78
+        - 268.9 / 281.3 / 256.5
+      * - t1, bits 0 and 1 in one column: 1.15, 0.5, 2.9, 2.0
+        - tt
+        - -3.69
+        - 4.29
+        - 0.150
+        - 1
+        - 22.84
+        - 173.1
+      * - t2, a column a bit: 1.15, 0.5, 2.9, 2.0
+        - tt / ss_cold / ff_hot
+        - -3.68 / -3.79 / -3.54
+        - 4.29 / 4.43 / 4.10
+        - 0.144 / 0.149 / 0.138
+        - 1 / 1 / 1
+        - 22.93 / 18.15 / 23.80
+        - 173.7 / 181.4 / 166.0
+      * - t3: 1.15, 0.5, 2.9, 1.0
+        - tt / ss_cold / ff_hot
+        - -3.61 / -3.72 / -3.47
+        - 4.26 / 4.40 / 4.08
+        - 0.165 / 0.167 / 0.157
+        - 1 / 1 / 1
+        - 24.55 / 19.55 / 25.39
+        - 175.0 / 182.8 / 167.3
+      * - t4: 1.15, 0.4, 3.3, 1.65
+        - ss_cold / ff_hot
+        - -3.83 / -3.60
+        - 4.51 / 4.21
+        - 0.151 / 0.143
+        - 1 / 1
+        - 19.67 / 25.13
+        - 190.8 / 175.2
+      * - t5: 1.15, 0.4, 3.0, 1.65
+        - tt / ss_cold / ff_hot
+        - -3.87 / -3.97 / -3.74
+        - 4.57 / 4.70 / 4.39
+        - 0.155 / 0.159 / 0.150
+        - 1 / 1 / 1
+        - 21.96 / 17.57 / 22.59
+        - 180.6 / 188.3 / 172.9
+      * - t6, no inner dummies, 0.5 um rims: 1.15, 0.4, 3.05, 1.65 (chosen)
+        - tt / ss_cold / ff_hot
+        - -3.85 / -3.95 / -3.72
+        - 4.54 / 4.67 / 4.36
+        - 0.154 / 0.158 / 0.149
+        - 1 / 1 / 1
+        - 22.38 / 17.92 / 23.01
+        - 180.3 / 188.1 / 172.6
+      * - t7: 1.15, 0.35, 3.15, 1.65
+        - ss_cold / ff_hot
+        - -4.08 / -3.86
+        - 4.85 / 4.55
+        - 0.163 / 0.155
+        - 1 / 1
+        - 17.30 / 21.98
+        - 193.4 / 177.9
+
+   Targets: down at most -3.7, up at least 3.7, step at most 0.17, monotonic, load at least
+   17.5. A model of the unit fitted to t5 (build/c/plan.py) puts the least centre that meets
+   them all at the least MIM side and a gap near 0.4 um: 181.7 fF at tt; t7 holds 5 fF more
+   for range it does not need. The chosen t6 meets every target at every corner, with 0.5 % to
+   spare on the range at ff_hot and 2.4 % on the load at ss_cold. The first round's open
+   bank_lsb_step row passes on the new limits (2.07 to 2.40 fF).
+   Open: the centre code holds 180.3 fF at tt, not the 170 aimed at. The range at ff_hot and
+   the load at ss_cold leave no cheaper unit on this drawing; of the 180 fF, 16 are TANK's fixed
+   wiring (the sheet's area and edges over the substrate, 0.6 fF less after the rims were
+   thinned). With C2 at 8.40 um the tank at the centre code holds 837.7 fF at tt (809.4 with
+   the first schematic bank), and the osc bench reads 2.4712 GHz there (build/c/osc_drawn;
+   2.4998 GHz with the first schematic bank; f_typ's limits are 2.425 and 2.575 GHz), so C2 is
+   to be re-centred for the drawn bank; the ranges widen by about 2 % of themselves once it is.
+
+The gate fingers are fed from one end
+   Each pair's gates are joined by a poly bar above its fingers only, so the 12 um fingers of
+   bits 3 to 5 each carry about 90 squares of silicided poly, which the extraction (capacitance
+   only) does not see. A scratch AC run at tt with a third of that resistance at 7 ohm a square
+   in series with each gate (build/c/gater) leaves every capacitance and the load with every
+   bit on as they are, and raises the loss with every bit off from 36.8 to 43.6 uS (50.4 to
+   53.2 uS at the centre code). Not mended here.
+
+The LSB row's limits re-derived for the new unit
+   benches/bank_lsb.sp's row had taken 0.80 pF for the tank. Its limits now follow the step
+   budget on the 0.81 pF that 5 nH resonates with at 2.5 GHz: a step s at code -32, where the
+   tank holds 32 s less, moves f by s / (2 (0.81 pF - 32 s)), at most 0.2 % for s up to
+   2.87 fF; and 31 steps reach 3.5 % (f falls to 1/1.035) for s of at least
+   0.81 pF (1.035^2 - 1) / 31 = 1.93 fF.
+
+A timing run took three cores
+   The first osc timing run (signoff sim ... osc --corner tt) ran its three codes (0, -32 and
+   +31, from the trim_swing rows' at) in three ngspice processes at once, one more than the two
+   allowed. The timed runs were repeated with -j 1, one process at a time.
+
+The first drawing's extraction cost every bench
+   The first-round drawing extracted 132 MOS (126 switch fingers of 0.8 to 1.7 um and six
+   pull-ups) and 136 MIMs (73 of them dummies, TANK to TANK), each MIM with an internal node and
+   each PSP device with three (SI, NOI, GP): 538 nodes inside the bank in ngspice, against 105
+   for the schematic bank of 12 MOS instances and 63 MIMs. The bank is now drawn with each
+   bit's switch as pairs of fingers up to 12 um wide, one pair for eight units, and with
+   dummies only in a column at either end of the rows (the top and bottom rows have none, since
+   every full column has two units at those edges and two inside, and the cells above the short
+   bits are plain TANK sheet, as above the top row): 26 MOS, 71 MIMs, 155 nodes and 60 wiring
+   capacitors (build/c/count). The osc bench at tt, three codes one after another (-j 1, no
+   other run of this folder beside it): 100.9, 204.0 and 105.2 s with the drawn bank against
+   95.3, 188.7 and 95.3 s with the schematic bank at the same sizes (codes 0, -32 and +31;
+   6.84 against 6.32 minutes in all).
