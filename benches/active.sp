@@ -12,8 +12,9 @@ rtank VDD TANK 940
 * bench supply for the source, the driver and the loads
 vaux AUX 0 {vdd}
 
-* reference: 50 uA with 1 Mohm across the source
-iref AUX IREF dc 50u
+* reference: 50 uA into the pin (iref, which a run can set), 1 Mohm across the source
+.param iref=50u
+iref AUX IREF dc {iref}
 rref AUX IREF 1meg
 
 * PD_N released at 5 ns through a kit inverter

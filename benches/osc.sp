@@ -6,8 +6,9 @@ vdd VDD 0 {vdd}
 ltank TANK VDD 5n
 rtank TANK VDD 940
 
-* reference: 50 uA into the pin with 1 Mohm across the source
-iref VDD IREF dc 50u
+* reference: 50 uA into the pin (iref, which a run can set), 1 Mohm across the source
+.param iref=50u
+iref VDD IREF dc {iref}
 rref VDD IREF 1meg
 
 * release: PD_N rises at 2 ns with 100 ps edges; no kick, no .ic

@@ -10,8 +10,9 @@ vdd VDD 0 pwl(0 0 2n {vdd})
 ltank VDD TANK 5n
 rtank VDD TANK 940
 
-* reference: 50 uA with 1 Mohm across the source
-iref VDD IREF dc 50u
+* reference: 50 uA into the pin (iref, which a run can set), 1 Mohm across the source
+.param iref=50u
+iref VDD IREF dc {iref}
 rref VDD IREF 1meg
 
 * release and stop (bench logic)
