@@ -215,3 +215,79 @@ Review of the first circuit, and of the corners, layout and model plans
        temperature coefficient from the fstab bench, and the model's sweeps for the swing.
      - make sweeps: about 57 MHz/V and -15 ppm/C at tt from the model, against 68 to
        76 MHz/V and -20 to -25 ppm/C on the extracted core (fstab)
+
+Review of the signed-off macro, and of the trim bank, the differential variant and the drawing
+----------------------------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Gear at steps of up to 10 ps read every tank frequency 0.65 to 0.77 % slow (2.4999 GHz
+       at tt against 2.5173 GHz converged), the six fstab points each by a different amount,
+       and f_typ was centred on the error.
+     - high
+     - Every absolute frequency is read in a window at the end of its run, where two isolated
+       quadrature sines hold gear to steps of 1.1 to 2.1 ps; the reading lies 0.02 % under
+       converged at every corner. C2 is re-centred on that reading.
+     - the step study in ``doc/design_notes.rst`` (Frequency readings); ``grebe.osc`` and
+       ``grebe.fstab`` print no figure where the window holds a step over 2.2 ps or too few
+       periods (tests/test_measure.py); rows f_typ and f_stab
+   * - T2
+     - A five-bit bank reaching -3.5 % in 15 unit steps steps 0.27 to 0.30 %, over the step
+       budget, and misses 0.15 % after the search.
+     - high
+     - Six binary bits of one drawn unit, about 0.13 to 0.16 % a step; the centre code's
+       capacitance and the switches' parasitics re-derived on the extracted bank.
+     - trimac bench, rows trim_down, trim_up, trim_step, trim_monotonic and trim_load_r at
+       every corner; trim bench, row trim_error; signoff/trim_bank.toml, row bank_lsb_step;
+       the planted fault of a bit with the wrong unit count
+   * - T3
+     - Off switches leak about 6 nA per um at ff_hot with their drains at VDD, and a pull-up to
+       VDD draws through every bit that is on, so the power-down current could pass 2 uA at a
+       code other than the one that the locked row runs.
+     - high
+     - In power-down every switch gate and every pull-up (PDBT, the bank's local PDB) is low,
+       so no node of the bank has a voltage across it; pull-ups are on only while their bit is
+       off.
+     - trimac bench, row trim_pd_bank (bank and latch at TRIM 0, -32 and +31, ff_hot); pd
+       bench at both extreme codes, row trim_pd_current; loop bench at both extreme codes, row trim_startup_margin
+   * - T4
+     - A transistor search over 64 codes, its fault rerun at every corner, and the variant's and
+       step 6's benches add 90 to 120 bench minutes to about 110, against 150.
+     - medium
+     - Range, steps and monotonicity from AC runs of the extracted bank (seconds), the search on
+       the core model calibrated on one transistor run, transistor runs only at the chosen and
+       extreme codes; the fault aimed at the AC bench; wake runs one release and det and clkpath
+       run at settled coarser steps.
+     - CI prints every bench run's time and the sum; ``doc/design_notes.rst`` (Sequencer and
+       benches) holds the savings' studies
+   * - T5
+     - A probe at one gate of the differential core returns M/(2 - M), not the differential
+       loop gain M, so a core with M = 1.33 passes a margin of two.
+     - high
+     - The variant's margin is measured in differential mode.
+     - the differential variant's margin bench (step 5, not built yet)
+   * - T6
+     - With both drains swinging, the differential core's conducting device has about 0.04 V
+       of Vds at the trough at ss_cold if VBG is kept.
+     - medium
+     - The variant's gate bias is derived afresh.
+     - the differential variant's design (step 5, not built yet)
+   * - T7
+     - Drawing bias as one leaf removes bias_ref, which the VBG buffer's stability bench opens.
+     - medium
+     - Leaves follow the benches that open them: bias_ref with VFB as a port, the stretcher and
+       timer as a second leaf, bias the level above.
+     - the drawing of the other blocks (step 6, not built yet; item extracted_loads)
+
+Also raised and folded in: a code changed while running would move the frequency with READY
+high, so the code passes a latch that is transparent in power-down and holds while running
+(trimac's latch check; wake at ss_cold at code +31, row trim_wake); loop margin, swing and
+f_stab at the extreme codes have rows of their own.
