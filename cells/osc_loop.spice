@@ -49,7 +49,7 @@ xc1 TANK FB cap_cmim w=52u l=52u
 * C2 sets f at tt on the extracted core, with the trim bank at its centre code on TANK and M1's gate,
 * plates and switch junctions on FB
 * M1's gate (part of it bootstrapped by the tail) is most of C2
-xc2 FB VSS cap_cmim w=8.40u l=8.40u
+xc2 FB VSS cap_cmim w=7.43u l=7.43u
 
 * gate bias
 * RB1 40 kohm at bcs: seen through (1 + C2/C1)^2 it loads the tank with 53 kohm

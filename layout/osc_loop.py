@@ -5,7 +5,7 @@ from common import (TAP_M1, Mos, band_vias, begin, box, cmim, label, ntap, pcell
 # re-centring constants
 N_TAIL = 20          # tail units of 50 uA (16u/0.5u, one finger each)
 C1_SIDE = 52.0       # um, cap_cmim squares
-C2_SIDE = 8.40
+C2_SIDE = 7.43
 CB_SIDE = 58.0
 RB1_L = 40.0         # um, rhigh 1 um wide
 RB2_L = 15.0
@@ -242,7 +242,7 @@ ty1 = c2y + C2_SIDE - 0.15 - 0.42
 ty0 = ty1 - 1.26
 box('M5', x_tab, ty0 - 0.3, x_tab + 1.2, YM - 0.3)
 vias('TV1', x_tab + 0.39, ty0, x_tab + 0.81, ty1, 0.42, 0.42, 0.42)
-box('TM1', c2x + C2_SIDE - 0.5, ty0 - 0.42, x_tab + 1.23, ty1 + 0.42)
+box('TM1', c2x + C2_SIDE - 1.2, ty0 - 0.42, x_tab + 1.23, ty1 + 0.42)    # over the PCell's TopMetal1, whose centred Vmim array can end 0.57 um inside the plate
 # TANK: the pair's drain band up into C1's top plate
 for x in straps(XP + 0.62, c1r - 0.47, TM1_SP):
     stack(x, B_TANK[0], x + 1.5, B_TANK[1], 'M3', 'TM1')
