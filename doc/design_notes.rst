@@ -1097,3 +1097,79 @@ The extreme-code swing rows took 11.5 minutes on the osc bench
    tank reads 0.4210 V in the same paced window, and at 10 ps steps it falls 0.16 % from 16 to
    136 ns, while osc's falls 0.9 % from 84 to 132 ns and still lies 0.34 % above it at 132 ns.
    A shorter window (16 to 20 ns) saved 11 % of a run and read 0.06 % lower; the window stays.
+
+C2 below 7.44 um lost its top plate in LVS
+   Re-centring C2 for the drawn bank, C2 sides of 7.39 to 7.43 um failed LVS (signoff extract:
+   FB lacks C2's top plate, which forms a net of its own), and an osc run at 7.415 um failed
+   its operating point on that floating plate. The cmim PCell centres its Vmim array and
+   draws its TopMetal1 over the array only; below 7.44 um the array holds five columns, not
+   six, and its TopMetal1 ends 0.57 um inside the plate, where the script's TopMetal1 tab
+   began 0.5 um inside it. The tab now starts 1.2 um inside the plate: LVS matches at 7.39 to
+   7.45 um and at 8.40 um, and ``signoff run signoff/osc_loop.toml --only lvs,drc`` passes at
+   7.43 um.
+
+The drawn bank's centre code ran the core 1.2 % slow
+   With the drawn bank (180.3 fF at the centre code at tt, against 152 fF for the schematic
+   bank as last sized) and C2 at 8.40 um, osc read 2.47119 GHz at tt. C2 at 7.45 um read
+   2.49900 GHz (with the first tab), 7.415 um 2.50041, 7.425 um 2.50013 and 7.43 um 2.49999 GHz
+   (build/b/r3/osc_tt_c2_SIDE, code 0, extracted core and bank): -1.85 MHz a um2 of C2. C2 is
+   7.43 um in cells/osc_loop.spice and layout/osc_loop.py, and the fault patches are
+   regenerated. Every trim row and every row that the bank moves, rerun at each corner on the
+   extracted core and bank, the latch and the other blocks schematic (build/b/r3/BENCH_CORNER,
+   one bench at one corner at a time, at most two runs at once), all met:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss_cold
+        - ff_hot
+      * - osc f_ghz, swing_v (code 0)
+        - 2.49999, 0.42176
+        - 2.46054, 0.41925
+        - 2.53953, 0.42809
+      * - osc tail_vds_min_v, vgd_trim_sw_max_v
+        - 0.16588, 1.4400
+        - 0.18337, 1.3140
+        - 0.13659, 1.5611
+      * - loop margin at codes 0, -32, +31
+        - 2.964, 2.985, 2.989
+        - 3.391, 3.429, 3.410
+        - 2.542, 2.557, 2.562
+      * - fstab dev_pct at codes 0, -32, +31 (%)
+        - 0.495, 0.546, 0.460
+        - 0.479, 0.528, 0.446
+        - 0.531, 0.592, 0.491
+      * - model amp_err_pct, swing_v
+        - 2.69, 0.4331
+        - 2.12, 0.4281
+        - 2.93, 0.4406
+      * - trimac down_pct, up_pct, step_pct, monotonic
+        - -3.936, 4.656, 0.158, 1
+        - -4.043, 4.795, 0.162, 1
+        - -3.792, 4.461, 0.153, 1
+      * - trimac load_kohm, lsb_ff, centre_ff, tank_centre_ff
+        - 22.38, 2.235, 180.3, 818.7
+        - 17.92, 2.392, 188.1, 850.4
+        - 23.01, 2.072, 172.6, 792.6
+      * - trimac pd_bank_ua, latch_errors, hold_drop_mv
+        - 0.0020, 0, 5.4
+        - 0.00015, 0, 7.4
+        - 0.0352, 0, 61.1
+      * - trim error_pct; codes for 4.9, 5.0, 5.1 nH
+        - 0.068; 7, 0, -7
+        - 0.062; -3, -10, -16
+        - 0.045; 20, 12, 4
+      * - trim at the corner's supply and temperature, codes -32 and +31: swing (V), f (GHz)
+        - 0.4228, 0.4309; 2.6174, 2.4015
+        - 0.4210, 0.4270; 2.5803, 2.3605
+        - 0.4299, 0.4364; 2.6536, 2.4429
+
+   wake at ss_cold at code +31: 121.16 ns; pd at ff_hot at codes -32 and +31: 1.194 and
+   1.178 uA. The fstab runs at tt and ss_cold at the extreme codes are outside the sign-off
+   (``--corner`` replaces a row's corners); they show ff_hot's drift the largest at each code.
+   Bench times, one run at a time: osc 99, 77 and 108 s; trim 230, 291 and 291 s (4.9 minutes
+   at the two extreme corners, where the search needs three confirmation runs beside the
+   centre's); trimac 13, 21 and 12 s; model 208, 217 and 245 s; fstab about 150, 180 and 200 s
+   a run; loop 5 to 12 s; wake at ss_cold 132 s; pd 8 to 16 s.
