@@ -26,7 +26,8 @@ xmtp0 q0 lei TRIM0 VDD sg13_lv_pmos w=0.3u l=0.2u
 * forward inverter: minimum width, NMOS at L 0.13 um and PMOS at 0.2 um, which leak least
 xmin0 qb0 q0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xmip0 qb0 q0 VDD VDD sg13_lv_pmos w=0.15u l=0.2u
-* weak feedback inverter: L 1 um, about a tenth of the pass gate's current, and leaks least
+* weak feedback inverter: W/L 0.15 against the pass gate NMOS's 2.3, so the open pass gate
+* overrides it; L 1 um leaks least
 xmkn0 q0 qb0 VSS VSS sg13_lv_nmos w=0.15u l=1u
 xmkp0 q0 qb0 VDD VDD sg13_lv_pmos w=0.15u l=1u
 * switch driver from qb (S0 = TRIM0): PMOS from PDBT, so S_k cannot rise in power-down, where
