@@ -167,13 +167,13 @@ def header(vdd, temp):
     lines = Path(os.environ["SIGNOFF_HEADER"]).read_text().splitlines()
     kept = [line for line in lines
             if not re.match(r"\s*\.temp\b", line, re.I) and not re.match(r"\s*\.param\s+vdd\s*=", line, re.I)]
-    # trim: the centre code unless the corner's header sets one, which comes later and wins
-    return (".param trim=0\n" + "\n".join(kept) + f"\n.temp {temp:g}\n.param vdd={vdd:g}\n"
+    # trim and iref: the centre code and 50 uA unless the run's header sets them, which comes later and wins
+    return (".param trim=0\n.param iref=50u\n" + "\n".join(kept) + f"\n.temp {temp:g}\n.param vdd={vdd:g}\n"
             f".include {os.environ['SIGNOFF_NETLIST']}\n.include {ROOT}/benches/trim_pins.inc\n")
 
 
 SUPPLY = """vdd VDD 0 {vdd}
-iref VDD IREF dc 50u
+iref VDD IREF dc {iref}
 rref VDD IREF 1meg
 xbias VDD 0 IREF VDD vtg vbg idet pd_b pdb_b fs_b bias
 vpd pd 0 0

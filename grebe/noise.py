@@ -62,9 +62,9 @@ def need(values, key, run_name):
 
 
 def head():
-    """The deck's first lines: title, the centre trim code, corner header (a trim there wins), sparse
-    (KLU breaks .noise)."""
-    return f"* {{title}}\n.param trim=0\n.include {Path(os.environ['SIGNOFF_HEADER']).resolve()}\n.options sparse\n"
+    """The deck's first lines: title, the centre trim code and 50 uA of reference, corner header (a
+    trim or iref there wins), sparse (KLU breaks .noise)."""
+    return f"* {{title}}\n.param trim=0\n.param iref=50u\n.include {Path(os.environ['SIGNOFF_HEADER']).resolve()}\n.options sparse\n"
 
 
 # resistor check
@@ -107,8 +107,8 @@ vdd VDD 0 {{vdd}}
 * tank: 5 nH || 940 ohm
 ltank TANK VDD 5n
 rtank TANK VDD 940
-* reference: 50 uA with 1 Mohm across the source
-iref VDD IREF dc 50u
+* reference: iref with 1 Mohm across the source
+iref VDD IREF dc {{iref}}
 rref VDD IREF 1meg
 * running: PD_N high through a kit inverter
 vpdin pdn_in 0 dc 0

@@ -135,6 +135,14 @@ def bank_figures(c_bank, g_bank, c_tank):
     }
 
 
+def write_codes(path, c_bank, g_bank, c_tank):
+    """The code table: the bank's capacitance and conductance and f / f(centre) at every code."""
+    f = relative_frequency(c_bank, c_tank)
+    lines = ["code,c_bank_ff,g_bank_us,f_rel"]
+    lines += [f"{code},{1e15 * c:.4f},{1e6 * g:.4f},{r:.6f}" for code, c, g, r in zip(CODES, c_bank, g_bank, f)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 # ---- the search ----
 
 def lc_frequency(inductance, capacitance):
@@ -198,8 +206,8 @@ xbank TANK 0 pdbt s0 s1 s2 s3 s4 s5 trim_bank
 
 BLOCKS = f""".include {ROOT}/cells/osc_core.spice
 vdd VDD 0 {{vdd}}
-* reference: 50 uA with 1 Mohm across the source
-iref VDD IREF dc 50u
+* reference: iref with 1 Mohm across the source
+iref VDD IREF dc {{iref}}
 rref VDD IREF 1meg
 * running: PD_N high through a kit inverter
 vpdin pdn_in 0 dc 0
@@ -456,7 +464,9 @@ def main_ac():
     progress("bank at every code")
     c_bank, g_bank = bank_ac(folder, vdd, temp)
     progress("tank at the centre code")
-    figures = bank_figures(c_bank, g_bank, tank_capacitance(folder, vdd, temp))
+    c_tank = tank_capacitance(folder, vdd, temp)
+    figures = bank_figures(c_bank, g_bank, c_tank)
+    write_codes(folder / "codes.csv", c_bank, g_bank, c_tank)
     worst, errors, drop = None, 0, 0.0
     for code in PD_CODES:
         progress(f"latch and bank in power-down at code {code}")

@@ -220,3 +220,20 @@ def test_code_names():
     assert trim.code_name(-32) == "m32" and trim.code_name(31) == "p31" and trim.code_name(0) == "p0"
     with pytest.raises(trim.TrimError):
         trim.code_name(40)
+
+
+# the code table
+
+def test_code_table_of_a_known_bank(tmp_path):
+    c, g = bank()
+    path = tmp_path / "codes.csv"
+    trim.write_codes(path, c, g, C_TANK)
+    rows = path.read_text().splitlines()
+    assert rows[0] == "code,c_bank_ff,g_bank_us,f_rel" and len(rows) == 65
+    table = {int(r.split(",")[0]): [float(x) for x in r.split(",")[1:]] for r in rows[1:]}
+    assert table[0][2] == pytest.approx(1.0)
+    # code +31 holds 31 units more than the centre, code -32 holds 32 fewer
+    assert table[31][0] - table[0][0] == pytest.approx(31 * UNIT * 1e15, abs=1e-3)
+    assert table[31][2] == pytest.approx(math.sqrt(C_TANK / (C_TANK + 31 * UNIT)), abs=1e-6)
+    assert table[-32][2] == pytest.approx(math.sqrt(C_TANK / (C_TANK - 32 * UNIT)), abs=1e-6)
+    assert table[31][1] > table[-32][1]
