@@ -1,4 +1,4 @@
-* Core oscillation after release
+* Core oscillation, running from the operating point
 
 vdd VDD 0 {vdd}
 
@@ -11,9 +11,14 @@ rtank TANK VDD 940
 iref VDD IREF dc {iref}
 rref VDD IREF 1meg
 
-* release: PD_N rises at 2 ns with 100 ps edges; no kick, no .ic
-vpdin pdn_in 0 pulse({vdd} 0 2n 100p 100p 1u 2u)
+* running from the operating point: PD_N held high through a kit inverter; the wake and
+* restart benches start the core from power-down
+vpdin pdn_in 0 dc 0
 xpdinv PD_N pdn_in VDD 0 sg13g2_inv_1
+
+* start: 1 mA for 0.2 ns into TANK, about 0.25 V of swing; the swing settles within 0.1 % by
+* 15 ns, where a release from power-down drifts for over 100 ns while the bias settles
+ikick VDD TANK pulse(0 1m 0.5n 50p 50p 0.2n 1)
 
 * blocks
 .include cells/osc_core.spice
@@ -31,18 +36,23 @@ xw_tank TANK 0 cparasitic c=20f
 .param trim=0
 .include benches/trim_pins.inc
 xtrimpins TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VDD 0 trim_pins
-* trim latch and bank on TANK; the latch's PD and LE are the bias block's stretched pd
-xtrim VDD 0 pd pd TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 s0 s1 s2 s3 s4 s5 pdbt trim_latch
+* trim latch held open and running (LE high, PD low, each from a kit inverter): this deck starts
+* from a running operating point, where no DC solution knows what a holding latch holds
+vle_n le_n 0 0
+xleinv le le_n VDD 0 sg13g2_inv_1
+vpdl_n pdl_n 0 {vdd}
+xpdlinv pdl pdl_n VDD 0 sg13g2_inv_1
+xtrim VDD 0 pdl le TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 s0 s1 s2 s3 s4 s5 pdbt trim_latch
 xbank TANK 0 pdbt s0 s1 s2 s3 s4 s5 trim_bank
 * TANK route on to the trim bank (estimate)
 xw_tank_trim TANK 0 cparasitic c=5f
 
 * frequency window
-* two isolated sines in quadrature, each on its own 1 pF, from 136 ns: their truncation error
+* two isolated sines in quadrature, each on its own 1 pF, from 26 ns: their truncation error
 * holds gear to steps of 1.1 to 2.1 ps over the run's last 4 ns, where grebe.osc reads the
 * frequency after 1 ns of settling (T1); they load no node of the circuit
-vpace1 pace1 0 sin(0 1 20g 136n 0 0)
-vpace2 pace2 0 sin(0 1 20g 136n 0 90)
+vpace1 pace1 0 sin(0 1 20g 26n 0 0)
+vpace2 pace2 0 sin(0 1 20g 26n 0 90)
 cpace1 pace1 0 1p
 cpace2 pace2 0 1p
 
@@ -51,34 +61,35 @@ cpace2 pace2 0 1p
 .save v(xbank.d0) v(xbank.d1) v(xbank.d2) v(xbank.d3) v(xbank.d4) v(xbank.d5) v(s0) v(s1) v(s2) v(s3) v(s4) v(s5)
 
 .control
-tran 5p 140n 0 10p
+tran 5p 30n 0 10p
 * swing over the last quarter, frequency over the last 3 ns: grebe.osc
 write osc.raw v(vdd) v(tank)
 * M2 stress
 let t = time
-let w60 = (t ge 105n) & (t le 140n)
+* the last quarter, where the stress and headroom figures are read
+let wq = (t ge 22.5n) & (t le 30n)
 let vds2 = v(TANK) - v(xcore.xloop.tail)
 let vgd2 = v(TANK) - v(xcore.xloop.g2)
-let vdsmax = vecmax(vds2*w60)
-let vgdmax = vecmax(vgd2*w60)
-let vdbmax = vecmax(v(TANK)*w60)
+let vdsmax = vecmax(vds2*wq)
+let vgdmax = vecmax(vgd2*wq)
+let vdbmax = vecmax(v(TANK)*wq)
 echo "vds_m2_max_v = $&vdsmax"
 echo "vgd_m2_max_v = $&vgdmax"
 echo "vdb_m2_max_v = $&vdbmax"
 * trim switch stress: the off switches' drains carry TANK's swing over PDB; the largest
 * drain-gate and drain-bulk peaks over the six (an on switch's drain sits near 0 V)
-let vgd0 = vecmax((v(xbank.d0) - v(s0))*w60)
-let vdb0 = vecmax(v(xbank.d0)*w60)
-let vgd1 = vecmax((v(xbank.d1) - v(s1))*w60)
-let vdb1 = vecmax(v(xbank.d1)*w60)
-let vgd2 = vecmax((v(xbank.d2) - v(s2))*w60)
-let vdb2 = vecmax(v(xbank.d2)*w60)
-let vgd3 = vecmax((v(xbank.d3) - v(s3))*w60)
-let vdb3 = vecmax(v(xbank.d3)*w60)
-let vgd4 = vecmax((v(xbank.d4) - v(s4))*w60)
-let vdb4 = vecmax(v(xbank.d4)*w60)
-let vgd5 = vecmax((v(xbank.d5) - v(s5))*w60)
-let vdb5 = vecmax(v(xbank.d5)*w60)
+let vgd0 = vecmax((v(xbank.d0) - v(s0))*wq)
+let vdb0 = vecmax(v(xbank.d0)*wq)
+let vgd1 = vecmax((v(xbank.d1) - v(s1))*wq)
+let vdb1 = vecmax(v(xbank.d1)*wq)
+let vgd2 = vecmax((v(xbank.d2) - v(s2))*wq)
+let vdb2 = vecmax(v(xbank.d2)*wq)
+let vgd3 = vecmax((v(xbank.d3) - v(s3))*wq)
+let vdb3 = vecmax(v(xbank.d3)*wq)
+let vgd4 = vecmax((v(xbank.d4) - v(s4))*wq)
+let vdb4 = vecmax(v(xbank.d4)*wq)
+let vgd5 = vecmax((v(xbank.d5) - v(s5))*wq)
+let vdb5 = vecmax(v(xbank.d5)*wq)
 let vgdsw = vgd0
 let vdbsw = vdb0
 if vgd1 > vgdsw
@@ -115,7 +126,7 @@ echo "vgd_trim_sw_max_v = $&vgdsw"
 echo "vdb_trim_sw_max_v = $&vdbsw"
 * tail headroom
 let vtail = v(xcore.xloop.tail) - v(xcore.xloop.foot)
-let tail_vds_min_v = vecmin(vtail*w60 + 9*(1 - w60))
+let tail_vds_min_v = vecmin(vtail*wq + 9*(1 - wq))
 echo "tail_vds_min_v = $&tail_vds_min_v"
 .endc
 .end
