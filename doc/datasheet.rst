@@ -32,7 +32,7 @@ Operating conditions
    * - Temperature
      - -40 to 105 C
    * - Reference current into IREF
-     - 50 uA
+     - 50 uA; 45 to 55 uA (Reference current, below)
    * - Tank between TANK and VDD
      - 5 nH, Q = 12 at 2.5 GHz (940 ohm in parallel)
 
@@ -107,6 +107,154 @@ the same way now and reads 0.557 ns at tt against 0.753 ns (``signoff sim`` of t
 bench at tt, branch bench-time; its bench logic adds 10 ps between the ck4 edge and PD_N).
 If logic that CLK_OUT clocks cannot take a 0.40 ns pulse, stop using the clock before you
 lower PD_N.
+
+Frequency trim
+--------------
+
+TRIM[5:0] is a two's-complement code from -32 to +31. Each step up adds one unit of the trim
+bank's MIM (about 2.2 fF with its switch and wiring) to the tank and lowers the frequency;
+TRIM = 0, every pin low, is the centre code, at which every row of the specification is
+judged. Inside, the MSB is inverted, so the bank holds 32 of its 63 units at the centre code
+and none at code -32. The bank sits on TANK: six binary-weighted bits of one drawn unit, each
+bit switched to VSS by an NMOS whose drain is held at the supply through a weak PMOS pull-up
+while the bit is off.
+
+.. list-table:: Trim range and steps (trimac: AC runs of the extracted bank on the tank's
+   capacitance at the centre code)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - Frequency at code +31 against code 0 (trim_down)
+     - @trimac.down_pct.tt@ %
+     - @trimac.down_pct.ss_cold@ %
+     - @trimac.down_pct.ff_hot@ %
+     - at most -3.5 %
+   * - Frequency at code -32 against code 0 (trim_up)
+     - @trimac.up_pct.tt@ %
+     - @trimac.up_pct.ss_cold@ %
+     - @trimac.up_pct.ff_hot@ %
+     - at least +3.5 %
+   * - Largest step between adjacent codes (trim_step)
+     - @trimac.step_pct.tt@ %
+     - @trimac.step_pct.ss_cold@ %
+     - @trimac.step_pct.ff_hot@ %
+     - at most 0.2 %
+   * - Every step the same way (trim_monotonic)
+     - @trimac.monotonic.tt@
+     - @trimac.monotonic.ss_cold@
+     - @trimac.monotonic.ff_hot@
+     - 1
+   * - Bank's load on TANK with every bit on, 2.5 GHz (trim_load_r)
+     - @trimac.load_kohm.tt@ kohm
+     - @trimac.load_kohm.ss_cold@ kohm
+     - @trimac.load_kohm.ff_hot@ kohm
+     - at least 15 kohm
+   * - Bank's capacitance at the centre code
+     - @trimac.centre_ff.tt@ fF
+     - @trimac.centre_ff.ss_cold@ fF
+     - @trimac.centre_ff.ff_hot@ fF
+     -
+   * - Error after the search at 1.2 V, 27 C, worst of 4.9, 5.0 and 5.1 nH (trim_error)
+     - @trim.error_pct.tt@ %
+     - @trim.error_pct.ss_cold@ %
+     - @trim.error_pct.ff_hot@ %
+     - at most 0.15 %
+   * - Codes found for 4.9, 5.0 and 5.1 nH (trim)
+     - @trim.codes.tt@
+     - @trim.codes.ss_cold@
+     - @trim.codes.ff_hot@
+     -
+
+.. figure:: trim_codes.png
+
+   Tank frequency at every code and corner: the osc bench's frequency at the centre code
+   (extracted core and bank) times each code's frequency ratio from the trimac bench, both of
+   the run named above (``make plots``, scripts/trim_codes.py).
+
+The same figures at every code are in ``doc/trim_codes.csv`` (written with the picture by
+scripts/trim_codes.py). The ratio of adjacent codes, not the absolute column, is what a trim
+procedure needs: it holds within @trim.step_spread@ of the tt column at the other corners.
+
+How to trim. Trim at the temperature and supply at which the frequency matters most, with the
+inductor that the board carries:
+
+1. Hold PD_N low, set TRIM = 0, raise PD_N and wait for READY.
+2. Measure CLK_OUT: the tank runs at four times its frequency.
+3. Take the code whose ratio to the centre code in the tt column of ``doc/trim_codes.csv``
+   is nearest 2.5 GHz over the measured tank frequency. A tank 1 % fast needs about +7.
+4. Set TRIM to it and apply it with a power-down: lower PD_N (any width), raise it and wait
+   for READY; measure again and step by one code if the other neighbour lies nearer.
+
+The trim bench runs the same search on the core model, calibrated on one transistor run at
+the centre code, for 4.9, 5.0 and 5.1 nH at 1.2 V and 27 C of each process corner, and
+confirms the chosen codes on transistors: the error row above.
+
+The code passes a latch that is transparent while the internal power-down is high, from PD_N
+low until 7 to 13.5 ns after PD_N rises, and holds while the core runs. Keep TRIM steady from
+before PD_N rises until READY; a change while running takes effect only at the next release,
+so READY's promise, a period within 1 % of its final value, holds whatever TRIM does. In
+power-down every switch gate and every pull-up of the bank is low, so no node of the bank
+holds a voltage and the bank and latch draw @trimac.pd_bank_ua.ff_hot@ uA at ff_hot (at most
+0.1 uA). Drive the TRIM pins to CMOS levels while PD_N is low: the latch is transparent then,
+and a floating pin would leave its input floating. Each pin drives the gates of one pass
+gate, 0.3 um of NMOS and 0.3 um of PMOS.
+
+At the extreme codes the macro keeps its rows: the tank swing lies between
+@trim.extreme_swing_min_v@ and @trim.extreme_swing_max_v@ V over codes -32 and +31 at the
+three corners (trim bench; 0.30 to 0.50 V), the start-up loop gain is at least
+@loop.margin.extreme@ (loop; at least 2), the frequency drift at ff_hot, where the drift is
+largest, is at most @fstab.dev_pct.extreme@ % (fstab; 1 %), the power-down current at ff_hot
+at most @pd.idd_ua.extreme@ uA (pd; 2 uA) and the wake-up at ss_cold at code +31, the slowest
+start, @wake.t_ready_ns.ss_cold_trim_31@ ns (wake; 150 ns).
+
+Reference current
+-----------------
+
+The reference current sets the tail current and with it the swing, which tracks IREF closely.
+scripts/iref_range.sh ran the osc, loop and wake benches at each corner with IREF at 40, 45,
+55 and 60 uA (``signoff sim --at iref=...`` on main 89e7859, extracted core and bank, code 0
+and, for the loop and wake rows, the extreme codes as their rows ask; build/iref):
+
+.. list-table:: Rows against IREF, worst corner of tt, ss_cold and ff_hot
+   :header-rows: 1
+
+   * - IREF
+     - Swing (osc)
+     - Loop margin (loop, codes 0, -32, +31)
+     - Wake-up (wake, codes 0 and +31)
+     - Frequency at tt (osc)
+   * - 40 uA
+     - 0.336 to 0.340 V
+     - 2.18 (ff_hot)
+     - 132.6 ns (ss_cold)
+     - 2.4978 GHz
+   * - 45 uA
+     - 0.378 to 0.385 V
+     - 2.37 (ff_hot)
+     - 128.4 ns (ss_cold)
+     - 2.4992 GHz
+   * - 55 uA
+     - 0.459 to 0.471 V
+     - 2.70 (ff_hot)
+     - 115.2 ns (ss_cold)
+     - 2.5010 GHz
+   * - 60 uA
+     - 0.499 to 0.513 V, over 0.50 V at tt and ff_hot
+     - 2.85 (ff_hot)
+     - 109.6 ns (ss_cold)
+     - 2.5014 GHz
+
+Every row that these benches judge holds from 40 to 55 uA at every corner; at 60 uA the swing
+passes its 0.50 V at tt (0.505 V) and ff_hot (0.513 V). Feed IREF within 45 to 55 uA (50 uA
+within 10 %): that keeps the swing within 0.38 to 0.47 V, under the 0.47 V that bounds the
+device stress below, and the start-up margin above 2.3. The frequency moves by about 0.2 MHz
+per uA of IREF at tt (0.008 % per uA), about one trim step from 40 to 55 uA; trim with
+the reference that the system will run with. The rows of the other benches (f_stab, the
+power-down current, detection and the clock path) were not run off 50 uA.
 
 Characteristics
 ---------------

@@ -1173,3 +1173,32 @@ The drawn bank's centre code ran the core 1.2 % slow
    at the two extreme corners, where the search needs three confirmation runs beside the
    centre's); trimac 13, 21 and 12 s; model 208, 217 and 245 s; fstab about 150, 180 and 200 s
    a run; loop 5 to 12 s; wake at ss_cold 132 s; pd 8 to 16 s.
+
+The osc bench read a tank that was still settling from its release
+   osc released PD_N at 2 ns with no kick and read the swing over 105 to 140 ns. The tank
+   only grows from the solver's noise, so its first 60 ns ran idle at 10 ps steps, and once
+   running, the swing kept drifting while the bias and gate nodes settled: at tt, with the
+   latch as ideal sources (``ngspice`` by hand on the osc deck of ``signoff sim``, swing as
+   half the peak-to-peak in 20 ns windows), 0.4360 V at 60 to 80 ns, 0.4209 V at 140 to 160
+   ns and 0.4171 V at 320 to 380 ns, and the tail units' lowest Vds 0.1686, 0.1645 and
+   0.1568 V, still falling at 400 ns. The same deck from the running operating point (PD_N
+   held high, the latch held open, 1 mA for 0.2 ns into TANK) read 0.4207 V at 15 to 20 ns and
+   0.4200 V at 125 to 135 ns, and 0.1556 and 0.1550 V of tail Vds: it moves 0.17 % in 120
+   ns. The release deck's drift is its start's, so it read a point on the way, with 0.0103 V
+   more tail headroom at tt than the running tank; by 320 to 380 ns its swing lies 0.7 %
+   below the op-started one while its tail Vds still falls, so the two had not met by 400 ns,
+   and which state a release ends in after microseconds is not run here.
+   osc now starts from the running operating point with the kick, as fstab and the trim bench
+   do, and runs 30 ns, paced from 26 ns; the swing, stress and headroom figures are read over
+   22.5 to 30 ns. Start-up from power-down stays with the wake and restart benches.
+   ``signoff sim`` on main 89e7859 (build/sim folders under /work/scratch/k), code 0, against
+   the release deck of build/b/r3: tt 0.42185 V, 2.5002 GHz, tail 0.1557 V (0.42176 V,
+   2.49999 GHz, 0.1659 V); ss_cold 0.4183 V, 2.4609 GHz, 0.1711 V (0.4193 V, 2.46054 GHz,
+   0.1834 V); ff_hot 0.4274 V, 2.5395 GHz, 0.1294 V (0.4281 V, 2.53953 GHz, 0.1366 V) (the
+   last two at 40 ns, read over 30 to 40 ns). The frequencies agree within 0.02 %, the swings
+   within 0.3 %; the tail headroom over the ten mismatch samples at tt is now 0.1535 to
+   0.1744 V against its 0.145 V (40 ns deck), and M2's drain-source peak rises by 1 % (1.166
+   V at tt). The model bench runs the same deck for its comparison: 2.78 % at tt (2.69 %).
+   A run takes 51 s at tt against 94 to 100 s (ngspice by hand, two at once): the osc bench's
+   13 runs and the model bench's six comparison runs (three of them the tail fault's) save
+   about 14 single-thread minutes.

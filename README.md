@@ -14,13 +14,14 @@ from its release is bounded.
                  |
              [5 nH || 940 ohm]   external tank
                  |
-  TANK ----------+-------------+----------------+
-    |                          |                |
- osc_core <-- vbg, vtg --+   peak_det       sine2cmos
-    ^                    |     | vpk, vth       | ck 2.5 GHz
-    | fs                 |     v                v
-   bias <-- IREF, PD_N   |  comparator <---- div4 ----> ck4 625 MHz
-    | idet -> peak_det   |     | det            |          |
+  TANK ----------+-------------+----------------+--------------------+
+    |                          |                |                    |
+ osc_core <-- vbg, vtg --+   peak_det       sine2cmos            trim_bank
+    ^                    |     | vpk, vth       | ck 2.5 GHz         ^ S[5:0], PDBT
+    | fs                 |     v                v                    |
+   bias <-- IREF, PD_N   |  comparator <---- div4 ----> ck4      trim_latch <-- TRIM[5:0]
+    | idet -> peak_det   |     | det            |  625 MHz |         ^
+    | pd (stretched) --------------------------------------------------+ transparent while pd
     +--------------------+     v                v          v
                             wake_seq (RTL) -- ready --> clk_gate --> CLK_OUT
                                                +--------------------> READY
@@ -116,6 +117,7 @@ plots` and `make sweeps` also need matplotlib. Only a last line of `SIGNOFF PASS
 | VDD, VSS | supply | 1.08 to 1.32 V, one supply for analog and logic |
 | IREF | input | 50 uA into the pin; opened in power-down |
 | PD_N | input | active-low power-down, CMOS level; also the macro's only reset |
+| TRIM[5:0] | input | frequency trim code, two's complement -32 to +31, CMOS level; all low is the centre code; each step up lowers the frequency by about 0.13 %; taken when the internal power-down ends after PD_N rises, held while running |
 | TANK | inout | the oscillator's output node; connect the 5 nH tank between TANK and VDD |
 | CLK_OUT | output | 625 MHz CMOS clock, held low while READY is low |
 | READY | output | high once the clock is within 1% of its final period |
