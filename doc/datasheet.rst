@@ -8,16 +8,18 @@ you release PD_N the core starts from the release edge alone, an amplitude detec
 the tank, and the sequencer raises READY after 16 consecutive ck4 cycles in which the
 detector saw the swing. CLK_OUT stays low until then.
 
-The oscillator core (osc_loop) is drawn, and every bench simulates its extracted netlist
-(capacitance only). The bias, detector, comparator, converter, divider and clock gate are
-transistor schematics with estimated wire loads, and the sequencer runs in d_cosim or as kit
+The oscillator core (osc_loop) and the frequency trim bank (trim_bank) are drawn, and every
+bench simulates their extracted netlists (capacitance only). The bias, detector, comparator,
+converter, divider, clock gate and trim latch are transistor schematics with estimated wire
+loads, and the sequencer runs in d_cosim or as kit
 cells. The sign-off therefore labels every figure of a whole-circuit bench "schematic" even
 where, as for the swing, the frequency and the loop gain, the core in it is extracted; the
-column "Source" below says which netlist a figure comes from: "extracted core" (the drawn
-core extracted, the other blocks schematic), "schematic" (no core in the bench), "model"
+column "Source" below says which netlist a figure comes from: "extracted core and bank" (the
+drawn core and trim bank extracted, the other blocks schematic), "extracted core" (the core
+alone or with schematic blocks), "schematic" (no core in the bench), "model"
 (the Verilog-A core model), or the sequencer's RTL, netlist or routed layout. Unless a
 figure says otherwise, it is from the run of ``signoff run`` inside ``.ci/run`` on commit
-86112d3 (the run named in the README's table).
+@RUN@ (the run named in the README's table).
 
 Operating conditions
 --------------------
@@ -71,7 +73,7 @@ block's own runs in ``doc/design_notes.rst``. A power-down of any length can com
 time: the restart bench releases the running macro after pulses of 0.5, 2, 15 and 300 ns,
 and each release wakes as the first one did.
 
-.. list-table:: Wake-up, PD_N rise to READY rise (wake and restart benches, extracted core)
+.. list-table:: Wake-up, PD_N rise to READY rise (wake and restart benches, extracted core and bank, code 0)
    :header-rows: 1
 
    * - Power-down before the release
@@ -79,33 +81,31 @@ and each release wakes as the first one did.
      - ss_cold
      - ff_hot
    * - Supply ramp, PD_N held low (wake)
-     - 102.3 ns
-     - 119.2 ns
-     - 91.3 ns
+     - @wake.t_ready_ns.tt|.1f@ ns
+     - @wake.t_ready_ns.ss_cold|.1f@ ns
+     - @wake.t_ready_ns.ff_hot|.1f@ ns
    * - 0.5 ns while running (restart)
-     - 101.4 ns
-     - 117.7 ns
-     - 89.4 ns
+     - @restart.t_ready_pulse1_ns.tt|.1f@ ns
+     - @restart.t_ready_pulse1_ns.ss_cold|.1f@ ns
+     - @restart.t_ready_pulse1_ns.ff_hot|.1f@ ns
    * - 2 ns while running (restart)
-     - 101.4 ns
-     - 117.9 ns
-     - 89.5 ns
+     - @restart.t_ready_pulse2_ns.tt|.1f@ ns
+     - @restart.t_ready_pulse2_ns.ss_cold|.1f@ ns
+     - @restart.t_ready_pulse2_ns.ff_hot|.1f@ ns
    * - 15 ns while running (restart)
-     - 101.5 ns
-     - 118.0 ns
-     - 89.7 ns
+     - @restart.t_ready_pulse3_ns.tt|.1f@ ns
+     - @restart.t_ready_pulse3_ns.ss_cold|.1f@ ns
+     - @restart.t_ready_pulse3_ns.ff_hot|.1f@ ns
    * - 300 ns while running (restart)
-     - 101.7 ns
-     - 117.6 ns
-     - 89.8 ns
+     - @restart.t_ready_pulse4_ns.tt|.1f@ ns
+     - @restart.t_ready_pulse4_ns.ss_cold|.1f@ ns
+     - @restart.t_ready_pulse4_ns.ff_hot|.1f@ ns
 
-Power-down cuts CLK_OUT's last high pulse short when it comes while ck4 is high. The wake
-bench of the run named above, which then took its power-down just after a rising ck4 edge,
-gave the shortest such pulse as 0.55, 0.71 and 0.40 ns at tt, ss_cold and ff_hot, against
-0.75 ns for a whole pulse (extracted core). The restart bench takes its first power-down in
-the same way now and reads 0.557 ns at tt against 0.753 ns (``signoff sim`` of the restart
-bench at tt, branch bench-time; its bench logic adds 10 ps between the ck4 edge and PD_N).
-If logic that CLK_OUT clocks cannot take a 0.40 ns pulse, stop using the clock before you
+Power-down cuts CLK_OUT's last high pulse short when it comes while ck4 is high. The restart
+bench takes its first power-down just after a rising ck4 edge (its bench logic adds 10 ps
+between the edge and PD_N) and reads the cut pulse as @restart.pd_pulse_ns.tt|.2f@, @restart.pd_pulse_ns.ss_cold|.2f@ and @restart.pd_pulse_ns.ff_hot|.2f@ ns at tt, ss_cold and
+ff_hot, against @restart.pulse_ns.tt|.2f@, @restart.pulse_ns.ss_cold|.2f@ and @restart.pulse_ns.ff_hot|.2f@ ns for a whole pulse (extracted core and bank).
+If logic that CLK_OUT clocks cannot take a pulse that short, stop using the clock before you
 lower PD_N.
 
 Frequency trim
@@ -129,39 +129,39 @@ while the bit is off.
      - ff_hot
      - Limit
    * - Frequency at code +31 against code 0 (trim_down)
-     - @trimac.down_pct.tt@ %
-     - @trimac.down_pct.ss_cold@ %
-     - @trimac.down_pct.ff_hot@ %
+     - @trimac.down_pct.tt|.2f@ %
+     - @trimac.down_pct.ss_cold|.2f@ %
+     - @trimac.down_pct.ff_hot|.2f@ %
      - at most -3.5 %
    * - Frequency at code -32 against code 0 (trim_up)
-     - @trimac.up_pct.tt@ %
-     - @trimac.up_pct.ss_cold@ %
-     - @trimac.up_pct.ff_hot@ %
+     - @trimac.up_pct.tt|.2f@ %
+     - @trimac.up_pct.ss_cold|.2f@ %
+     - @trimac.up_pct.ff_hot|.2f@ %
      - at least +3.5 %
    * - Largest step between adjacent codes (trim_step)
-     - @trimac.step_pct.tt@ %
-     - @trimac.step_pct.ss_cold@ %
-     - @trimac.step_pct.ff_hot@ %
+     - @trimac.step_pct.tt|.3f@ %
+     - @trimac.step_pct.ss_cold|.3f@ %
+     - @trimac.step_pct.ff_hot|.3f@ %
      - at most 0.2 %
    * - Every step the same way (trim_monotonic)
-     - @trimac.monotonic.tt@
-     - @trimac.monotonic.ss_cold@
-     - @trimac.monotonic.ff_hot@
+     - @trimac.monotonic.tt|.0f@
+     - @trimac.monotonic.ss_cold|.0f@
+     - @trimac.monotonic.ff_hot|.0f@
      - 1
    * - Bank's load on TANK with every bit on, 2.5 GHz (trim_load_r)
-     - @trimac.load_kohm.tt@ kohm
-     - @trimac.load_kohm.ss_cold@ kohm
-     - @trimac.load_kohm.ff_hot@ kohm
+     - @trimac.load_kohm.tt|.1f@ kohm
+     - @trimac.load_kohm.ss_cold|.1f@ kohm
+     - @trimac.load_kohm.ff_hot|.1f@ kohm
      - at least 15 kohm
    * - Bank's capacitance at the centre code
-     - @trimac.centre_ff.tt@ fF
-     - @trimac.centre_ff.ss_cold@ fF
-     - @trimac.centre_ff.ff_hot@ fF
+     - @trimac.centre_ff.tt|.1f@ fF
+     - @trimac.centre_ff.ss_cold|.1f@ fF
+     - @trimac.centre_ff.ff_hot|.1f@ fF
      -
    * - Error after the search at 1.2 V, 27 C, worst of 4.9, 5.0 and 5.1 nH (trim_error)
-     - @trim.error_pct.tt@ %
-     - @trim.error_pct.ss_cold@ %
-     - @trim.error_pct.ff_hot@ %
+     - @trim.error_pct.tt|.3f@ %
+     - @trim.error_pct.ss_cold|.3f@ %
+     - @trim.error_pct.ff_hot|.3f@ %
      - at most 0.15 %
    * - Codes found for 4.9, 5.0 and 5.1 nH (trim)
      - @trim.codes.tt@
@@ -198,7 +198,7 @@ low until 7 to 13.5 ns after PD_N rises, and holds while the core runs. Keep TRI
 before PD_N rises until READY; a change while running takes effect only at the next release,
 so READY's promise, a period within 1 % of its final value, holds whatever TRIM does. In
 power-down every switch gate and every pull-up of the bank is low, so no node of the bank
-holds a voltage and the bank and latch draw @trimac.pd_bank_ua.ff_hot@ uA at ff_hot (at most
+holds a voltage and the bank and latch draw @trimac.pd_bank_ua.ff_hot|.4f@ uA at ff_hot (at most
 0.1 uA). Drive the TRIM pins to CMOS levels while PD_N is low: the latch is transparent then,
 and a floating pin would leave its input floating. Each pin drives the gates of one pass
 gate, 0.3 um of NMOS and 0.3 um of PMOS.
@@ -209,7 +209,7 @@ three corners (trim bench; 0.30 to 0.50 V), the start-up loop gain is at least
 @loop.margin.extreme@ (loop; at least 2), the frequency drift at ff_hot, where the drift is
 largest, is at most @fstab.dev_pct.extreme@ % (fstab; 1 %), the power-down current at ff_hot
 at most @pd.idd_ua.extreme@ uA (pd; 2 uA) and the wake-up at ss_cold at code +31, the slowest
-start, @wake.t_ready_ns.ss_cold_trim_31@ ns (wake; 150 ns).
+start, @wake.t_ready_ns.ss_cold_trim_31|.1f@ ns (wake; 150 ns).
 
 Reference current
 -----------------
@@ -269,145 +269,145 @@ Characteristics
      - Limit
      - Source
    * - Tank swing, peak (osc)
-     - 0.435 V
-     - 0.436 V
-     - 0.441 V
+     - @osc.swing_v.tt|.3f@ V
+     - @osc.swing_v.ss_cold|.3f@ V
+     - @osc.swing_v.ff_hot|.3f@ V
      - 0.30 to 0.50 V
-     - extracted core
+     - extracted core and bank
    * - Tank frequency (osc)
-     - 2.4999 GHz
-     - 2.441 GHz
-     - 2.560 GHz
+     - @osc.f_ghz.tt|.4f@ GHz
+     - @osc.f_ghz.ss_cold|.3f@ GHz
+     - @osc.f_ghz.ff_hot|.3f@ GHz
      - 2.425 to 2.575 GHz at tt
-     - extracted core
+     - extracted core and bank
    * - Frequency drift over 1.08 to 1.32 V and -40 to 105 C (fstab)
-     - 0.57 %
-     - 0.50 %
-     - 0.63 %
+     - @fstab.dev_pct.tt|.2f@ %
+     - @fstab.dev_pct.ss_cold|.2f@ %
+     - @fstab.dev_pct.ff_hot|.2f@ %
      - 1 %
-     - extracted core
+     - extracted core and bank
    * - Start-up loop gain at its zero-phase frequency (loop)
-     - 2.91 at 2.505 GHz
-     - 3.34 at 2.441 GHz
-     - 2.49 at 2.566 GHz
+     - @loop.margin.tt|.2f@ at @loop.f0_ghz.tt|.3f@ GHz
+     - @loop.margin.ss_cold|.2f@ at @loop.f0_ghz.ss_cold|.3f@ GHz
+     - @loop.margin.ff_hot|.2f@ at @loop.f0_ghz.ff_hot|.3f@ GHz
      - at least 2
-     - extracted core
+     - extracted core and bank
    * - Lowest Vds of the tail units while running (osc)
-     - 0.165 V
-     - 0.182 V
-     - 0.136 V
+     - @osc.tail_vds_min_v.tt|.3f@ V
+     - @osc.tail_vds_min_v.ss_cold|.3f@ V
+     - @osc.tail_vds_min_v.ff_hot|.3f@ V
      - 0.145 V over the tt mismatch samples
-     - extracted core
+     - extracted core and bank
    * - Wake-up, PD_N release to READY (wake)
-     - 102.3 ns
-     - 119.2 ns
-     - 91.3 ns
+     - @wake.t_ready_ns.tt|.1f@ ns
+     - @wake.t_ready_ns.ss_cold|.1f@ ns
+     - @wake.t_ready_ns.ff_hot|.1f@ ns
      - 150 ns
-     - extracted core
+     - extracted core and bank
    * - Output period at READY against its final value (wake)
-     - 0.012 %
-     - 0.017 %
-     - 0.011 %
+     - @wake.period_err_pct.tt|.3f@ %
+     - @wake.period_err_pct.ss_cold|.3f@ %
+     - @wake.period_err_pct.ff_hot|.3f@ %
      - 1 %
-     - extracted core
+     - extracted core and bank
    * - Tank over CLK_OUT frequency (wake)
-     - 4.0000
-     - 4.0000
-     - 4.0000
+     - @wake.ratio.tt|.4f@
+     - @wake.ratio.ss_cold|.4f@
+     - @wake.ratio.ff_hot|.4f@
      - 3.98 to 4.02
-     - extracted core
+     - extracted core and bank
    * - CLK_OUT edges while READY is low (wake)
+     - @wake.early_edges.tt|.0f@
+     - @wake.early_edges.ss_cold|.0f@
+     - @wake.early_edges.ff_hot|.0f@
      - 0
-     - 0
-     - 0
-     - 0
-     - extracted core
+     - extracted core and bank
    * - Worst wake-up after 0.5, 2, 15 and 300 ns of power-down (restart)
-     - 101.7 ns
-     - 118.0 ns
-     - 89.8 ns
+     - @restart.t_ready_ns.tt|.1f@ ns
+     - @restart.t_ready_ns.ss_cold|.1f@ ns
+     - @restart.t_ready_ns.ff_hot|.1f@ ns
      - 150 ns
-     - extracted core
+     - extracted core and bank
    * - CLK_OUT edges while READY is low, four restarts (restart)
+     - @restart.early_edges.tt|.0f@
+     - @restart.early_edges.ss_cold|.0f@
+     - @restart.early_edges.ff_hot|.0f@
      - 0
-     - 0
-     - 0
-     - 0
-     - extracted core
-   * - Swing at each READY against the settled 0.44 V (restart)
-     - 0.34 %
-     - 0.19 %
-     - 0.64 %
+     - extracted core and bank
+   * - Swing at each READY against the settled swing (restart)
+     - @restart.swing_dev_pct.tt|.2f@ %
+     - @restart.swing_dev_pct.ss_cold|.2f@ %
+     - @restart.swing_dev_pct.ff_hot|.2f@ %
      - 5 %
-     - extracted core
+     - extracted core and bank
    * - Supply current in power-down, IREF source off (pd)
      - 
      - 
-     - 1.16 uA
+     - @pd.idd_ua.ff_hot|.2f@ uA
      - 2 uA at ff_hot
-     - extracted core
+     - extracted core and bank
    * - IREF pin current in power-down (pd)
      - 
      - 
-     - 0.030 uA
+     - @pd.iref_ua.ff_hot|.3f@ uA
      - 0.05 uA
-     - extracted core
+     - extracted core and bank
    * - Active supply current, READY high (active)
-     - 1.91 mA
+     - @active.idd_ma.tt|.2f@ mA
      - 
      - 
      - 4 mA at tt
-     - extracted core
+     - extracted core and bank
    * - Tank amplitude at the detector's first decision (det)
-     - 0.176 V
-     - 0.192 V
-     - 0.169 V
+     - @det.det_amp_v.tt|.3f@ V
+     - @det.det_amp_v.ss_cold|.3f@ V
+     - @det.det_amp_v.ff_hot|.3f@ V
      - 0.15 to 0.22 V
      - schematic
    * - Converter and detector load on TANK, 1/Re(Y) (clkpath)
-     - 20.1 kohm
-     - 22.3 kohm
-     - 17.6 kohm
+     - @clkpath.tank_load_kohm.tt|.1f@ kohm
+     - @clkpath.tank_load_kohm.ss_cold|.1f@ kohm
+     - @clkpath.tank_load_kohm.ff_hot|.1f@ kohm
      - at least 10 kohm
      - schematic
    * - Converter capacitance on TANK (clkpath)
-     - 12.5 fF
-     - 12.9 fF
-     - 12.2 fF
+     - @clkpath.tank_load_ff.tt|.1f@ fF
+     - @clkpath.tank_load_ff.ss_cold|.1f@ fF
+     - @clkpath.tank_load_ff.ff_hot|.1f@ fF
      - 20 fF
      - schematic
    * - ck4 duty cycle (clkpath)
-     - 49.1 %
-     - 48.7 %
-     - 49.7 %
+     - @clkpath.ck4_duty_pct.tt|.1f@ %
+     - @clkpath.ck4_duty_pct.ss_cold|.1f@ %
+     - @clkpath.ck4_duty_pct.ff_hot|.1f@ %
      - 45 to 55 %
      - schematic
    * - CLK_OUT duty cycle while READY is high (clkpath)
-     - 47.4 %
-     - 45.7 %
-     - 48.4 %
+     - @clkpath.clk_out_duty_pct.tt|.1f@ %
+     - @clkpath.clk_out_duty_pct.ss_cold|.1f@ %
+     - @clkpath.clk_out_duty_pct.ff_hot|.1f@ %
      - 45 to 55 %
      - schematic
    * - VBG buffer phase margin, running / fast start (vbgbuf)
-     - 79 / 83 deg
-     - 78 / 94 deg
-     - 84 / 80 deg
+     - @vbgbuf.pm_run_deg.tt|.0f@ / @vbgbuf.pm_fs_deg.tt|.0f@ deg
+     - @vbgbuf.pm_run_deg.ss_cold|.0f@ / @vbgbuf.pm_fs_deg.ss_cold|.0f@ deg
+     - @vbgbuf.pm_run_deg.ff_hot|.0f@ / @vbgbuf.pm_fs_deg.ff_hot|.0f@ deg
      - 45 deg
-     - extracted core
+     - extracted core and bank
    * - Tank swing of the core model (model)
-     - 0.448 V
-     - 0.445 V
-     - 0.454 V
+     - @model.swing_v.tt|.3f@ V
+     - @model.swing_v.ss_cold|.3f@ V
+     - @model.swing_v.ff_hot|.3f@ V
      - 0.30 to 0.50 V
      - model
    * - Model swing against the extracted core's, same corner (model)
-     - 2.9 %
-     - 2.2 %
-     - 3.1 %
+     - @model.amp_err_pct.tt|.1f@ %
+     - @model.amp_err_pct.ss_cold|.1f@ %
+     - @model.amp_err_pct.ff_hot|.1f@ %
      - 10 %
-     - model and extracted core
+     - model and extracted core and bank
    * - Phase noise at 1 MHz offset, an estimate (noise)
-     - -112.2 dBc/Hz
+     - @noise.pn_1mhz_dbc.tt|.1f@ dBc/Hz
      - 
      - 
      - -110 dBc/Hz, a stretch target
@@ -419,11 +419,11 @@ Characteristics
      - 0.3 uA
      - extracted core
 
-Over ten fixed-seed mismatch samples at tt the swing lies between 0.428 and 0.443 V, the tail
-units' lowest Vds while running between 0.161 and 0.183 V, and the tank amplitude at the
-detector's first decision between 0.169 and 0.184 V; over six samples the wake-up lies between
-100.4 and 104.8 ns. The swing spreads 1.2 % over the three corners, against the stretch target
-of 20 %.
+Over ten fixed-seed mismatch samples at tt the swing lies between @range:osc.swing_v|.3f@ V, the
+tail units' lowest Vds while running between @range:osc.tail_vds_min_v|.3f@ V, and the tank
+amplitude at the detector's first decision between @range:det.det_amp_v|.3f@ V; over six samples
+the wake-up lies between @range:wake.t_ready_ns|.1f@ ns. The swing spreads @swing_spread@ % over
+the three corners, against the stretch target of 20 %.
 
 Supply and temperature
 ----------------------
@@ -523,7 +523,7 @@ compared with (``grebe/model.py``):
      - the same runs at 1.2 V 27 C, 1.08 and 1.32 V at 27 C, -40 and 105 C at 1.2 V and the
        corner's own point; each parameter a quadratic in (V - 1.2, T - 27)
 
-.. list-table:: Model against the extracted core (model bench; fitted values at the corner's point)
+.. list-table:: Model against the extracted core and bank (model bench; fitted values at the corner's point)
    :header-rows: 1
 
    * - Figure
@@ -531,49 +531,49 @@ compared with (``grebe/model.py``):
      - ss_cold
      - ff_hot
    * - Swing, model
-     - 0.448 V
-     - 0.445 V
-     - 0.454 V
+     - @model.swing_v.tt|.3f@ V
+     - @model.swing_v.ss_cold|.3f@ V
+     - @model.swing_v.ff_hot|.3f@ V
    * - Swing, extracted core with its blocks (osc deck)
-     - 0.435 V
-     - 0.436 V
-     - 0.441 V
+     - @model.tran_swing_v.tt|.3f@ V
+     - @model.tran_swing_v.ss_cold|.3f@ V
+     - @model.tran_swing_v.ff_hot|.3f@ V
    * - Model's error (row model_amp, at most 10 %)
-     - 2.9 %
-     - 2.2 %
-     - 3.1 %
+     - @model.amp_err_pct.tt|.1f@ %
+     - @model.amp_err_pct.ss_cold|.1f@ %
+     - @model.amp_err_pct.ff_hot|.1f@ %
    * - Frequency, model / extracted core
-     - 2.510 / 2.500 GHz
-     - 2.452 / 2.441 GHz
-     - 2.570 / 2.560 GHz
+     - @model.f_ghz.tt|.3f@ / @model.tran_f_ghz.tt|.3f@ GHz
+     - @model.f_ghz.ss_cold|.3f@ / @model.tran_f_ghz.ss_cold|.3f@ GHz
+     - @model.f_ghz.ff_hot|.3f@ / @model.tran_f_ghz.ff_hot|.3f@ GHz
    * - I_B
-     - 1.021 mA
-     - 1.022 mA
-     - 1.031 mA
+     - @model.ib_ma.tt|.3f@ mA
+     - @model.ib_ma.ss_cold|.3f@ mA
+     - @model.ib_ma.ff_hot|.3f@ mA
    * - v_max (k'W/L)
-     - 0.148 V (94 mA/V2)
-     - 0.126 V (128 mA/V2)
-     - 0.174 V (68 mA/V2)
+     - @model.vmax_v.tt|.3f@ V (@model.kprime_wl_ma_v2.tt|.0f@ mA/V2)
+     - @model.vmax_v.ss_cold|.3f@ V (@model.kprime_wl_ma_v2.ss_cold|.0f@ mA/V2)
+     - @model.vmax_v.ff_hot|.3f@ V (@model.kprime_wl_ma_v2.ff_hot|.0f@ mA/V2)
    * - k_div
-     - 0.860
-     - 0.866
-     - 0.853
+     - @model.kdiv.tt|.3f@
+     - @model.kdiv.ss_cold|.3f@
+     - @model.kdiv.ff_hot|.3f@
    * - g_ds2 in large signal
-     - 0.301 mS
-     - 0.327 mS
-     - 0.272 mS
+     - @model.gds2_ms.tt|.3f@ mS
+     - @model.gds2_ms.ss_cold|.3f@ mS
+     - @model.gds2_ms.ff_hot|.3f@ mS
    * - G_loads / G_RB1
-     - 0.050 / 0.012 mS
-     - 0.045 / 0.009 mS
-     - 0.057 / 0.021 mS
+     - @model.gload_ms.tt|.3f@ / @model.grb1_ms.tt|.3f@ mS
+     - @model.gload_ms.ss_cold|.3f@ / @model.grb1_ms.ss_cold|.3f@ mS
+     - @model.gload_ms.ff_hot|.3f@ / @model.grb1_ms.ff_hot|.3f@ mS
    * - C_tank
-     - 0.804 pF
-     - 0.842 pF
-     - 0.767 pF
+     - @model.ctank_pf.tt|.3f@ pF
+     - @model.ctank_pf.ss_cold|.3f@ pF
+     - @model.ctank_pf.ff_hot|.3f@ pF
    * - Loaded R_eff and Q
-     - 701 ohm, 8.9
-     - 692 ohm, 9.0
-     - 707 ohm, 8.8
+     - @model.r_eff_ohm.tt|.0f@ ohm, @model.q_loaded.tt|.1f@
+     - @model.r_eff_ohm.ss_cold|.0f@ ohm, @model.q_loaded.ss_cold|.1f@
+     - @model.r_eff_ohm.ff_hot|.0f@ ohm, @model.q_loaded.ff_hot|.1f@
 
 The model's own limits: its DC term stays I_B/2 at every amplitude, as eq. 13 gives, while
 the driven core at tt takes 0.48 mA into TANK at 0.15 V of drive and 0.23 mA at 0.6 V (M1
@@ -599,10 +599,9 @@ amplitude A, loaded resistance R_eff and loaded Q at the same point,
 half of the noise voltage near the carrier taken as phase noise against the carrier's A^2/2.
 With the tank's own 4kT/Rp alone this is Leeson's 10 log10((2kT/P) (f_0/(2 Q df))^2).
 
-At tt: i_n = 11.1 pA/sqrt(Hz), flat over 2.3 to 2.7 GHz; A = 0.448 V, R_eff = 701 ohm,
-Q = 8.9, f_0 = 2.510 GHz (model); L(1 MHz) = -112.2 dBc/Hz, against the -110 dBc/Hz stretch
-target. Of the noise power, M2 gives 38 %, M1 20 %, the tail 20 %, the tank's own loss 14 %,
-the bias 3 % and the footer 2 %. This is an estimate: ngspice has no periodic noise analysis,
+At tt: i_n = @noise.in_tank_pa_rthz.tt|.1f@ pA/sqrt(Hz), flat over 2.3 to 2.7 GHz; A = @noise.model_swing_v.tt|.3f@ V, R_eff = @noise.r_eff_ohm.tt|.0f@ ohm,
+Q = @noise.q_loaded.tt|.1f@, f_0 = @noise.model_f_ghz.tt|.3f@ GHz (model); L(1 MHz) = @noise.pn_1mhz_dbc.tt|.1f@ dBc/Hz, against the -110 dBc/Hz stretch
+target. @noise.shares@ This is an estimate: ngspice has no periodic noise analysis,
 so the noise is taken at the DC operating point, with both pair devices at I_B/2 and their
 full transconductance. In the running core they switch, which lowers their share, and the
 tail's flicker noise, which this white-noise view leaves out, rises near 1 MHz.
@@ -674,10 +673,12 @@ loads TANK with 22.4, 17.9 and 23.0 kohm, and at the centre code it holds 180.3,
 Device stress
 -------------
 
-TANK peaks at VDD plus the swing, so M2's drain and the detector follower's gate see more than
-the supply. M2's figures are the peaks over the settled window of the osc bench (extracted
-core); the follower's come from the det bench, which drives TANK to 0.5 V of swing
-(schematic).
+TANK peaks at VDD plus the swing, so M2's drain, the drains of the trim bank's off switches and
+the detector follower's gate see more than the supply. M2's and the switches' figures are the
+peaks over the settled window of the osc bench (extracted core and bank, code 0, where five of
+the six bits are off); an off switch's drain sits at VDD through its pull-up and carries the
+part of TANK's swing that its units pass, and its gate is at 0 V. The follower's come from
+the det bench, which drives TANK to 0.5 V of swing (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -688,34 +689,44 @@ core); the follower's come from the det bench, which drives TANK to 0.5 V of swi
      - ff_hot
      - What the kit's documents give
    * - M2 drain-source (osc)
-     - 1.17 V
-     - 1.02 V
-     - 1.33 V
+     - @osc.vds_m2_max_v.tt|.2f@ V
+     - @osc.vds_m2_max_v.ss_cold|.2f@ V
+     - @osc.vds_m2_max_v.ff_hot|.2f@ V
      - no operating limit for lv devices
    * - M2 drain-gate (osc)
-     - 1.04 V
-     - 0.80 V
-     - 1.31 V
+     - @osc.vgd_m2_max_v.tt|.2f@ V
+     - @osc.vgd_m2_max_v.ss_cold|.2f@ V
+     - @osc.vgd_m2_max_v.ff_hot|.2f@ V
      - no operating limit for lv devices
    * - M2 drain-bulk (osc)
-     - 1.64 V
-     - 1.52 V
-     - 1.77 V
+     - @osc.vdb_m2_max_v.tt|.2f@ V
+     - @osc.vdb_m2_max_v.ss_cold|.2f@ V
+     - @osc.vdb_m2_max_v.ff_hot|.2f@ V
+     - BVDSS at least 2.0 V (10 x 0.13 um NMOS), a breakdown figure
+   * - Trim switch drain-gate, worst off bit (osc)
+     - @osc.vgd_trim_sw_max_v.tt|.2f@ V
+     - @osc.vgd_trim_sw_max_v.ss_cold|.2f@ V
+     - @osc.vgd_trim_sw_max_v.ff_hot|.2f@ V
+     - no operating limit for lv devices
+   * - Trim switch drain-bulk, worst off bit (osc)
+     - @osc.vdb_trim_sw_max_v.tt|.2f@ V
+     - @osc.vdb_trim_sw_max_v.ss_cold|.2f@ V
+     - @osc.vdb_trim_sw_max_v.ff_hot|.2f@ V
      - BVDSS at least 2.0 V (10 x 0.13 um NMOS), a breakdown figure
    * - Follower gate-bulk (det)
-     - 1.70 V
-     - 1.58 V
-     - 1.82 V
+     - @det.fol_vgb_max_v.tt|.2f@ V
+     - @det.fol_vgb_max_v.ss_cold|.2f@ V
+     - @det.fol_vgb_max_v.ff_hot|.2f@ V
      - lv NMOS parameters given at VGS up to 1.65 V
    * - Follower gate-source (det)
-     - 1.25 V
-     - 1.13 V
-     - 1.37 V
+     - @det.fol_vgs_max_v.tt|.2f@ V
+     - @det.fol_vgs_max_v.ss_cold|.2f@ V
+     - @det.fol_vgs_max_v.ff_hot|.2f@ V
      - lv NMOS parameters given at VGS up to 1.65 V
 
 The source of the last column is the kit's "SG13G2 Process Specification", section 2.1. It
 states no operating limit for the drain or gate voltage of the lv devices, so no rating is
-claimed here: M2's drain-bulk peak stays under the 2.0 V BVDSS, the follower's gate-source
+claimed here: M2's and the trim switches' drain-bulk peaks stay under the 2.0 V BVDSS, the follower's gate-source
 peak under the 1.65 V of the parameter tables, and the swing is held under 0.47 V at ff_hot to
 bound every figure. If your reliability rules set a lower limit, the
 follower's gate-bulk peak at ff_hot is the first figure to check.
@@ -728,9 +739,11 @@ except noise (tt only, as its row) and seq and flow (no analog corner).
 Where the core is in, the external tank (5 nH in parallel with 940 ohm, TANK to VDD) is on
 TANK, and where the bias block is in, 50 uA flows into IREF from a source with 1 Mohm across
 it; det and clkpath drive TANK from a sine source instead. Control inputs come
-through kit inverters or buffers with real edges. The core (osc_loop) is the netlist
-extracted from its layout wherever it is in a bench; every other block is a transistor
-schematic with estimated wire loads, and the sequencer runs either as the kit-cell netlist
+through kit inverters or buffers with real edges; TRIM[5:0] comes from six kit inverters
+driven to the run's code (0 unless a row sets another), and the trim latch and bank sit on
+TANK wherever the core is in. The core (osc_loop) and the trim bank are the netlists
+extracted from their layouts wherever they are in a bench; every other block, the latch
+among them, is a transistor schematic with estimated wire loads, and the sequencer runs either as the kit-cell netlist
 that Yosys makes of ``rtl/wake_seq.sv`` or as that RTL in Icarus through d_cosim. Levels
 and edges are taken at VDD/2 unless the row says otherwise; a swing is half the
 peak-to-peak of TANK about VDD over one period between rising crossings of TANK - VDD.
@@ -745,16 +758,19 @@ peak-to-peak of TANK about VDD over one period between rising crossings of TANK 
      - Measures
    * - osc
      - Bias, core (extracted), peak_det and sine2cmos on TANK, the converter's output into
-       a kit inverter, 20 fF of TANK route.
-     - PD_N rises at 2 ns (its inverter driven with 100 ps edges); no kick and no
-       initial condition, so the oscillation starts from the release edge alone. 140 ns,
-       steps of up to 10 ps, and of 1.1 to 2.1 ps over the last 4 ns, where two isolated
-       20 GHz sines in quadrature, each on its own 1 pF, pace gear (T1).
-     - ``grebe.osc`` reads ``osc.raw``: swing_v, the mean swing over the last quarter (105
-       to 140 ns), and f_ghz, from the mean period of the rising crossings of TANK - VDD
+       a kit inverter, 20 fF of TANK route; the trim latch (held open, LE high and PD low
+       from kit inverters) and the trim bank (extracted) with 5 fF more of route.
+     - PD_N held high; the run starts from the running operating point, and 1 mA for
+       0.2 ns into TANK at 0.5 ns starts the oscillation, which settles within 0.1 % by
+       15 ns (start-up from power-down is the wake and restart benches'). 30 ns, steps of
+       up to 10 ps, and of 1.1 to 2.1 ps over the last 4 ns, where two isolated 20 GHz
+       sines in quadrature, each on its own 1 pF, pace gear (T1).
+     - ``grebe.osc`` reads ``osc.raw``: swing_v, the mean swing over the last quarter (22.5
+       to 30 ns), and f_ghz, from the mean period of the rising crossings of TANK - VDD
        over the last 3 ns, with no figure where a step there exceeds 2.2 ps or fewer than
        five periods fit. Over the last quarter: M2's peak Vds (TANK - tail), Vgd (TANK -
-       g2) and Vdb (TANK), and tail_vds_min_v, the tail units' lowest Vds (tail - foot).
+       g2) and Vdb (TANK), tail_vds_min_v, the tail units' lowest Vds (tail - foot), and
+       the trim switches' largest drain-gate and drain-bulk peaks over the six bits.
        The tail row also runs over ten mismatch samples at tt.
    * - fstab
      - As osc.
@@ -764,7 +780,8 @@ peak-to-peak of TANK about VDD over one period between rising crossings of TANK 
        corner's process and passives: the corner's own supply and temperature, then 1.2 V
        27 C (the reference), 1.08 V at -40 and 105 C, and 1.32 V at -40 and 105 C, which
        the deck sets itself. Where the corner's own point is the reference (tt), its run
-       is written as both, and five runs are made.
+       is written as both, and five runs are made. At ff_hot also at codes -32 and +31
+       (row trim_f_stab).
      - ``grebe.fstab`` takes each frequency from the rising crossings of TANK - VDD over
        the last 3 ns of its run (17 to 20 ns), as osc, and prints dev_pct, the worst
        \|f - f(1.2 V, 27 C)\| / f(1.2 V, 27 C) of the other five runs, in percent, and
@@ -779,7 +796,7 @@ peak-to-peak of TANK about VDD over one period between rising crossings of TANK 
        the oscillation threshold): Lv = v(fb)/v(g1) with vx = 1, ix = 0; Li = 1 - 1/i(vx)
        with vx = 0, ix = 1; L = (Lv Li - 1)/(Lv + Li - 2). margin is L where its phase
        crosses zero (Im L changes sign with Re L > 0, interpolated), f0_ghz that
-       frequency.
+       frequency. Also at codes -32 and +31 (row trim_startup_margin).
    * - vbgbuf
      - The bias block's reference, VBG buffer and detector mirror (bias_ref) driving the
        core (extracted) on the tank; peak_det as the load on IDET; 20 fF of TANK route.
@@ -804,7 +821,8 @@ peak-to-peak of TANK about VDD over one period between rising crossings of TANK 
        period before each); gate_settle_ns, from release until g2, averaged over a tank
        period, stays within 5 mV of its value at READY; pulse_ns, the mean whole CLK_OUT
        pulse over the last 10 ns. It fails where DET rose at a swing below 0.12 V, where
-       PD_N falls again, or where READY leaves less than the last 10 ns.
+       PD_N falls again, or where READY leaves less than the last 10 ns. At ss_cold also at
+       code +31, the slowest start (row trim_wake).
    * - restart
      - As wake.
      - VDD rises over 2 ns with PD_N held low; release at 10 ns. PD_N falls for 0.5 ns
@@ -865,7 +883,7 @@ peak-to-peak of TANK about VDD over one period between rising crossings of TANK 
      - As wake, with the sequencer as kit cells.
      - PD_N held low; the reference source off with its 1 Mohm kept. 400 ns.
      - idd_ua from the macro's supply and iref_ua into the IREF pin, both averaged over
-       200 to 400 ns.
+       200 to 400 ns. At ff_hot also at codes -32 and +31 (row trim_pd_current).
    * - active
      - As pd.
      - Release at 5 ns; the run stops 20 ns after READY (250 ns at most).
@@ -893,6 +911,40 @@ peak-to-peak of TANK about VDD over one period between rising crossings of TANK 
      - rhigh_noise_ratio, rppd_noise_ratio; in_tank_pa_rthz, the input-referred noise at
        the peak of \|Z\|, and each device group's share; pn_1mhz_dbc from the formula under
        Phase noise.
+   * - trimac
+     - A command bench (``grebe/trim.py ac``): the trim latch and bank (extracted) with kit
+       inverters on the pins, PD and LE; and the blocks as in osc on the 5 nH tank for the
+       tank's capacitance.
+     - The latch held open (LE high, PD low) and TANK driven at its DC level: at each of
+       the 64 codes in turn, an operating point and .ac at 2.5 GHz. The blocks on the tank at
+       the centre code with the core's loop opened as in loop: the zero-phase frequency of
+       the loop gain gives the tank's capacitance. A 300 ns transient of latch and bank at
+       codes 0, -32 and +31: power-down at the code, release, a new code on the pins while
+       running, power-down and release again.
+     - c_bank and g_bank at each code (``codes.csv``), and from them f/f(centre) on the
+       tank's capacitance: down_pct (code +31), up_pct (code -32), step_pct, the largest
+       adjacent step, and monotonic; load_kohm, 1/g_bank with every bit on; centre_ff,
+       lsb_ff; pd_bank_ua, the latch's and bank's supply current in power-down, the worst
+       of the three codes; latch_errors, switch gates or PDBT at the wrong level at any of
+       the five checks; hold_drop_mv, the off bits' drains below PDBT while held.
+   * - trim
+     - A command bench (``grebe/trim.py search``): the core model of the model bench's fit,
+       and the macro's blocks as in osc with the latch held open.
+     - The model fitted at 1.2 V and 27 C of the corner's process, its tank capacitance
+       calibrated on one transistor run at the centre code; the search over the 64 codes
+       on the model with the bank's capacitances from the AC runs, for 4.9, 5.0 and 5.1
+       nH; transistor runs at the chosen codes (1.2 V, 27 C); transistor runs at codes
+       -32 and +31 at the corner's own supply and temperature. Each transistor run starts
+       from the running operating point with a kick, 22.5 ns, paced over its last 6.5 ns.
+     - error_pct, the worst \|f - 2.5 GHz\| / 2.5 GHz of the three confirmed codes; the
+       codes and their frequencies on the model and on transistors; extreme_swing_min_v
+       and extreme_swing_max_v over the two extreme codes (rows trim_swing_min and
+       trim_swing_max).
+   * - bank_lsb
+     - The trim bank alone (extracted, ``signoff/trim_bank.toml``).
+     - Gates and PDB from kit inverters, TANK driven through 50 ohm: .ac at 2.5 GHz at the
+       centre code (100000 inside) and with the LSB on as well.
+     - lsb_ff, the LSB's capacitance step at the centre code (row bank_lsb_step).
    * - seq
      - A command bench (``grebe/seq.py``): the sequencer's RTL, and the netlist of kit
        cells that ``rtl/synth.tcl`` makes of it with the kit's cell models, in Icarus.
@@ -915,8 +967,8 @@ peak-to-peak of TANK about VDD over one period between rising crossings of TANK 
 What these figures leave out
 ----------------------------
 
-Only the core is drawn. The bias, detector, comparator, converter, divider and clock gate are
-schematics with estimated wire loads, so every whole-circuit figure carries their routing as
+Only the core and the trim bank are drawn. The bias, detector, comparator, converter,
+divider, clock gate and trim latch are schematics with estimated wire loads, so every whole-circuit figure carries their routing as
 an estimate; ``signoff/pending`` keeps the drawing of these blocks open. The extraction holds
 capacitance only. The phase noise is an estimate from a stationary ``.noise`` run, and the
 model reads the frequency drift low, as said above.

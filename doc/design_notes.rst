@@ -625,6 +625,9 @@ Asynchronous inputs bound by the wrong budget
    setup slack (0.081 ns). Both are bounded by one ck4 cycle; seven pd recovery endpoints at
    -0.075 ns were repaired after the tree by repair_timing (two buffers, two upsized cells).
 
+Trim bank: drawing, its builds and the AC bench
+-----------------------------------------------
+
 Two fault builds deleted each other's PCell files
    The first CI run with the tail fault failed its build: the c2 and tail faults each rebuild
    the layout, signoff ran both at once, and the kit's PCell library writes its preprocessed
