@@ -15,8 +15,13 @@ rtank VDD TANK 940
 iref VDD IREF dc {iref}
 rref VDD IREF 1meg
 
-* power-down pulses (bench logic)
-* shift register q1 to q4: pulse k from q_k's rise to its copy's, delayed by the width
+* power-down pulses (bench logic): two a run, so that the four widths run as two runs side by
+* side; pair 1 gives 0.5 and 2 ns, pair 2 gives 15 and 300 ns (the rows run both)
+.param pair=1
+* the number of pulses, saved for grebe.restart
+vpulses npulses 0 dc 2
+rpulses npulses 0 1meg
+* shift register q1 and q2: pulse k from q_k's rise to its copy's, delayed by the width
 * the first is taken at the first rising ck4 edge once armed, so ck4 is high when it comes
 vhold hold 0 pwl(0 {vdd} 10n {vdd} 10.05n 0)
 asense [hold READY xdut.ck4] [hold_d ready_d ck4_d] stim_in
@@ -27,25 +32,17 @@ await ready_d wait_d stim_wait
 aarm one_d settle_d zero_d zero_d armed armedb stim_dff
 aq1 armed ck4_d zero_d zero_d q1 q1b stim_dff
 aq2 q1 wait_d zero_d zero_d q2 q2b stim_dff
-aq3 q2 wait_d zero_d zero_d q3 q3b stim_dff
-aq4 q3 wait_d zero_d zero_d q4 q4b stim_dff
 aw1 q1 q1w stim_w1
 aw2 q2 q2w stim_w2
-aw3 q3 q3w stim_w3
-aw4 q4 q4w stim_w4
 an1 q1w q1n stim_inv
 an2 q2w q2n stim_inv
-an3 q3w q3n stim_inv
-an4 q4w q4n stim_inv
 ap1 [q1 q1n] p1 stim_and
 ap2 [q2 q2n] p2 stim_and
-ap3 [q3 q3n] p3 stim_and
-ap4 [q4 q4n] p4 stim_and
-aor [hold_d p1 p2 p3 p4] pd_req_d stim_or
+aor [hold_d p1 p2] pd_req_d stim_or
 * the stop: 2 ns after a READY that follows the last pulse
-aq4late q4 q4late stim_late
+aq2late q2 q2late stim_late
 aready2 ready_d ready2 stim_tail
-aend [q4late ready2] fin_d stim_and
+aend [q2late ready2] fin_d stim_and
 adac [pd_req_d fin_d] [pd_req fin] stim_out
 rfin fin 0 1meg
 .model stim_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
@@ -55,10 +52,8 @@ rfin fin 0 1meg
 .model stim_wait d_buffer(rise_delay=3n fall_delay=10p)
 .model stim_late d_buffer(rise_delay=5n fall_delay=10p)
 .model stim_tail d_buffer(rise_delay=2n fall_delay=10p)
-.model stim_w1 d_buffer(rise_delay=0.5n fall_delay=10p)
-.model stim_w2 d_buffer(rise_delay=2n fall_delay=10p)
-.model stim_w3 d_buffer(rise_delay=15n fall_delay=10p)
-.model stim_w4 d_buffer(rise_delay=300n fall_delay=10p)
+.model stim_w1 d_buffer(rise_delay={pair == 2 ? 15n : 0.5n} fall_delay=10p)
+.model stim_w2 d_buffer(rise_delay={pair == 2 ? 300n : 2n} fall_delay=10p)
 .model stim_inv d_inverter(rise_delay=10p fall_delay=10p)
 .model stim_and d_and(rise_delay=10p fall_delay=10p)
 .model stim_or d_or(rise_delay=10p fall_delay=10p)
@@ -82,17 +77,17 @@ clclk CLK_OUT 0 20f
 xlrdy rdy_load READY VDD 0 sg13g2_inv_1
 clrdy READY 0 20f
 
-.save v(VDD) v(PD_N) v(TANK) v(READY) v(CLK_OUT) v(fin) v(xdut.det) v(xdut.ck4) v(xdut.xcore.xloop.g2)
+.save v(VDD) v(PD_N) v(TANK) v(READY) v(CLK_OUT) v(fin) v(xdut.det) v(xdut.ck4) v(xdut.xcore.xloop.g2) v(npulses)
 
 .control
-* a run that never reaches its fifth READY ends at 1.2 us, and grebe.restart says so;
+* a run that never reaches its third READY ends at 1.2 us, and grebe.restart says so;
 * steps of up to 0.1 ns in power-down, where nothing moves (the tank's own steps are near 4 ps)
 stop when v(fin) > 0.5
 tran 10p 1200n 0 100p
 let det = v(xdut.det)
 let ck4 = v(xdut.ck4)
 let gate = v(xdut.xcore.xloop.g2)
-write restart.raw v(vdd) v(pd_n) v(tank) v(ready) v(clk_out) det ck4 gate
+write restart.raw v(vdd) v(pd_n) v(tank) v(ready) v(clk_out) det ck4 gate v(npulses)
 .endc
 
 .end

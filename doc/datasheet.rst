@@ -85,26 +85,26 @@ and each release wakes as the first one did.
      - @wake.t_ready_ns.ss_cold|.1f@ ns
      - @wake.t_ready_ns.ff_hot|.1f@ ns
    * - 0.5 ns while running (restart)
-     - @restart.t_ready_pulse1_ns.tt|.1f@ ns
-     - @restart.t_ready_pulse1_ns.ss_cold|.1f@ ns
-     - @restart.t_ready_pulse1_ns.ff_hot|.1f@ ns
+     - @restart.t_ready_pulse1_ns.tt_pair_1|.1f@ ns
+     - @restart.t_ready_pulse1_ns.ss_cold_pair_1|.1f@ ns
+     - @restart.t_ready_pulse1_ns.ff_hot_pair_1|.1f@ ns
    * - 2 ns while running (restart)
-     - @restart.t_ready_pulse2_ns.tt|.1f@ ns
-     - @restart.t_ready_pulse2_ns.ss_cold|.1f@ ns
-     - @restart.t_ready_pulse2_ns.ff_hot|.1f@ ns
+     - @restart.t_ready_pulse2_ns.tt_pair_1|.1f@ ns
+     - @restart.t_ready_pulse2_ns.ss_cold_pair_1|.1f@ ns
+     - @restart.t_ready_pulse2_ns.ff_hot_pair_1|.1f@ ns
    * - 15 ns while running (restart)
-     - @restart.t_ready_pulse3_ns.tt|.1f@ ns
-     - @restart.t_ready_pulse3_ns.ss_cold|.1f@ ns
-     - @restart.t_ready_pulse3_ns.ff_hot|.1f@ ns
+     - @restart.t_ready_pulse1_ns.tt_pair_2|.1f@ ns
+     - @restart.t_ready_pulse1_ns.ss_cold_pair_2|.1f@ ns
+     - @restart.t_ready_pulse1_ns.ff_hot_pair_2|.1f@ ns
    * - 300 ns while running (restart)
-     - @restart.t_ready_pulse4_ns.tt|.1f@ ns
-     - @restart.t_ready_pulse4_ns.ss_cold|.1f@ ns
-     - @restart.t_ready_pulse4_ns.ff_hot|.1f@ ns
+     - @restart.t_ready_pulse2_ns.tt_pair_2|.1f@ ns
+     - @restart.t_ready_pulse2_ns.ss_cold_pair_2|.1f@ ns
+     - @restart.t_ready_pulse2_ns.ff_hot_pair_2|.1f@ ns
 
 Power-down cuts CLK_OUT's last high pulse short when it comes while ck4 is high. The restart
 bench takes its first power-down just after a rising ck4 edge (its bench logic adds 10 ps
-between the edge and PD_N) and reads the cut pulse as @restart.pd_pulse_ns.tt|.2f@, @restart.pd_pulse_ns.ss_cold|.2f@ and @restart.pd_pulse_ns.ff_hot|.2f@ ns at tt, ss_cold and
-ff_hot, against @restart.pulse_ns.tt|.2f@, @restart.pulse_ns.ss_cold|.2f@ and @restart.pulse_ns.ff_hot|.2f@ ns for a whole pulse (extracted core and bank).
+between the edge and PD_N) and reads the cut pulse as @min:restart.pd_pulse_ns.tt|.2f@, @min:restart.pd_pulse_ns.ss_cold|.2f@ and @min:restart.pd_pulse_ns.ff_hot|.2f@ ns at tt, ss_cold and
+ff_hot, against @restart.pulse_ns.tt_pair_1|.2f@, @restart.pulse_ns.ss_cold_pair_1|.2f@ and @restart.pulse_ns.ff_hot_pair_1|.2f@ ns for a whole pulse (extracted core and bank).
 If logic that CLK_OUT clocks cannot take a pulse that short, stop using the clock before you
 lower PD_N.
 
@@ -323,21 +323,21 @@ Characteristics
      - 0
      - extracted core and bank
    * - Worst wake-up after 0.5, 2, 15 and 300 ns of power-down (restart)
-     - @restart.t_ready_ns.tt|.1f@ ns
-     - @restart.t_ready_ns.ss_cold|.1f@ ns
-     - @restart.t_ready_ns.ff_hot|.1f@ ns
+     - @max:restart.t_ready_ns.tt|.1f@ ns
+     - @max:restart.t_ready_ns.ss_cold|.1f@ ns
+     - @max:restart.t_ready_ns.ff_hot|.1f@ ns
      - 150 ns
      - extracted core and bank
    * - CLK_OUT edges while READY is low, four restarts (restart)
-     - @restart.early_edges.tt|.0f@
-     - @restart.early_edges.ss_cold|.0f@
-     - @restart.early_edges.ff_hot|.0f@
+     - @max:restart.early_edges.tt|.0f@
+     - @max:restart.early_edges.ss_cold|.0f@
+     - @max:restart.early_edges.ff_hot|.0f@
      - 0
      - extracted core and bank
    * - Swing at each READY against the settled swing (restart)
-     - @restart.swing_dev_pct.tt|.2f@ %
-     - @restart.swing_dev_pct.ss_cold|.2f@ %
-     - @restart.swing_dev_pct.ff_hot|.2f@ %
+     - @max:restart.swing_dev_pct.tt|.2f@ %
+     - @max:restart.swing_dev_pct.ss_cold|.2f@ %
+     - @max:restart.swing_dev_pct.ff_hot|.2f@ %
      - 5 %
      - extracted core and bank
    * - Supply current in power-down, IREF source off (pd)

@@ -8,9 +8,8 @@ from . import raw
 from .measure import MeasureError, amplitude_at, crossings, envelope, first_after, mean_period, report, vector, worst
 from .wake import check, last_pulse, pulse_width, settling
 
-# The bench releases once from the supply ramp, then after this many power-down pulses; the
-# first is taken at a rising ck4 edge.
-PULSES = 4
+# The bench releases once from the supply ramp, then after each of its power-down pulses, whose
+# number the deck saves as v(npulses); the first is taken at a rising ck4 edge.
 # The settled swing is the mean envelope over this window before the first pulse.
 SETTLED_WINDOW_S = 5e-9
 
@@ -22,14 +21,18 @@ def figures(record):
     half = 0.5 * float(np.median(vdd))
     pd_n, tank, ready, clk = (vector(record, name) for name in ("pd_n", "tank", "ready", "clk_out"))
     det, ck4, gate = (vector(record, name) for name in ("det", "ck4", "gate"))
+    count = float(vector(record, "npulses")[0])
+    if not (count >= 1 and count == round(count)):
+        raise MeasureError(f"the record's pulse count {count:g} is not a whole number of at least one")
+    pulses = int(round(count))
 
     releases = crossings(time, pd_n, half, rising=True)
     downs = crossings(time, pd_n, half, rising=False)
-    if len(releases) != PULSES + 1:
-        raise MeasureError(f"{len(releases)} power-down releases in the record, {PULSES + 1} needed")
+    if len(releases) != pulses + 1:
+        raise MeasureError(f"{len(releases)} power-down releases in the record, {pulses + 1} needed")
     downs = downs[downs > releases[0]]
-    if len(downs) != PULSES:
-        raise MeasureError(f"{len(downs)} power-down pulses after the first release, {PULSES} needed")
+    if len(downs) != pulses:
+        raise MeasureError(f"{len(downs)} power-down pulses after the first release, {pulses} needed")
     if np.any(downs > releases[1:]) or np.any(downs[1:] < releases[1:-1]):
         raise MeasureError("the power-down pulses and the releases do not alternate")
 
@@ -45,7 +48,7 @@ def figures(record):
     # READY after every release, before the next pulse
     ready_at = []
     for index, release in enumerate(releases):
-        end = downs[index] if index < PULSES else time[-1]
+        end = downs[index] if index < pulses else time[-1]
         what = "the first release" if index == 0 else f"the release after pulse {index}"
         t_ready = first_after(ready_rises, release, f"READY after {what}")
         if t_ready > end:

@@ -3,8 +3,9 @@
 
 # Each deck run is one ngspice process on one thread, and each command bench runs its
 # simulations one after another (the flow on two threads). A run's time is taken from the
-# moment signoff wrote its command line to the last write of its log: wall time, which is the
-# CPU time of the run where the machine had a core for each run.
+# moment signoff wrote its command line to the last write of its log: wall time. Where more runs
+# than the machine's cores ran at once, or runs slowed each other on shared cores, it exceeds the
+# run's CPU time (.ci/run prints the CPU time of all of them together).
 
 import sys
 from pathlib import Path

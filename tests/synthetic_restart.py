@@ -29,8 +29,8 @@ def restart_schedule(spec):
 
 
 def restart_record(spec):
-    """Supply, PD_N, TANK, READY, CLK_OUT, DET, ck4 and the gate bias of a circuit that restarts
-    as the case says.
+    """Supply, PD_N, TANK, READY, CLK_OUT, DET, ck4, the gate bias and the deck's pulse count (the
+    case's "pulses") of a circuit that restarts as the case says.
 
     After each release the swing grows from a small seed and holds at the release's swing_v,
     except after the first release, whose swing holds at swing_v until its READY and then
@@ -71,4 +71,4 @@ def restart_record(spec):
     high = lambda mask: np.where(mask, vdd, 0.0)
     return {"time": time, "v(vdd)": np.full_like(time, vdd), "v(pd_n)": high(running), "v(tank)": tank,
             "v(ready)": high(ready), "v(clk_out)": high(ck4 & ready), "det": high(det), "ck4": high(ck4),
-            "gate": gate}
+            "gate": gate, "v(npulses)": np.full_like(time, float(spec["pulses"]))}

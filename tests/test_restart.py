@@ -49,6 +49,39 @@ def test_wake_after_each_pulse_in_order(tmp_path):
     assert [values[f"t_ready_pulse{k}_ns"] for k in (1, 2, 3, 4)] == pytest.approx([91, 62, 75, 68], abs=0.05)
 
 
+def test_two_pulses_as_the_bench_runs_them(tmp_path):
+    spec = case("restart_two_pulses")
+    values = measure(tmp_path, spec)
+    assert values["t_ready_pulse1_ns"] == pytest.approx(66, abs=0.05)
+    assert values["t_ready_pulse2_ns"] == pytest.approx(69, abs=0.05)
+    assert "t_ready_pulse3_ns" not in values
+    assert values["t_ready_ns"] == pytest.approx(69, abs=0.05)
+    assert values["pulse_min_ns"] == pytest.approx(15, abs=0.02)
+    assert values["pulse_max_ns"] == pytest.approx(300, abs=0.02)
+    assert values["swing_dev_pct"] == pytest.approx(max(deviation(spec, k) for k in range(3)), abs=0.05)
+
+
+def test_a_pulse_more_than_the_deck_says_fails(tmp_path, capsys):
+    spec = copy.deepcopy(case("restart_two_pulses"))
+    spec["releases"].append({"pulse_s": 2e-9, "ready_after_s": 70e-9, "swing_v": 0.42})
+    path = write(tmp_path / "restart.raw", restart_record(spec))
+    with pytest.raises(MeasureError, match="releases"):
+        restart.figures(raw.read(path))
+    assert restart.main([str(path)]) == 1
+    assert "=" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("count", [0.0, 2.5, -2.0])
+def test_a_pulse_count_that_is_no_whole_number_fails(tmp_path, capsys, count):
+    record = restart_record(case("restart_two_pulses"))
+    record["v(npulses)"] = np.full_like(record["time"], count)
+    path = write(tmp_path / "restart.raw", record)
+    with pytest.raises(MeasureError, match="pulse count"):
+        restart.figures(raw.read(path))
+    assert restart.main([str(path)]) == 1
+    assert "=" not in capsys.readouterr().out
+
+
 def test_wake_is_timed_from_the_rise_of_pd_n(tmp_path):
     # the slowest wake follows the 300 ns pulse; timed from PD_N's fall it would read 368 ns
     spec = copy.deepcopy(case("restart_four_pulses"))
@@ -182,7 +215,7 @@ def test_detector_held_through_a_pulse_fails(tmp_path, capsys):
     assert "=" not in capsys.readouterr().out
 
 
-@pytest.mark.parametrize("name", ["det", "ck4", "gate"])
+@pytest.mark.parametrize("name", ["det", "ck4", "gate", "v(npulses)"])
 def test_record_without_a_probe_fails(tmp_path, capsys, name):
     record = restart_record(case("restart_four_pulses"))
     del record[name]
