@@ -66,7 +66,7 @@ plots: layout
 	$(PYTHON) scripts/plot_pvt.py build/signoff/grebe_tank doc/freq_swing_pvt.png
 	$(PYTHON) scripts/plot_wake.py build/signoff/grebe_tank/spec/wake/tt/wake.raw doc/wake_tt.png \
 		"Wake bench at tt (extracted core): release, fast start, DET, READY and CLK_OUT"
-	$(PYTHON) scripts/trim_codes.py build/signoff/grebe_tank doc/trim_codes.csv doc/trim_codes.png
+	$(PYTHON) scripts/trim_codes.py build/signoff/grebe_tank doc/trim_codes.csv doc/trim_codes.rst doc/trim_codes.png
 
 test: logic model pytest signoff
 

@@ -61,11 +61,38 @@ rtemp temperature 0 1meg
 .save v(TANK) v(VDD) v(temperature)
 
 .control
-* six runs of 20 ns (five at tt); the frequency settles to within about 0.005 % by its window
+* six points, five runs of 20 ns at each corner: the corner's own point is the reference at tt,
+* the low-supply cold crossing at ss_cold and the high-supply hot one at ff_hot, and its run is
+* written for both; the frequency settles to within about 0.005 % by its window
 * the corner's own point
 tran 5p 20n 0 10p
 write fstab0.raw v(vdd) v(tank)
 let own_is_reference = (abs(v(vdd)[0] - 1.2) lt 1e-6) & (abs(v(temperature)[0] - 27) lt 1e-6)
+let own_is_lc = (abs(v(vdd)[0] - 1.08) lt 1e-6) & (abs(v(temperature)[0] + 40) lt 1e-6)
+let own_is_lh = (abs(v(vdd)[0] - 1.08) lt 1e-6) & (abs(v(temperature)[0] - 105) lt 1e-6)
+let own_is_hc = (abs(v(vdd)[0] - 1.32) lt 1e-6) & (abs(v(temperature)[0] + 40) lt 1e-6)
+let own_is_hh = (abs(v(vdd)[0] - 1.32) lt 1e-6) & (abs(v(temperature)[0] - 105) lt 1e-6)
+* which crossing the own run stands for, kept as variables past destroy
+set own_lc = 0
+set own_lh = 0
+set own_hc = 0
+set own_hh = 0
+if own_is_lc
+  write fstab2.raw v(vdd) v(tank)
+  set own_lc = 1
+end
+if own_is_lh
+  write fstab3.raw v(vdd) v(tank)
+  set own_lh = 1
+end
+if own_is_hc
+  write fstab4.raw v(vdd) v(tank)
+  set own_hc = 1
+end
+if own_is_hh
+  write fstab5.raw v(vdd) v(tank)
+  set own_hh = 1
+end
 
 * reference, 1.2 V 27 C
 * where the own point is the reference (tt), its run is the reference's
@@ -82,30 +109,38 @@ else
 end
 
 * low supply, cold
-alter vdd dc=1.08
-option temp=-40
-tran 5p 20n 0 10p
-write fstab2.raw v(vdd) v(tank)
-destroy all
+if $own_lc = 0
+  alter vdd dc=1.08
+  option temp=-40
+  tran 5p 20n 0 10p
+  write fstab2.raw v(vdd) v(tank)
+  destroy all
+end
 
 * low supply, hot
-alter vdd dc=1.08
-option temp=105
-tran 5p 20n 0 10p
-write fstab3.raw v(vdd) v(tank)
-destroy all
+if $own_lh = 0
+  alter vdd dc=1.08
+  option temp=105
+  tran 5p 20n 0 10p
+  write fstab3.raw v(vdd) v(tank)
+  destroy all
+end
 
 * high supply, cold
-alter vdd dc=1.32
-option temp=-40
-tran 5p 20n 0 10p
-write fstab4.raw v(vdd) v(tank)
-destroy all
+if $own_hc = 0
+  alter vdd dc=1.32
+  option temp=-40
+  tran 5p 20n 0 10p
+  write fstab4.raw v(vdd) v(tank)
+  destroy all
+end
 
 * high supply, hot
-alter vdd dc=1.32
-option temp=105
-tran 5p 20n 0 10p
-write fstab5.raw v(vdd) v(tank)
+if $own_hh = 0
+  alter vdd dc=1.32
+  option temp=105
+  tran 5p 20n 0 10p
+  write fstab5.raw v(vdd) v(tank)
+end
 .endc
 .end

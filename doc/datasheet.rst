@@ -19,7 +19,7 @@ drawn core and trim bank extracted, the other blocks schematic), "extracted core
 alone or with schematic blocks), "schematic" (no core in the bench), "model"
 (the Verilog-A core model), or the sequencer's RTL, netlist or routed layout. Unless a
 figure says otherwise, it is from the run of ``signoff run`` inside ``.ci/run`` on commit
-@RUN@ (the run named in the README's table).
+f1d9181 (the run named in the README's table).
 
 Operating conditions
 --------------------
@@ -81,30 +81,30 @@ and each release wakes as the first one did.
      - ss_cold
      - ff_hot
    * - Supply ramp, PD_N held low (wake)
-     - @wake.t_ready_ns.tt|.1f@ ns
-     - @wake.t_ready_ns.ss_cold|.1f@ ns
-     - @wake.t_ready_ns.ff_hot|.1f@ ns
+     - 102.2 ns
+     - 118.5 ns
+     - 91.9 ns
    * - 0.5 ns while running (restart)
-     - @restart.t_ready_pulse1_ns.tt_pair_1|.1f@ ns
-     - @restart.t_ready_pulse1_ns.ss_cold_pair_1|.1f@ ns
-     - @restart.t_ready_pulse1_ns.ff_hot_pair_1|.1f@ ns
+     - 100.8 ns
+     - 118.1 ns
+     - 89.9 ns
    * - 2 ns while running (restart)
-     - @restart.t_ready_pulse2_ns.tt_pair_1|.1f@ ns
-     - @restart.t_ready_pulse2_ns.ss_cold_pair_1|.1f@ ns
-     - @restart.t_ready_pulse2_ns.ff_hot_pair_1|.1f@ ns
+     - 100.8 ns
+     - 118.3 ns
+     - 90.0 ns
    * - 15 ns while running (restart)
-     - @restart.t_ready_pulse1_ns.tt_pair_2|.1f@ ns
-     - @restart.t_ready_pulse1_ns.ss_cold_pair_2|.1f@ ns
-     - @restart.t_ready_pulse1_ns.ff_hot_pair_2|.1f@ ns
+     - 100.9 ns
+     - 117.9 ns
+     - 90.2 ns
    * - 300 ns while running (restart)
-     - @restart.t_ready_pulse2_ns.tt_pair_2|.1f@ ns
-     - @restart.t_ready_pulse2_ns.ss_cold_pair_2|.1f@ ns
-     - @restart.t_ready_pulse2_ns.ff_hot_pair_2|.1f@ ns
+     - 101.1 ns
+     - 118.0 ns
+     - 90.3 ns
 
 Power-down cuts CLK_OUT's last high pulse short when it comes while ck4 is high. The restart
 bench takes its first power-down just after a rising ck4 edge (its bench logic adds 10 ps
-between the edge and PD_N) and reads the cut pulse as @min:restart.pd_pulse_ns.tt|.2f@, @min:restart.pd_pulse_ns.ss_cold|.2f@ and @min:restart.pd_pulse_ns.ff_hot|.2f@ ns at tt, ss_cold and
-ff_hot, against @restart.pulse_ns.tt_pair_1|.2f@, @restart.pulse_ns.ss_cold_pair_1|.2f@ and @restart.pulse_ns.ff_hot_pair_1|.2f@ ns for a whole pulse (extracted core and bank).
+between the edge and PD_N) and reads the cut pulse as 0.58, 0.72 and 0.43 ns at tt, ss_cold and
+ff_hot, against 0.76, 0.74 and 0.76 ns for a whole pulse (extracted core and bank).
 If logic that CLK_OUT clocks cannot take a pulse that short, stop using the clock before you
 lower PD_N.
 
@@ -129,44 +129,44 @@ while the bit is off.
      - ff_hot
      - Limit
    * - Frequency at code +31 against code 0 (trim_down)
-     - @trimac.down_pct.tt|.2f@ %
-     - @trimac.down_pct.ss_cold|.2f@ %
-     - @trimac.down_pct.ff_hot|.2f@ %
+     - -3.94 %
+     - -4.04 %
+     - -3.79 %
      - at most -3.5 %
    * - Frequency at code -32 against code 0 (trim_up)
-     - @trimac.up_pct.tt|.2f@ %
-     - @trimac.up_pct.ss_cold|.2f@ %
-     - @trimac.up_pct.ff_hot|.2f@ %
+     - 4.66 %
+     - 4.79 %
+     - 4.46 %
      - at least +3.5 %
    * - Largest step between adjacent codes (trim_step)
-     - @trimac.step_pct.tt|.3f@ %
-     - @trimac.step_pct.ss_cold|.3f@ %
-     - @trimac.step_pct.ff_hot|.3f@ %
+     - 0.158 %
+     - 0.162 %
+     - 0.153 %
      - at most 0.2 %
    * - Every step the same way (trim_monotonic)
-     - @trimac.monotonic.tt|.0f@
-     - @trimac.monotonic.ss_cold|.0f@
-     - @trimac.monotonic.ff_hot|.0f@
+     - 1
+     - 1
+     - 1
      - 1
    * - Bank's load on TANK with every bit on, 2.5 GHz (trim_load_r)
-     - @trimac.load_kohm.tt|.1f@ kohm
-     - @trimac.load_kohm.ss_cold|.1f@ kohm
-     - @trimac.load_kohm.ff_hot|.1f@ kohm
+     - 22.4 kohm
+     - 17.9 kohm
+     - 23.0 kohm
      - at least 15 kohm
    * - Bank's capacitance at the centre code
-     - @trimac.centre_ff.tt|.1f@ fF
-     - @trimac.centre_ff.ss_cold|.1f@ fF
-     - @trimac.centre_ff.ff_hot|.1f@ fF
+     - 180.3 fF
+     - 188.1 fF
+     - 172.6 fF
      -
    * - Error after the search at 1.2 V, 27 C, worst of 4.9, 5.0 and 5.1 nH (trim_error)
-     - @trim.error_pct.tt|.3f@ %
-     - @trim.error_pct.ss_cold|.3f@ %
-     - @trim.error_pct.ff_hot|.3f@ %
+     - 0.068 %
+     - 0.062 %
+     - 0.045 %
      - at most 0.15 %
    * - Codes found for 4.9, 5.0 and 5.1 nH (trim)
-     - @trim.codes.tt@
-     - @trim.codes.ss_cold@
-     - @trim.codes.ff_hot@
+     - 7, 0, -7
+     - -3, -10, -16
+     - 20, 12, 4
      -
 
 .. figure:: trim_codes.png
@@ -175,9 +175,15 @@ while the bit is off.
    (extracted core and bank) times each code's frequency ratio from the trimac bench, both of
    the run named above (``make plots``, scripts/trim_codes.py).
 
-The same figures at every code are in ``doc/trim_codes.csv`` (written with the picture by
-scripts/trim_codes.py). The ratio of adjacent codes, not the absolute column, is what a trim
-procedure needs: it holds within @trim.step_spread@ of the tt column at the other corners.
+The table below comes from the same run and sources as the picture (scripts/trim_codes.py
+writes it into doc/trim_codes.rst, and the same figures into doc/trim_codes.csv):
+
+.. include:: trim_codes.rst
+
+A trim needs each code's frequency against the centre code's, not the
+absolute columns: at ss_cold and ff_hot that ratio lies within 0.13 and 0.19 % of the tt
+column's (largest at the extreme codes), so a code read from the tt column lands within one or
+two steps of the best, and step 4 below picks the neighbour.
 
 How to trim. Trim at the temperature and supply at which the frequency matters most, with the
 inductor that the board carries:
@@ -185,7 +191,7 @@ inductor that the board carries:
 1. Hold PD_N low, set TRIM = 0, raise PD_N and wait for READY.
 2. Measure CLK_OUT: the tank runs at four times its frequency.
 3. Take the code whose ratio to the centre code in the tt column of ``doc/trim_codes.csv``
-   is nearest 2.5 GHz over the measured tank frequency. A tank 1 % fast needs about +7.
+   is nearest 2.5 GHz over the measured tank frequency. A tank 1 % fast needs +7 or +8.
 4. Set TRIM to it and apply it with a power-down: lower PD_N (any width), raise it and wait
    for READY; measure again and step by one code if the other neighbour lies nearer.
 
@@ -198,18 +204,17 @@ low until 7 to 13.5 ns after PD_N rises, and holds while the core runs. Keep TRI
 before PD_N rises until READY; a change while running takes effect only at the next release,
 so READY's promise, a period within 1 % of its final value, holds whatever TRIM does. In
 power-down every switch gate and every pull-up of the bank is low, so no node of the bank
-holds a voltage and the bank and latch draw @trimac.pd_bank_ua.ff_hot|.4f@ uA at ff_hot (at most
+holds a voltage and the bank and latch draw 0.0352 uA at ff_hot (at most
 0.1 uA). Drive the TRIM pins to CMOS levels while PD_N is low: the latch is transparent then,
 and a floating pin would leave its input floating. Each pin drives the gates of one pass
 gate, 0.3 um of NMOS and 0.3 um of PMOS.
 
-At the extreme codes the macro keeps its rows: the tank swing lies between
-@trim.extreme_swing_min_v@ and @trim.extreme_swing_max_v@ V over codes -32 and +31 at the
-three corners (trim bench; 0.30 to 0.50 V), the start-up loop gain is at least
-@loop.margin.extreme@ (loop; at least 2), the frequency drift at ff_hot, where the drift is
-largest, is at most @fstab.dev_pct.extreme@ % (fstab; 1 %), the power-down current at ff_hot
-at most @pd.idd_ua.extreme@ uA (pd; 2 uA) and the wake-up at ss_cold at code +31, the slowest
-start, @wake.t_ready_ns.ss_cold_trim_31|.1f@ ns (wake; 150 ns).
+At the extreme codes the macro keeps its rows: the tank swing lies between 0.421 and 0.436 V
+over codes -32 and +31 at the three corners (trim bench; 0.30 to 0.50 V), the start-up loop
+gain is at least 2.56, at ff_hot and code -32 (loop; at least 2), the frequency drift at
+ff_hot, where the drift is largest, is at most 0.59 % (fstab; 1 %), the power-down current
+at ff_hot at most 1.19 uA (pd; 2 uA), and the wake-up at ss_cold at code +31, the slowest
+start, 121.2 ns (wake; 150 ns).
 
 Reference current
 -----------------
@@ -269,145 +274,145 @@ Characteristics
      - Limit
      - Source
    * - Tank swing, peak (osc)
-     - @osc.swing_v.tt|.3f@ V
-     - @osc.swing_v.ss_cold|.3f@ V
-     - @osc.swing_v.ff_hot|.3f@ V
+     - 0.422 V
+     - 0.419 V
+     - 0.428 V
      - 0.30 to 0.50 V
      - extracted core and bank
    * - Tank frequency (osc)
-     - @osc.f_ghz.tt|.4f@ GHz
-     - @osc.f_ghz.ss_cold|.3f@ GHz
-     - @osc.f_ghz.ff_hot|.3f@ GHz
+     - 2.5002 GHz
+     - 2.461 GHz
+     - 2.540 GHz
      - 2.425 to 2.575 GHz at tt
      - extracted core and bank
    * - Frequency drift over 1.08 to 1.32 V and -40 to 105 C (fstab)
-     - @fstab.dev_pct.tt|.2f@ %
-     - @fstab.dev_pct.ss_cold|.2f@ %
-     - @fstab.dev_pct.ff_hot|.2f@ %
+     - 0.49 %
+     - 0.48 %
+     - 0.53 %
      - 1 %
      - extracted core and bank
    * - Start-up loop gain at its zero-phase frequency (loop)
-     - @loop.margin.tt|.2f@ at @loop.f0_ghz.tt|.3f@ GHz
-     - @loop.margin.ss_cold|.2f@ at @loop.f0_ghz.ss_cold|.3f@ GHz
-     - @loop.margin.ff_hot|.2f@ at @loop.f0_ghz.ff_hot|.3f@ GHz
+     - 2.96 at 2.488 GHz
+     - 3.39 at 2.441 GHz
+     - 2.54 at 2.528 GHz
      - at least 2
      - extracted core and bank
    * - Lowest Vds of the tail units while running (osc)
-     - @osc.tail_vds_min_v.tt|.3f@ V
-     - @osc.tail_vds_min_v.ss_cold|.3f@ V
-     - @osc.tail_vds_min_v.ff_hot|.3f@ V
+     - 0.156 V
+     - 0.171 V
+     - 0.129 V
      - 0.145 V over the tt mismatch samples
      - extracted core and bank
    * - Wake-up, PD_N release to READY (wake)
-     - @wake.t_ready_ns.tt|.1f@ ns
-     - @wake.t_ready_ns.ss_cold|.1f@ ns
-     - @wake.t_ready_ns.ff_hot|.1f@ ns
+     - 102.2 ns
+     - 118.5 ns
+     - 91.9 ns
      - 150 ns
      - extracted core and bank
    * - Output period at READY against its final value (wake)
-     - @wake.period_err_pct.tt|.3f@ %
-     - @wake.period_err_pct.ss_cold|.3f@ %
-     - @wake.period_err_pct.ff_hot|.3f@ %
+     - 0.013 %
+     - 0.015 %
+     - 0.009 %
      - 1 %
      - extracted core and bank
    * - Tank over CLK_OUT frequency (wake)
-     - @wake.ratio.tt|.4f@
-     - @wake.ratio.ss_cold|.4f@
-     - @wake.ratio.ff_hot|.4f@
+     - 4.0000
+     - 4.0000
+     - 4.0001
      - 3.98 to 4.02
      - extracted core and bank
    * - CLK_OUT edges while READY is low (wake)
-     - @wake.early_edges.tt|.0f@
-     - @wake.early_edges.ss_cold|.0f@
-     - @wake.early_edges.ff_hot|.0f@
+     - 0
+     - 0
+     - 0
      - 0
      - extracted core and bank
    * - Worst wake-up after 0.5, 2, 15 and 300 ns of power-down (restart)
-     - @max:restart.t_ready_ns.tt|.1f@ ns
-     - @max:restart.t_ready_ns.ss_cold|.1f@ ns
-     - @max:restart.t_ready_ns.ff_hot|.1f@ ns
+     - 101.1 ns
+     - 118.3 ns
+     - 90.3 ns
      - 150 ns
      - extracted core and bank
    * - CLK_OUT edges while READY is low, four restarts (restart)
-     - @max:restart.early_edges.tt|.0f@
-     - @max:restart.early_edges.ss_cold|.0f@
-     - @max:restart.early_edges.ff_hot|.0f@
+     - 0
+     - 0
+     - 0
      - 0
      - extracted core and bank
    * - Swing at each READY against the settled swing (restart)
-     - @max:restart.swing_dev_pct.tt|.2f@ %
-     - @max:restart.swing_dev_pct.ss_cold|.2f@ %
-     - @max:restart.swing_dev_pct.ff_hot|.2f@ %
+     - 0.36 %
+     - 0.19 %
+     - 0.62 %
      - 5 %
      - extracted core and bank
    * - Supply current in power-down, IREF source off (pd)
      - 
      - 
-     - @pd.idd_ua.ff_hot|.2f@ uA
+     - 1.19 uA
      - 2 uA at ff_hot
      - extracted core and bank
    * - IREF pin current in power-down (pd)
      - 
      - 
-     - @pd.iref_ua.ff_hot|.3f@ uA
+     - 0.030 uA
      - 0.05 uA
      - extracted core and bank
    * - Active supply current, READY high (active)
-     - @active.idd_ma.tt|.2f@ mA
+     - 1.89 mA
      - 
      - 
      - 4 mA at tt
      - extracted core and bank
    * - Tank amplitude at the detector's first decision (det)
-     - @det.det_amp_v.tt|.3f@ V
-     - @det.det_amp_v.ss_cold|.3f@ V
-     - @det.det_amp_v.ff_hot|.3f@ V
+     - 0.176 V
+     - 0.192 V
+     - 0.169 V
      - 0.15 to 0.22 V
      - schematic
    * - Converter and detector load on TANK, 1/Re(Y) (clkpath)
-     - @clkpath.tank_load_kohm.tt|.1f@ kohm
-     - @clkpath.tank_load_kohm.ss_cold|.1f@ kohm
-     - @clkpath.tank_load_kohm.ff_hot|.1f@ kohm
+     - 20.1 kohm
+     - 22.3 kohm
+     - 17.6 kohm
      - at least 10 kohm
      - schematic
    * - Converter capacitance on TANK (clkpath)
-     - @clkpath.tank_load_ff.tt|.1f@ fF
-     - @clkpath.tank_load_ff.ss_cold|.1f@ fF
-     - @clkpath.tank_load_ff.ff_hot|.1f@ fF
+     - 12.5 fF
+     - 12.9 fF
+     - 12.2 fF
      - 20 fF
      - schematic
    * - ck4 duty cycle (clkpath)
-     - @clkpath.ck4_duty_pct.tt|.1f@ %
-     - @clkpath.ck4_duty_pct.ss_cold|.1f@ %
-     - @clkpath.ck4_duty_pct.ff_hot|.1f@ %
+     - 49.1 %
+     - 48.7 %
+     - 49.7 %
      - 45 to 55 %
      - schematic
    * - CLK_OUT duty cycle while READY is high (clkpath)
-     - @clkpath.clk_out_duty_pct.tt|.1f@ %
-     - @clkpath.clk_out_duty_pct.ss_cold|.1f@ %
-     - @clkpath.clk_out_duty_pct.ff_hot|.1f@ %
+     - 47.4 %
+     - 45.7 %
+     - 48.3 %
      - 45 to 55 %
      - schematic
    * - VBG buffer phase margin, running / fast start (vbgbuf)
-     - @vbgbuf.pm_run_deg.tt|.0f@ / @vbgbuf.pm_fs_deg.tt|.0f@ deg
-     - @vbgbuf.pm_run_deg.ss_cold|.0f@ / @vbgbuf.pm_fs_deg.ss_cold|.0f@ deg
-     - @vbgbuf.pm_run_deg.ff_hot|.0f@ / @vbgbuf.pm_fs_deg.ff_hot|.0f@ deg
+     - 79 / 83 deg
+     - 78 / 94 deg
+     - 84 / 80 deg
      - 45 deg
      - extracted core and bank
    * - Tank swing of the core model (model)
-     - @model.swing_v.tt|.3f@ V
-     - @model.swing_v.ss_cold|.3f@ V
-     - @model.swing_v.ff_hot|.3f@ V
+     - 0.433 V
+     - 0.428 V
+     - 0.441 V
      - 0.30 to 0.50 V
      - model
    * - Model swing against the extracted core's, same corner (model)
-     - @model.amp_err_pct.tt|.1f@ %
-     - @model.amp_err_pct.ss_cold|.1f@ %
-     - @model.amp_err_pct.ff_hot|.1f@ %
+     - 2.7 %
+     - 2.2 %
+     - 2.9 %
      - 10 %
      - model and extracted core and bank
    * - Phase noise at 1 MHz offset, an estimate (noise)
-     - @noise.pn_1mhz_dbc.tt|.1f@ dBc/Hz
+     - -111.9 dBc/Hz
      - 
      - 
      - -110 dBc/Hz, a stretch target
@@ -419,10 +424,10 @@ Characteristics
      - 0.3 uA
      - extracted core
 
-Over ten fixed-seed mismatch samples at tt the swing lies between @range:osc.swing_v|.3f@ V, the
-tail units' lowest Vds while running between @range:osc.tail_vds_min_v|.3f@ V, and the tank
-amplitude at the detector's first decision between @range:det.det_amp_v|.3f@ V; over six samples
-the wake-up lies between @range:wake.t_ready_ns|.1f@ ns. The swing spreads @swing_spread@ % over
+Over ten fixed-seed mismatch samples at tt the swing lies between 0.414 and 0.432 V, the
+tail units' lowest Vds while running between 0.154 and 0.174 V, and the tank
+amplitude at the detector's first decision between 0.169 and 0.184 V; over six samples
+the wake-up lies between 100.7 and 109.0 ns. The swing spreads @swing_spread@ % over
 the three corners, against the stretch target of 20 %.
 
 Supply and temperature
@@ -431,12 +436,14 @@ Supply and temperature
 .. figure:: freq_swing_pvt.png
 
    Tank frequency and swing at the four crossings of supply and temperature for each process
-   corner, from the fstab bench of the same run (extracted core).
+   corner, from the fstab bench of the same run (extracted core and bank, code 0).
 
-At tt the tank moves by 76 MHz/V with the supply at -40 C and by 68 MHz/V at 105 C (from
-1.08 to 1.32 V), and by -20 ppm/C at 1.08 V and -25 ppm/C at 1.32 V with temperature (from
--40 to 105 C), from the fstab bench's five points. The swing stays between 0.42 and 0.45 V
-over the same points at every process corner.
+At tt the tank moves by 57 MHz/V with the supply at -40 C and by 59 MHz/V at 105 C (from
+1.08 to 1.32 V), and by -18 ppm/C at 1.08 V and -16 ppm/C at 1.32 V with temperature (from
+-40 to 105 C), from the fstab bench's five points. The swing stays between 0.410 and 0.431 V
+over the same points at every process corner. Before the frequency readings were settled
+(design notes, Frequency readings) these read 68 to 76 MHz/V and -20 to -25 ppm/C: the step
+error differed from point to point.
 
 .. figure:: model_sweeps.png
 
@@ -444,11 +451,10 @@ over the same points at every process corner.
    ``make sweeps`` on the cards that the model bench fitted in the run named above.
 
 The model carries the supply and temperature sweeps through its fitted C(V, T) and its other
-parameters' quadratics, but it reads the drift low: about 57 MHz/V of pushing and -15 ppm/C
-at tt, against 68 to 76 MHz/V and -20 to -25 ppm/C on the extracted core. Take pushing and
-the temperature coefficient from the fstab figures above; use the model's curves for the
-swing, which stays within 0.436 to 0.455 V over every point of every corner, and for the
-shape of the drift.
+parameters' quadratics: about 61 MHz/V of pushing and -14 ppm/C at tt, against 57 to 59 MHz/V
+and -16 to -18 ppm/C on the extracted core and bank. Take pushing and the temperature
+coefficient from the fstab figures above; use the model's curves for the swing, which stays
+within 0.421 to 0.441 V over every point of every corner, and for the shape of the drift.
 
 Each block's shortest bench also ran once at the crossings that the ranges allow (ff at
 1.08 V and 105 C, ss with bcs passives, ff with wcs passives), outside the sign-off; every
@@ -457,7 +463,7 @@ row that those benches feed was met there, and ``doc/design_notes.rst`` lists th
 .. figure:: wake_tt.png
 
    The wake bench at tt: release at 10 ns, the fast start, the tank's growth, DET and READY,
-   and CLK_OUT ungated (``signoff sim`` of the wake bench at tt, branch bench-time).
+   and CLK_OUT ungated (the wake run at tt of the run named above, ``make plots``).
 
 Core model
 ----------
@@ -493,8 +499,8 @@ C_tank. With the tank's 1/Rp beside them the swing settles where
    I_B \|I_1(a)\| = (1/Rp + g_ds2 + G_loads + G_RB1) V_out.
 
 The paper leaves out the output resistance. Here g_ds2 in large signal is about 0.3 mS
-(3.3 kohm), and leaving it out would read the swing 28 % high at tt (0.571 V instead of
-0.448 V, from the same fitted parameters).
+(3.3 kohm), and leaving it out read the swing 28 % high at tt (0.571 V instead of 0.448 V,
+from the same fitted parameters, on the sign-off run of 86112d3; not rerun since).
 
 Every parameter comes from block simulations of the same corner that the model bench runs
 through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, never from the free-running run that it is
@@ -531,57 +537,59 @@ compared with (``grebe/model.py``):
      - ss_cold
      - ff_hot
    * - Swing, model
-     - @model.swing_v.tt|.3f@ V
-     - @model.swing_v.ss_cold|.3f@ V
-     - @model.swing_v.ff_hot|.3f@ V
+     - 0.433 V
+     - 0.428 V
+     - 0.441 V
    * - Swing, extracted core with its blocks (osc deck)
-     - @model.tran_swing_v.tt|.3f@ V
-     - @model.tran_swing_v.ss_cold|.3f@ V
-     - @model.tran_swing_v.ff_hot|.3f@ V
+     - 0.422 V
+     - 0.419 V
+     - 0.428 V
    * - Model's error (row model_amp, at most 10 %)
-     - @model.amp_err_pct.tt|.1f@ %
-     - @model.amp_err_pct.ss_cold|.1f@ %
-     - @model.amp_err_pct.ff_hot|.1f@ %
+     - 2.7 %
+     - 2.2 %
+     - 2.9 %
    * - Frequency, model / extracted core
-     - @model.f_ghz.tt|.3f@ / @model.tran_f_ghz.tt|.3f@ GHz
-     - @model.f_ghz.ss_cold|.3f@ / @model.tran_f_ghz.ss_cold|.3f@ GHz
-     - @model.f_ghz.ff_hot|.3f@ / @model.tran_f_ghz.ff_hot|.3f@ GHz
+     - 2.495 / 2.500 GHz
+     - 2.455 / 2.461 GHz
+     - 2.535 / 2.540 GHz
    * - I_B
-     - @model.ib_ma.tt|.3f@ mA
-     - @model.ib_ma.ss_cold|.3f@ mA
-     - @model.ib_ma.ff_hot|.3f@ mA
+     - 1.021 mA
+     - 1.022 mA
+     - 1.031 mA
    * - v_max (k'W/L)
-     - @model.vmax_v.tt|.3f@ V (@model.kprime_wl_ma_v2.tt|.0f@ mA/V2)
-     - @model.vmax_v.ss_cold|.3f@ V (@model.kprime_wl_ma_v2.ss_cold|.0f@ mA/V2)
-     - @model.vmax_v.ff_hot|.3f@ V (@model.kprime_wl_ma_v2.ff_hot|.0f@ mA/V2)
+     - 0.148 V (94 mA/V2)
+     - 0.126 V (128 mA/V2)
+     - 0.174 V (68 mA/V2)
    * - k_div
-     - @model.kdiv.tt|.3f@
-     - @model.kdiv.ss_cold|.3f@
-     - @model.kdiv.ff_hot|.3f@
+     - 0.903
+     - 0.909
+     - 0.896
    * - g_ds2 in large signal
-     - @model.gds2_ms.tt|.3f@ mS
-     - @model.gds2_ms.ss_cold|.3f@ mS
-     - @model.gds2_ms.ff_hot|.3f@ mS
+     - 0.299 mS
+     - 0.326 mS
+     - 0.268 mS
    * - G_loads / G_RB1
-     - @model.gload_ms.tt|.3f@ / @model.grb1_ms.tt|.3f@ mS
-     - @model.gload_ms.ss_cold|.3f@ / @model.grb1_ms.ss_cold|.3f@ mS
-     - @model.gload_ms.ff_hot|.3f@ / @model.grb1_ms.ff_hot|.3f@ mS
+     - 0.100 / 0.014 mS
+     - 0.103 / 0.010 mS
+     - 0.104 / 0.023 mS
    * - C_tank
-     - @model.ctank_pf.tt|.3f@ pF
-     - @model.ctank_pf.ss_cold|.3f@ pF
-     - @model.ctank_pf.ff_hot|.3f@ pF
+     - 0.814 pF
+     - 0.841 pF
+     - 0.789 pF
    * - Loaded R_eff and Q
-     - @model.r_eff_ohm.tt|.0f@ ohm, @model.q_loaded.tt|.1f@
-     - @model.r_eff_ohm.ss_cold|.0f@ ohm, @model.q_loaded.ss_cold|.1f@
-     - @model.r_eff_ohm.ff_hot|.0f@ ohm, @model.q_loaded.ff_hot|.1f@
+     - 677 ohm, 8.6
+     - 666 ohm, 8.6
+     - 685 ohm, 8.6
 
 The model's own limits: its DC term stays I_B/2 at every amplitude, as eq. 13 gives, while
-the driven core at tt takes 0.48 mA into TANK at 0.15 V of drive and 0.23 mA at 0.6 V (M1
-lifts the tail node at its crests and the tail's capacitance holds it); its frequency is
-about 0.4 % above the extracted core's, and its drift with supply and temperature about a
-quarter low (above). A planted fault checks that the model follows the circuit: with the
-tail's 20 units doubled in the schematic and the layout, the fitted I_B rises to 1.7 mA and the
-model's swing leaves its 0.5 V bound (row model_swing).
+the driven core at tt took 0.48 mA into TANK at 0.15 V of drive and 0.23 mA at 0.6 V on the
+sign-off run of 86112d3 (M1 lifts the tail node at its crests and the tail's capacitance
+holds it); its frequency lies 0.20 to 0.25 % below the extracted core's (the table above),
+and its pushing about 5 % above and its temperature coefficient about 15 % below the
+extracted core's (above). A planted fault checks that the model follows the circuit: with
+the tail's 20 units doubled in the schematic and the layout, the fitted I_B rises to 1.68 to
+1.72 mA and the model's swing to 0.58 to 0.63 V, outside its 0.5 V bound (row model_swing, the
+fault's runs in the run named above).
 
 Phase noise
 -----------
@@ -599,11 +607,12 @@ amplitude A, loaded resistance R_eff and loaded Q at the same point,
 half of the noise voltage near the carrier taken as phase noise against the carrier's A^2/2.
 With the tank's own 4kT/Rp alone this is Leeson's 10 log10((2kT/P) (f_0/(2 Q df))^2).
 
-At tt: i_n = @noise.in_tank_pa_rthz.tt|.1f@ pA/sqrt(Hz), flat over 2.3 to 2.7 GHz; A = @noise.model_swing_v.tt|.3f@ V, R_eff = @noise.r_eff_ohm.tt|.0f@ ohm,
-Q = @noise.q_loaded.tt|.1f@, f_0 = @noise.model_f_ghz.tt|.3f@ GHz (model); L(1 MHz) = @noise.pn_1mhz_dbc.tt|.1f@ dBc/Hz, against the -110 dBc/Hz stretch
-target. @noise.shares@ This is an estimate: ngspice has no periodic noise analysis,
-so the noise is taken at the DC operating point, with both pair devices at I_B/2 and their
-full transconductance. In the running core they switch, which lowers their share, and the
+At tt: i_n = 11.2 pA/sqrt(Hz), flat over 2.3 to 2.7 GHz; A = 0.433 V, R_eff = 677 ohm, Q = 8.6,
+f_0 = 2.495 GHz (model); L(1 MHz) = -111.9 dBc/Hz, against the -110 dBc/Hz stretch target. Of
+the noise power, M2 gives 37 %, M1 20 %, the tail 20 %, the tank's own loss 14 %, the bias 3 %,
+the footer 2 % and the trim bank 0.9 %. This is an estimate: ngspice has no periodic noise
+analysis, so the noise is taken at the DC operating point, with both pair devices at I_B/2 and
+their full transconductance. In the running core they switch, which lowers their share, and the
 tail's flicker noise, which this white-noise view leaves out, rises near 1 MHz.
 
 Sequencer
@@ -639,8 +648,9 @@ Layout
    The drawn core: C1 (left) and CB (right) above one device row with C2, the fast-start
    switches, the common-centroid pair between the two MIMs, the tail units and the footer.
 
-The core measures 115.7 by 78.2 um (9046 um2). Its extracted wiring adds 334 fF of capacitance
-in all; TANK carries 43 fF, FB 62 fF, M1's gate 21 fF, g2 63 fF and the tail 85 fF. Substrate
+The core measures 115.7 by 78.2 um (9046 um2). Its extracted wiring adds 332 fF of capacitance
+in all (C2 at 7.43 um, the extraction of the run named above); TANK carries 44 fF, FB 61 fF,
+M1's gate 21 fF, g2 63 fF and the tail 85 fF. Substrate
 ties lie within 11.2 um of every N+ area, and lines beside wide lines keep the wide-line
 spacing, both by construction of the layout script. The extraction holds capacitance only,
 so the gate resistance of the pair's 10 um fingers is not simulated.
@@ -664,11 +674,9 @@ TANK carries 16 fF of fixed wiring. Substrate ties lie within 12.3 um of every N
 wide-line spacings hold by construction. The extraction holds capacitance only, so the
 resistance of the switches' 12 um gate fingers, fed from one end, is not simulated.
 
-On its extraction (trimac at tt, ss_cold and ff_hot) the bank moves the frequency from the
-centre code by -3.85, -3.95 and -3.72 % at code +31 and by 4.54, 4.67 and 4.36 % at code -32,
-in steps of at most 0.154, 0.158 and 0.149 %, every step the same way; with every bit on it
-loads TANK with 22.4, 17.9 and 23.0 kohm, and at the centre code it holds 180.3, 188.1 and
-172.6 fF.
+On its extraction the bank moves the frequency by -4.04 to -3.79 % at code +31 and by 4.46 to
+4.79 % at code -32, in steps of at most 0.162 %, and holds 172.6 to 188.1 fF at the centre code
+(trimac at the three corners, the table under Frequency trim).
 
 Device stress
 -------------
@@ -689,64 +697,64 @@ the det bench, which drives TANK to 0.5 V of swing (schematic).
      - ff_hot
      - What the kit's documents give
    * - M2 drain-source (osc)
-     - @osc.vds_m2_max_v.tt|.2f@ V
-     - @osc.vds_m2_max_v.ss_cold|.2f@ V
-     - @osc.vds_m2_max_v.ff_hot|.2f@ V
+     - 1.17 V
+     - 1.02 V
+     - 1.32 V
      - no operating limit for lv devices
    * - M2 drain-gate (osc)
-     - @osc.vgd_m2_max_v.tt|.2f@ V
-     - @osc.vgd_m2_max_v.ss_cold|.2f@ V
-     - @osc.vgd_m2_max_v.ff_hot|.2f@ V
+     - 1.04 V
+     - 0.80 V
+     - 1.31 V
      - no operating limit for lv devices
    * - M2 drain-bulk (osc)
-     - @osc.vdb_m2_max_v.tt|.2f@ V
-     - @osc.vdb_m2_max_v.ss_cold|.2f@ V
-     - @osc.vdb_m2_max_v.ff_hot|.2f@ V
+     - 1.63 V
+     - 1.51 V
+     - 1.76 V
      - BVDSS at least 2.0 V (10 x 0.13 um NMOS), a breakdown figure
    * - Trim switch drain-gate, worst off bit (osc)
-     - @osc.vgd_trim_sw_max_v.tt|.2f@ V
-     - @osc.vgd_trim_sw_max_v.ss_cold|.2f@ V
-     - @osc.vgd_trim_sw_max_v.ff_hot|.2f@ V
+     - 1.44 V
+     - 1.31 V
+     - 1.56 V
      - no operating limit for lv devices
    * - Trim switch drain-bulk, worst off bit (osc)
-     - @osc.vdb_trim_sw_max_v.tt|.2f@ V
-     - @osc.vdb_trim_sw_max_v.ss_cold|.2f@ V
-     - @osc.vdb_trim_sw_max_v.ff_hot|.2f@ V
+     - 1.44 V
+     - 1.31 V
+     - 1.56 V
      - BVDSS at least 2.0 V (10 x 0.13 um NMOS), a breakdown figure
    * - Follower gate-bulk (det)
-     - @det.fol_vgb_max_v.tt|.2f@ V
-     - @det.fol_vgb_max_v.ss_cold|.2f@ V
-     - @det.fol_vgb_max_v.ff_hot|.2f@ V
+     - 1.70 V
+     - 1.58 V
+     - 1.82 V
      - lv NMOS parameters given at VGS up to 1.65 V
    * - Follower gate-source (det)
-     - @det.fol_vgs_max_v.tt|.2f@ V
-     - @det.fol_vgs_max_v.ss_cold|.2f@ V
-     - @det.fol_vgs_max_v.ff_hot|.2f@ V
+     - 1.25 V
+     - 1.13 V
+     - 1.37 V
      - lv NMOS parameters given at VGS up to 1.65 V
 
 The source of the last column is the kit's "SG13G2 Process Specification", section 2.1. It
 states no operating limit for the drain or gate voltage of the lv devices, so no rating is
-claimed here: M2's and the trim switches' drain-bulk peaks stay under the 2.0 V BVDSS, the follower's gate-source
-peak under the 1.65 V of the parameter tables, and the swing is held under 0.47 V at ff_hot to
-bound every figure. If your reliability rules set a lower limit, the
+claimed here: M2's and the trim switches' drain-bulk peaks stay under the 2.0 V BVDSS, the
+follower's gate-source peak under the 1.65 V of the parameter tables, and the swing is held
+under 0.47 V at ff_hot to bound every figure. If your reliability rules set a lower limit, the
 follower's gate-bulk peak at ff_hot is the first figure to check.
 
 Benches
 -------
 
 Every bench below runs at tt, ss_cold and ff_hot, at the corner's supply and temperature,
-except noise (tt only, as its row) and seq and flow (no analog corner).
-Where the core is in, the external tank (5 nH in parallel with 940 ohm, TANK to VDD) is on
-TANK, and where the bias block is in, 50 uA flows into IREF from a source with 1 Mohm across
-it; det and clkpath drive TANK from a sine source instead. Control inputs come
-through kit inverters or buffers with real edges; TRIM[5:0] comes from six kit inverters
-driven to the run's code (0 unless a row sets another), and the trim latch and bank sit on
-TANK wherever the core is in. The core (osc_loop) and the trim bank are the netlists
-extracted from their layouts wherever they are in a bench; every other block, the latch
-among them, is a transistor schematic with estimated wire loads, and the sequencer runs either as the kit-cell netlist
-that Yosys makes of ``rtl/wake_seq.sv`` or as that RTL in Icarus through d_cosim. Levels
-and edges are taken at VDD/2 unless the row says otherwise; a swing is half the
-peak-to-peak of TANK about VDD over one period between rising crossings of TANK - VDD.
+except noise (tt only, as its row) and seq and flow (no analog corner). Where the core is in,
+the external tank (5 nH in parallel with 940 ohm, TANK to VDD) is on TANK, and where the bias
+block is in, 50 uA flows into IREF from a source with 1 Mohm across it; det and clkpath drive
+TANK from a sine source instead. Control inputs come through kit inverters or buffers with real
+edges; TRIM[5:0] comes from six kit inverters driven to the run's code (0 unless a row sets
+another), and the trim latch and bank sit on TANK wherever the core is in. The core (osc_loop)
+and the trim bank are the netlists extracted from their layouts wherever they are in a bench;
+every other block, the latch among them, is a transistor schematic with estimated wire loads,
+and the sequencer runs either as the kit-cell netlist that Yosys makes of ``rtl/wake_seq.sv``
+or as that RTL in Icarus through d_cosim. Levels and edges are taken at VDD/2 unless the row
+says otherwise; a swing is half the peak-to-peak of TANK about VDD over one period between
+rising crossings of TANK - VDD.
 
 .. list-table::
    :header-rows: 1
@@ -779,8 +787,9 @@ peak-to-peak of TANK about VDD over one period between rising crossings of TANK 
        the oscillation. Six runs of 20 ns, each paced over its last 4 ns as in osc, at the
        corner's process and passives: the corner's own supply and temperature, then 1.2 V
        27 C (the reference), 1.08 V at -40 and 105 C, and 1.32 V at -40 and 105 C, which
-       the deck sets itself. Where the corner's own point is the reference (tt), its run
-       is written as both, and five runs are made. At ff_hot also at codes -32 and +31
+       the deck sets itself. The corner's own point is the reference at tt, the 1.08 V
+       -40 C crossing at ss_cold and the 1.32 V 105 C one at ff_hot; its run is written
+       as both, and five runs are made at every corner. At ff_hot also at codes -32 and +31
        (row trim_f_stab).
      - ``grebe.fstab`` takes each frequency from the rising crossings of TANK - VDD over
        the last 3 ns of its run (17 to 20 ns), as osc, and prints dev_pct, the worst
@@ -825,21 +834,22 @@ peak-to-peak of TANK about VDD over one period between rising crossings of TANK 
        code +31, the slowest start (row trim_wake).
    * - restart
      - As wake.
-     - VDD rises over 2 ns with PD_N held low; release at 10 ns. PD_N falls for 0.5 ns
-       at the first rising ck4 edge from 20 ns after the first READY, once the swing has
-       settled, so ck4 is high when it comes; then for 2, 15 and 300 ns, each 3 ns after
-       the READY that follows the pulse before. The run stops 2 ns after the fifth READY
-       (1.2 us at most); steps of up to 0.1 ns.
-     - ``grebe.restart`` reads ``restart.raw``: t_ready_ns, the worst PD_N rise to READY
-       after the four pulses; early_edges, CLK_OUT rising edges while READY is low;
-       swing_dev_pct, the worst swing at any of the five READYs against the settled swing
-       (the mean over the 5 ns before the first pulse); det_swing_v, ready_swing_v and
-       gate_settle_ns as in wake, the worst of the five releases; pd_pulse_ns, the CLK_OUT
-       pulse that the first power-down cuts, against pulse_ns, the mean whole pulse over
-       the settled window. Also prints the wake-up after each pulse, the settled swing and
-       the shortest and longest pulse seen on PD_N. It fails where DET rose at a swing
-       below 0.12 V or only after READY, or where the first power-down came while ck4 was
-       low.
+     - Two runs side by side (the deck's pair parameter, which the rows set to 1 and 2).
+       VDD rises over 2 ns with PD_N held low; release at 10 ns. PD_N falls for 0.5 ns
+       (pair 1) or 15 ns (pair 2) at the first rising ck4 edge from 20 ns after the first
+       READY, once the swing has settled, so ck4 is high when it comes; then for 2 ns (pair
+       1) or 300 ns (pair 2), 3 ns after the READY that follows the first pulse. The run
+       stops 2 ns after the third READY (1.2 us at most); steps of up to 0.1 ns.
+     - ``grebe.restart`` reads ``restart.raw`` and checks its pulses against the count that
+       the deck saves: t_ready_ns, the worst PD_N rise to READY after the run's pulses;
+       early_edges, CLK_OUT rising edges while READY is low; swing_dev_pct, the worst swing at
+       any of the three READYs against the settled swing (the mean over the 5 ns before the
+       first pulse); det_swing_v, ready_swing_v and gate_settle_ns as in wake, the worst of the
+       three releases; pd_pulse_ns, the CLK_OUT pulse that the first power-down cuts, against
+       pulse_ns, the mean whole pulse over the settled window. Also prints the wake-up after
+       each pulse, the settled swing and the shortest and longest pulse seen on PD_N. Each row
+       takes the worst of both runs. It fails where DET rose at a swing below 0.12 V or only
+       after READY, or where the first power-down came while ck4 was low.
    * - det
      - peak_det and comparator alone (schematics), each on its own supply; DET drives a
        kit inverter.
@@ -869,16 +879,16 @@ peak-to-peak of TANK about VDD over one period between rising crossings of TANK 
        at 60 ns, falls with the second power-down and stays low. .ac at 2.5 GHz, then
        110 ns, steps of up to 8 ps.
      - tank_load_ff: Im(Y)/(2 pi f) of the converter alone, and tank_load_kohm: 1/Re(Y) of
-       the converter and detector together, Y the current into TANK per volt.
-       ck_ok_at_150mv: 1 if over 25 to 44 ns CK crosses 90 % rising and 10 % falling once
-       per TANK cycle (within one, at least 40 cycles). ck4_ratio: mean CK4 period over
-       mean TANK period, first to last rising edge in 50 to 78 ns; ck4_duty_pct: summed
-       high time over the whole CK4 cycles there; clk_out_duty_pct, the same for CLK_OUT
-       over its whole cycles in 62 to 78 ns, EN high.
-       early_edges: CLK_OUT rising while EN is low, both releases (an edge up to 0.4 ns
-       after EN's fall was launched while EN was high and does not count). ck4_low_in_pd: CK4 below 10 % of VDD over 1 to
-       15 ns and 83 to 95 ns. idd_ua: the three blocks over 87 to 95 ns; also the first
-       power-down's current and the converter's and divider's currents over 50 to 60 ns.
+       the converter and detector together, Y the current into TANK per volt. ck_ok_at_150mv: 1
+       if over 25 to 44 ns CK crosses 90 % rising and 10 % falling once per TANK cycle (within
+       one, at least 40 cycles). ck4_ratio: mean CK4 period over mean TANK period, first to
+       last rising edge in 50 to 78 ns; ck4_duty_pct: summed high time over the whole CK4
+       cycles there; clk_out_duty_pct, the same for CLK_OUT over its whole cycles in 62 to 78
+       ns, EN high. early_edges: CLK_OUT rising while EN is low, both releases (an edge up to
+       0.4 ns after EN's fall was launched while EN was high and does not count).
+       ck4_low_in_pd: CK4 below 10 % of VDD over 1 to 15 ns and 83 to 95 ns. idd_ua: the three
+       blocks over 87 to 95 ns; also the first power-down's current and the converter's and
+       divider's currents over 50 to 60 ns.
    * - pd
      - As wake, with the sequencer as kit cells.
      - PD_N held low; the reference source off with its 1 Mohm kept. 400 ns.
@@ -967,8 +977,8 @@ peak-to-peak of TANK about VDD over one period between rising crossings of TANK 
 What these figures leave out
 ----------------------------
 
-Only the core and the trim bank are drawn. The bias, detector, comparator, converter,
-divider, clock gate and trim latch are schematics with estimated wire loads, so every whole-circuit figure carries their routing as
-an estimate; ``signoff/pending`` keeps the drawing of these blocks open. The extraction holds
-capacitance only. The phase noise is an estimate from a stationary ``.noise`` run, and the
-model reads the frequency drift low, as said above.
+Only the core and the trim bank are drawn. The bias, detector, comparator, converter, divider,
+clock gate and trim latch are schematics with estimated wire loads, so every whole-circuit
+figure carries their routing as an estimate; ``signoff/pending`` keeps the drawing of these
+blocks open. The extraction holds capacitance only. The phase noise is an estimate from a
+stationary ``.noise`` run, and the model reads the frequency drift low, as said above.

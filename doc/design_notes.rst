@@ -1205,3 +1205,36 @@ The osc bench read a tank that was still settling from its release
    A run takes 51 s at tt against 94 to 100 s (ngspice by hand, two at once): the osc bench's
    13 runs and the model bench's six comparison runs (three of them the tail fault's) save
    about 14 single-thread minutes.
+
+CI took 40 minutes, the restart bench its longest run
+   ``.ci/run`` in a fresh clone of 4de72aa on this machine (8 cores, empty HOME): 2381 s of
+   wall time, SIGNOFF PASS on all three configurations. The sign-off starts the runs in the
+   order of the rows that need them, the locked rows first, so the three restart runs (five
+   releases each) started 12 minutes in and ran 17 to 19 minutes beside the others: the spec
+   check took 1847 s. The faults then took 493 s, since the tail fault reruns the model bench
+   at three corners, two at a time (218 to 270 s a run). The sum of the runs' wall times was
+   210.5 minutes, against about 130 minutes summed from single runs of each bench while working
+   (an estimate): with eight runs on eight cores each run took 1.4 to 1.7 times its time alone
+   (restart at tt 1040 s against 609 s).
+   The rows of the longest runs (restart, trim, the extreme-code fstab and wake) now stand
+   first among the project's rows, and the restart bench runs its four pulses as two runs
+   side by side, each from the supply ramp with two pulses: pair 1 of 0.5 and 2 ns, pair 2 of
+   15 and 300 ns, the deck's pair parameter set by the rows' ``at``, and each row the worst of
+   both. The deck saves its pulse count as v(npulses), which grebe.restart checks the record
+   against. ``signoff sim`` of the restart bench at tt on f1d9181 (two runs at once, nothing
+   else running): 100.81 and 100.83 ns after 0.5 and 2 ns, 100.94 and 101.09 ns after 15 and
+   300 ns, as the single run's 100.81, 100.83, 100.92 and 101.09 ns; swing at READY 0.354 and
+   0.356 % (0.354 %); 8.1 and 8.5 minutes, 36 828 and 42 247 time points against the single
+   run's 63 533, so the bench costs about a quarter more CPU time for a longest run of about
+   half. CI now also prints the CPU time of every process that ``make test`` ran.
+   ``.ci/run`` in a fresh clone of f1d9181 (empty HOME, this machine): 1742 s of wall time, the
+   spec check 1283 s (the restart runs started 8 to 9 minutes in and ended by 19), the faults
+   423 s, SIGNOFF PASS on all three configurations; the runs' wall times add up to 180.6
+   minutes and ``make test`` took 181.7 CPU-minutes, so the runs' slowing under load is CPU
+   time too, not waiting. The wall time meets its 30 minutes; the 150 bench minutes stay
+   missed and stand in ``signoff/pending`` (ci_cpu_minutes). fstab then stopped repeating its
+   own point: at ss_cold that point is the low-supply cold crossing and at ff_hot the
+   high-supply hot one, so the deck writes the own run for both, as it already did for the
+   reference at tt, and makes five runs at every corner and at both extreme codes (four of
+   its 28 transients saved). ``signoff sim`` of fstab at each corner reads the same
+   frequencies to the last digit.

@@ -29,60 +29,84 @@ from its release is bounded.
 
 ## Results
 
-All figures come from the sign-off inside `.ci/run` in a fresh clone of commit 86112d3 on
-2026-12-25, with an empty HOME: 1413 s of wall time on 8 cores and 117 minutes of bench runs
-(single-thread ngspice runs, the model bench's runs one after another, the flow on two
-threads), so about an hour on a machine with 2 cores (an estimate, not a run). Both
-configurations ended in SIGNOFF PASS: `signoff run signoff/grebe_tank.toml`, every row of the
-specification and every project row met and all three planted faults caught, and `signoff
-run signoff/osc_loop.toml`, the drawn core alone, DRC and LVS clean with its planted layout
-fault caught. The oscillator core (osc_loop) is drawn and every bench simulates its extracted
-netlist; the other blocks are transistor schematics. `signoff` labels a figure "schematic"
-wherever its bench holds any schematic block, so the Source column gives the core's netlist
-("extracted core"), and `signoff/pending` keeps the item extracted_loads for the drawing of
-the other blocks.
+All figures come from the sign-off inside `.ci/run` in a fresh clone of commit f1d9181 on
+2026-12-26, with an empty HOME, on this machine (8 cores): 1742 s of wall time. The bench runs'
+wall times add up to 180.6 minutes and `make test` took 181.7 CPU-minutes in all, over the
+150 single-thread bench minutes budgeted (`signoff/pending`, item ci_cpu_minutes): with eight
+runs on eight cores each run takes 1.4 to 1.7 times its time alone. All three configurations
+ended in SIGNOFF PASS: `signoff run signoff/grebe_tank.toml`, every row of the specification
+and every project row met and all four planted faults caught; `signoff run
+signoff/osc_loop.toml`, the drawn core alone, DRC and LVS clean with its planted layout fault
+caught; and `signoff run signoff/trim_bank.toml`, the drawn trim bank alone, DRC and LVS clean
+and its LSB step within its row. The oscillator core (osc_loop) and the trim bank (trim_bank)
+are drawn and every bench simulates their extracted netlists; the other blocks, the trim latch
+among them, are transistor schematics. `signoff` labels a figure "schematic" wherever its
+bench holds any schematic block, so the Source column gives the drawn parts' netlists, and
+`signoff/pending` keeps the item extracted_loads for the drawing of the other blocks.
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
-| swing_min | at least 0.30 V | 0.435 V | tt | extracted core |
-| swing_max | at most 0.50 V | 0.441 V | ff_hot | extracted core |
-| f_typ | 2.425 to 2.575 GHz | 2.4999 GHz | tt | extracted core |
-| f_stab | at most 1 % | 0.63 % | ff_hot | extracted core |
-| wake_time | at most 150 ns | 119.2 ns | ss_cold | extracted core |
-| wake_period | at most 1 % | 0.017 % | ss_cold | extracted core |
-| pd_current | at most 2 uA | 1.16 uA | ff_hot | extracted core |
-| active_current | at most 4 mA | 1.91 mA | tt | extracted core |
-| model_amp | at most 10 % | 3.1 % | ff_hot | model against extracted core |
-| main_tt | 3.98 to 4.02 | 4.0000 | tt | extracted core |
-| main_all | 3.98 to 4.02 | 4.0000 | all | extracted core |
-| clock_held | 0 edges | 0 | all | extracted core |
-| startup_margin | at least 2 | 2.49 | ff_hot | extracted core |
-| swing_mc | 0.30 to 0.50 V | 0.428 to 0.443 V | tt, 10 samples | extracted core |
-| wake_mc | at most 150 ns | 104.8 ns | tt, 6 samples | extracted core |
+| swing_min | at least 0.30 V | 0.419 V | ss_cold | extracted core and bank |
+| swing_max | at most 0.50 V | 0.428 V | ff_hot | extracted core and bank |
+| f_typ | 2.425 to 2.575 GHz | 2.5002 GHz | tt | extracted core and bank |
+| f_stab | at most 1 % | 0.53 % | ff_hot | extracted core and bank |
+| wake_time | at most 150 ns | 118.5 ns | ss_cold | extracted core and bank |
+| wake_period | at most 1 % | 0.015 % | ss_cold | extracted core and bank |
+| pd_current | at most 2 uA | 1.19 uA | ff_hot | extracted core and bank |
+| active_current | at most 4 mA | 1.89 mA | tt | extracted core and bank |
+| model_amp | at most 10 % | 2.9 % | ff_hot | model against extracted core and bank |
+| main_tt | 3.98 to 4.02 | 4.0000 | tt | extracted core and bank |
+| main_all | 3.98 to 4.02 | 4.0001 | all | extracted core and bank |
+| clock_held | 0 edges | 0 | all | extracted core and bank |
+| startup_margin | at least 2 | 2.54 | ff_hot | extracted core and bank |
+| swing_mc | 0.30 to 0.50 V | 0.414 to 0.432 V | tt, 10 samples | extracted core and bank |
+| wake_mc | at most 150 ns | 109.0 ns | tt, 6 samples | extracted core and bank |
 | logic_bench | 0 failures | 0 | one run | RTL and kit-cell netlist |
 | logic_reset | 0 unknowns | 0 | one run | RTL and kit-cell netlist |
 | flow_setup | at least 0 ns | 0.148 ns | slow (1.08 V, 125 C) | routed layout |
 | flow_hold | at least 0 ns | 0.074 ns | fast (1.32 V, -40 C) | routed layout |
 | flow_drc | 0 violations | 0 | routed | routed layout |
-| phase_noise (stretch) | at most -110 dBc/Hz | -112.2 dBc/Hz, an estimate | tt | .noise on the extracted core and the model |
-| swing_spread_pct (goal) | under 20 % | 1.2 % | all | extracted core |
+| phase_noise (stretch) | at most -110 dBc/Hz | -111.9 dBc/Hz, an estimate | tt | .noise on the extracted core and bank and the model |
+| swing_spread_pct (goal) | under 20 % | 2.2 % | all | extracted core and bank |
+
+The frequency trim rows, from the same run (every row at every corner; the extreme-code rows at
+codes -32 and +31; the worst figure and where it fell):
+
+| Row | Limit | Figure | Corner | Source |
+|---|---|---|---|---|
+| trim_down | at most -3.5 % | -3.79 % | ff_hot | extracted bank (AC) |
+| trim_up | at least +3.5 % | 4.46 % | ff_hot | extracted bank (AC) |
+| trim_step | at most 0.2 % | 0.162 % | ss_cold | extracted bank (AC) |
+| trim_monotonic | 1 | 1 | all | extracted bank (AC) |
+| trim_load_r | at least 15 kohm | 17.9 kohm | ss_cold | extracted bank (AC) |
+| trim_latch | 0 errors | 0 | all | extracted bank, latch schematic |
+| trim_pd_bank | at most 0.1 uA | 0.0352 uA | ff_hot | extracted bank, latch schematic |
+| trim_error | at most 0.15 % | 0.068 % | tt | model, confirmed on extracted core and bank |
+| trim_swing_min | at least 0.30 V | 0.421 V | ss_cold | extracted core and bank |
+| trim_swing_max | at most 0.50 V | 0.436 V | ff_hot | extracted core and bank |
+| trim_startup_margin | at least 2 | 2.56 | ff_hot trim=-32 | extracted core and bank |
+| trim_f_stab | at most 1 % (ff_hot) | 0.59 % | ff_hot trim=-32 | extracted core and bank |
+| trim_pd_current | at most 2 uA (ff_hot) | 1.19 uA | ff_hot trim=-32 | extracted core and bank |
+| trim_wake | at most 150 ns (ss_cold, code +31) | 121.2 ns | ss_cold trim=31 | extracted core and bank |
 
 The project's own rows, from the same run, worst corner first: the model's own swing 0.30 to
-0.50 V (0.454 V at ff_hot); restart after 0.5, 2, 15 and 300 ns of power-down within 150 ns
-(118.0 ns at ss_cold), with no early CLK_OUT edge and the swing at READY within 5 % of its
-settled value (0.64 % at ff_hot); converter and detector load on TANK at least 10 kohm (17.6
+0.50 V (0.441 V at ff_hot); restart after 0.5, 2, 15 and 300 ns of power-down within 150 ns
+(118.3 ns at ss_cold), with no early CLK_OUT edge and the swing at READY within 5 % of its
+settled value (0.62 % at ff_hot); converter and detector load on TANK at least 10 kohm (17.6
 kohm at ff_hot) and the converter's capacitance there at most 20 fF (12.9 fF); detection
 amplitude 0.15 to 0.22 V (0.169 to 0.192 V, and 0.169 to 0.184 V over ten mismatch samples at
 tt); the tail units' lowest Vds while running at least 0.145 V over ten mismatch samples at tt
-(0.161 V); VBG buffer phase margin at least 45 deg (78 deg running, 80 deg with the fast
+(0.154 V); VBG buffer phase margin at least 45 deg (78 deg running, 80 deg with the fast
 start); IREF pin current in power-down at most 0.05 uA (0.030 uA); DET falling again below the
 threshold; the converter toggling from 0.15 V peak; ck4 duty 45 to 55 % (48.7 to 49.7 %) and
-CLK_OUT duty 45 to 55 % (45.7 % at ss_cold, 48.4 % at ff_hot). The drawn core alone: 9046 um2
-(at most 15000) and 0.148 uA in power-down at ff_hot (at most 0.3 uA). The planted faults,
-each a patch applied to a copy: C2 sized as C1 in the schematic and layout together (caught by
+CLK_OUT duty 45 to 55 % (45.7 % at ss_cold, 48.3 % at ff_hot). The drawn core alone: 9046 um2
+(at most 15000) and 0.148 uA in power-down at ff_hot (at most 0.3 uA). The drawn trim bank
+alone: 2115 um2 and an LSB step of 2.07 to 2.40 fF (1.93 to 2.87 fF). The planted faults, each
+a patch applied to a copy: C2 sized as C1 in the schematic and layout together (caught by
 startup_margin), the tail's units doubled in both (caught by model_swing: the model's swing
-leaves 0.5 V), a count that does not restart when DET drops (caught by logic_bench), and the
-pair placed by the narrow Metal1 rule (caught by DRC).
+leaves 0.5 V), a count that does not restart when DET drops (caught by logic_bench), the
+trim bank's LSB given two units in both (caught by trim_step), and the pair placed by the
+narrow Metal1 rule (caught by DRC).
 
 ## Use
 
@@ -92,11 +116,13 @@ make test     # measurement tests, then signoff run on every configuration in si
 ```
 
 One bench at one corner: `make sim BENCH=osc CORNER=ss_cold`. `make layout` writes the
-core's GDS into `build/layout/`, `make model` compiles the core's Verilog-A model into
+GDS of the core and of the trim bank into `build/layout/`, `make model` compiles the core's Verilog-A model into
 `build/model/`, `make flow` takes the sequencer through the kit's OpenROAD flow, `make
 sweeps` runs the model over supply and temperature at each corner from the last sign-off
 run's fitted cards, `make crossings` runs each block's shortest bench at the crossings of the
-ranges (outside CI), and `make plots` redraws the datasheet's pictures. The benches are plain
+ranges (outside CI), `scripts/iref_range.sh` runs the osc, loop and wake benches at each
+corner with IREF off its 50 uA (outside CI), and `make plots` redraws the datasheet's pictures
+and the trim code table from the last sign-off run. The benches are plain
 ngspice decks in `benches/`, the blocks hand-written subcircuits in `cells/`, the sequencer
 synthesisable SystemVerilog in `rtl/` with its benches in `rtl/tb/`, the model in `model/`,
 the flow's settings and script in `flow/`, and the Python measurements, the model's fit and
@@ -105,10 +131,11 @@ the command benches in `grebe/`.
 You need ngspice (with d_cosim and Icarus Verilog's libvvp), Icarus Verilog, Yosys with
 read_slang, OpenVAF, OpenROAD with the stock OpenROAD-flow-scripts in `$FLOW_HOME`, the IHP
 SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy and pytest, a Python with KLayout's module
-in `$PYTHON_EXE` for the layout script, and `signoff`, the project's sign-off command. `make
+in `$PYTHON_EXE` for the layout scripts, and `signoff`, the project's sign-off command. `make
 plots` and `make sweeps` also need matplotlib. Only a last line of `SIGNOFF PASS` from
 `signoff run` is signed off; `SIGNOFF OPEN` means that every failure stands in
-`signoff/pending`, which lists each unmet row and each part not built yet.
+`signoff/pending`, which lists each unmet row, each part not built yet and each of the
+project's own figures not yet met.
 
 ## Ports
 
