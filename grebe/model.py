@@ -11,7 +11,7 @@ import numpy as np
 from . import raw
 from .measure import SETTLED_STEP, MeasureError
 from .osc import figures as osc_figures
-from .spice import SpiceError, run
+from .spice import SpiceError, run, trim_held_open
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -194,17 +194,7 @@ xdet VDD 0 TL idet pd_b vpk vth peak_det
 xs2c VDD 0 TL pd_b ck sine2cmos
 xckload ckb ck VDD 0 sg13g2_inv_1
 xw_tank TL 0 cparasitic c=20f
-xtrimpins TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VDD 0 trim_pins
-* trim latch held open and running (LE high, PD low, each from a kit inverter): the deck starts
-* from a running operating point, where no DC solution knows what a holding latch holds
-vle_n le_n 0 0
-xleinv le le_n VDD 0 sg13g2_inv_1
-vpdl_n pdl_n 0 {{vdd}}
-xpdlinv pdl pdl_n VDD 0 sg13g2_inv_1
-xtrim VDD 0 pdl le TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 s0 s1 s2 s3 s4 s5 pdbt trim_latch
-xbank TL 0 pdbt s0 s1 s2 s3 s4 s5 trim_bank
-xw_tank_trim TL 0 cparasitic c=5f
-.control
+{trim_held_open("TL")}.control
 op
 echo "op_vbg = $&v(vbg)"
 echo "op_fs = $&v(fs_b)"

@@ -102,37 +102,10 @@ def circuit():
     if missing:
         raise NoiseError(f"{netlist} holds no {', '.join(missing)}: list them in the bench's cell")
     return f""".include {netlist}
-.include {ROOT}/cells/osc_core.spice
-vdd VDD 0 {{vdd}}
-* tank: 5 nH || 940 ohm
+.include {ROOT}/benches/trim_pins.inc
+{spice.running_blocks(ROOT)}* tank: 5 nH || 940 ohm
 ltank TANK VDD 5n
 rtank TANK VDD 940
-* reference: iref with 1 Mohm across the source
-iref VDD IREF dc {{iref}}
-rref VDD IREF 1meg
-* running: PD_N high through a kit inverter
-vpdin pdn_in 0 dc 0
-xpdinv PD_N pdn_in VDD 0 sg13g2_inv_1
-* blocks
-xbias VDD 0 IREF PD_N vtg vbg idet pd pdb fs bias
-xcore VDD 0 TANK vbg vtg pd fs osc_core
-xdet VDD 0 TANK idet pd vpk vth peak_det
-xs2c VDD 0 TANK pd ck sine2cmos
-xckload ckb ck VDD 0 sg13g2_inv_1
-* TANK route (estimate)
-xw_tank TANK 0 cparasitic c=20f
-* trim latch and bank at the code
-.include {ROOT}/benches/trim_pins.inc
-xtrimpins TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VDD 0 trim_pins
-* trim latch held open and running (LE high, PD low, each from a kit inverter): the deck starts
-* from a running operating point, where no DC solution knows what a holding latch holds
-vle_n le_n 0 0
-xleinv le le_n VDD 0 sg13g2_inv_1
-vpdl_n pdl_n 0 {{vdd}}
-xpdlinv pdl pdl_n VDD 0 sg13g2_inv_1
-xtrim VDD 0 pdl le TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 s0 s1 s2 s3 s4 s5 pdbt trim_latch
-xbank TANK 0 pdbt s0 s1 s2 s3 s4 s5 trim_bank
-xw_tank_trim TANK 0 cparasitic c=5f
 * input: 1 A across the tank
 iin VDD TANK dc 0 ac 1
 """

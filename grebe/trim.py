@@ -10,7 +10,7 @@ import numpy as np
 
 from . import model, raw
 from .measure import MeasureError, crossings, envelope
-from .spice import SpiceError, run
+from .spice import SpiceError, run, running_blocks
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -204,33 +204,7 @@ xbank TANK 0 pdbt s0 s1 s2 s3 s4 s5 trim_bank
 """ + "\n".join(runs) + "\n.endc\n.end\n"
 
 
-BLOCKS = f""".include {ROOT}/cells/osc_core.spice
-vdd VDD 0 {{vdd}}
-* reference: iref with 1 Mohm across the source
-iref VDD IREF dc {{iref}}
-rref VDD IREF 1meg
-* running: PD_N high through a kit inverter
-vpdin pdn_in 0 dc 0
-xpdinv PD_N pdn_in VDD 0 sg13g2_inv_1
-* blocks on the tank, as the osc bench
-xbias VDD 0 IREF PD_N vtg vbg idet pd pdb fs bias
-xcore VDD 0 TANK vbg vtg pd fs osc_core
-xdet VDD 0 TANK idet pd vpk vth peak_det
-xs2c VDD 0 TANK pd ck sine2cmos
-xckload ckb ck VDD 0 sg13g2_inv_1
-xw_tank TANK 0 cparasitic c=20f
-* the trim latch and bank at the code
-xtrimpins TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VDD 0 trim_pins
-* trim latch held open and running (LE high, PD low, each from a kit inverter): the deck starts
-* from a running operating point, where no DC solution knows what a holding latch holds
-vle_n le_n 0 0
-xleinv le le_n VDD 0 sg13g2_inv_1
-vpdl_n pdl_n 0 {{vdd}}
-xpdlinv pdl pdl_n VDD 0 sg13g2_inv_1
-xtrim VDD 0 pdl le TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 s0 s1 s2 s3 s4 s5 pdbt trim_latch
-xbank TANK 0 pdbt s0 s1 s2 s3 s4 s5 trim_bank
-xw_tank_trim TANK 0 cparasitic c=5f
-"""
+BLOCKS = running_blocks(ROOT)
 
 
 def deck_tank(vdd, temp, code=CENTRE):
