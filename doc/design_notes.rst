@@ -1193,18 +1193,18 @@ The osc bench read a tank that was still settling from its release
    and which state a release ends in after microseconds is not run here.
    osc now starts from the running operating point with the kick, as fstab and the trim bench
    do, and runs 30 ns, paced from 26 ns; the swing, stress and headroom figures are read over
-   22.5 to 30 ns. Start-up from power-down stays with the wake and restart benches.
-   ``signoff sim`` on main 89e7859 (build/sim folders under /work/scratch/k), code 0, against
-   the release deck of build/b/r3: tt 0.42185 V, 2.5002 GHz, tail 0.1557 V (0.42176 V,
-   2.49999 GHz, 0.1659 V); ss_cold 0.4183 V, 2.4609 GHz, 0.1711 V (0.4193 V, 2.46054 GHz,
-   0.1834 V); ff_hot 0.4274 V, 2.5395 GHz, 0.1294 V (0.4281 V, 2.53953 GHz, 0.1366 V) (the
-   last two at 40 ns, read over 30 to 40 ns). The frequencies agree within 0.02 %, the swings
-   within 0.3 %; the tail headroom over the ten mismatch samples at tt is now 0.1535 to
-   0.1744 V against its 0.145 V (40 ns deck), and M2's drain-source peak rises by 1 % (1.166
-   V at tt). The model bench runs the same deck for its comparison: 2.78 % at tt (2.69 %).
-   A run takes 51 s at tt against 94 to 100 s (ngspice by hand, two at once): the osc bench's
-   13 runs and the model bench's six comparison runs (three of them the tail fault's) save
-   about 14 single-thread minutes.
+   22.5 to 30 ns. Start-up from power-down stays with the wake and restart benches. ``signoff
+   sim`` on main 89e7859 (one bench at one corner, outside the repository), code 0, against the
+   release deck of build/b/r3: tt 0.42185 V, 2.5002 GHz, tail 0.1557 V (0.42176 V, 2.49999 GHz,
+   0.1659 V); ss_cold 0.4183 V, 2.4609 GHz, 0.1711 V (0.4193 V, 2.46054 GHz, 0.1834 V); ff_hot
+   0.4274 V, 2.5395 GHz, 0.1294 V (0.4281 V, 2.53953 GHz, 0.1366 V) (the last two at 40 ns,
+   read over 30 to 40 ns). The frequencies agree within 0.02 %, the swings within 0.3 %; the
+   tail headroom over the ten mismatch samples at tt is now 0.1535 to 0.1744 V against its
+   0.145 V (40 ns deck), and M2's drain-source peak rises by 1 % (1.166 V at tt). The model
+   bench runs the same deck for its comparison: 2.78 % at tt on the 40 ns deck and 2.67 % on
+   the 30 ns one in the sign-off run of f1d9181 (2.69 %). A run takes 51 s at tt against 94 to
+   100 s (ngspice by hand, two at once): the osc bench's 13 runs and the model bench's six
+   comparison runs (three of them the tail fault's) save about 14 single-thread minutes.
 
 CI took 40 minutes, the restart bench its longest run
    ``.ci/run`` in a fresh clone of 4de72aa on this machine (8 cores, empty HOME): 2381 s of
@@ -1237,4 +1237,8 @@ CI took 40 minutes, the restart bench its longest run
    high-supply hot one, so the deck writes the own run for both, as it already did for the
    reference at tt, and makes five runs at every corner and at both extreme codes (four of
    its 28 transients saved). ``signoff sim`` of fstab at each corner reads the same
-   frequencies to the last digit.
+   frequencies to the last digit. ``.ci/run`` in a fresh clone of 7f7d4ec (with that change
+   and the shared deck text of grebe.spice) gave the same values table to the last digit, in
+   1863 s and 192.8 CPU-minutes: the spec check 1362 s and the faults 460 s, the machine about
+   6 % slower than on the run before. The wall time therefore sits at its 30 minutes, above it
+   on this run, and stands in ``signoff/pending`` (ci_wall_seconds) beside the CPU time.

@@ -274,9 +274,10 @@ Review of the signed-off macro, and of the trim bank, the differential variant a
        extreme codes; the fault aimed at the AC bench; wake runs one release and det and clkpath
        run at settled coarser steps.
      - CI prints every bench run's time, the sum and the CPU time of all; ``doc/design_notes.rst``
-       (Sequencer and benches, Frequency trim) holds the savings' studies. ``.ci/run`` on f1d9181:
-       1742 s of wall time, 181.7 CPU-minutes with eight runs at once on 8 cores, over the 150
-       budgeted (``signoff/pending``, item ci_cpu_minutes)
+       (Sequencer and benches, Frequency trim) holds the savings' studies. ``.ci/run`` on f1d9181
+       and 7f7d4ec: 1742 and 1863 s of wall time against 1800, 181.7 and 192.8 CPU-minutes with
+       eight runs at once on 8 cores against 150 (``signoff/pending``, items ci_wall_seconds and
+       ci_cpu_minutes)
    * - T5
      - A probe at one gate of the differential core returns M/(2 - M), not the differential
        loop gain M, so a core with M = 1.33 passes a margin of two.

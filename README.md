@@ -30,19 +30,23 @@ from its release is bounded.
 ## Results
 
 All figures come from the sign-off inside `.ci/run` in a fresh clone of commit f1d9181 on
-2026-12-26, with an empty HOME, on this machine (8 cores): 1742 s of wall time. The bench runs'
-wall times add up to 180.6 minutes and `make test` took 181.7 CPU-minutes in all, over the
-150 single-thread bench minutes budgeted (`signoff/pending`, item ci_cpu_minutes): with eight
-runs on eight cores each run takes 1.4 to 1.7 times its time alone. All three configurations
-ended in SIGNOFF PASS: `signoff run signoff/grebe_tank.toml`, every row of the specification
-and every project row met and all four planted faults caught; `signoff run
-signoff/osc_loop.toml`, the drawn core alone, DRC and LVS clean with its planted layout fault
-caught; and `signoff run signoff/trim_bank.toml`, the drawn trim bank alone, DRC and LVS clean
-and its LSB step within its row. The oscillator core (osc_loop) and the trim bank (trim_bank)
-are drawn and every bench simulates their extracted netlists; the other blocks, the trim latch
-among them, are transistor schematics. `signoff` labels a figure "schematic" wherever its
-bench holds any schematic block, so the Source column gives the drawn parts' netlists, and
-`signoff/pending` keeps the item extracted_loads for the drawing of the other blocks.
+2026-12-26, with an empty HOME, on this machine (8 cores); the same in a fresh clone of
+7f7d4ec, the code of main since (fstab's shared point and the shared deck text), gave the same
+values table to the last digit. The two took 1742 s and 1863 s of wall time against the 30
+minutes budgeted, and `make test` took 181.7 and 192.8 CPU-minutes in all against the 150
+single-thread bench minutes budgeted (`signoff/pending`, items ci_wall_seconds and
+ci_cpu_minutes): with eight runs on eight cores each run takes 1.4 to 1.7 times its time alone,
+and the second run, with four fstab transients fewer, took 6 % more CPU time: the machine's own
+spread. All three configurations ended in SIGNOFF PASS: `signoff run signoff/grebe_tank.toml`,
+every row of the specification and every project row met and all four planted faults caught;
+`signoff run signoff/osc_loop.toml`, the drawn core alone, DRC and LVS clean with its planted
+layout fault caught; and `signoff run signoff/trim_bank.toml`, the drawn trim bank alone, DRC
+and LVS clean and its LSB step within its row. The oscillator core (osc_loop) and the trim bank
+(trim_bank) are drawn and every bench simulates their extracted netlists; the other blocks, the
+trim latch among them, are transistor schematics. `signoff` labels a figure "schematic"
+wherever its bench holds any schematic block, so the Source column gives the drawn parts'
+netlists, and `signoff/pending` keeps the item extracted_loads for the drawing of the other
+blocks.
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
