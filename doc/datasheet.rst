@@ -206,8 +206,9 @@ so READY's promise, a period within 1 % of its final value, holds whatever TRIM 
 power-down every switch gate and every pull-up of the bank is low, so no node of the bank
 holds a voltage and the bank and latch draw 0.0352 uA at ff_hot (at most
 0.1 uA). Drive the TRIM pins to CMOS levels while PD_N is low: the latch is transparent then,
-and a floating pin would leave its input floating. Each pin drives the gates of one pass
-gate, 0.3 um of NMOS and 0.3 um of PMOS.
+and a floating pin would leave its input floating. Each pin drives one pass gate (0.3 um of
+NMOS and 0.3 um of PMOS) into the latch's minimum inverter while the latch is transparent, and
+only the pass gate's diffusions while it holds.
 
 At the extreme codes the macro keeps its rows: the tank swing lies between 0.421 and 0.436 V
 over codes -32 and +31 at the three corners (trim bench; 0.30 to 0.50 V), the start-up loop
