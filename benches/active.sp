@@ -47,6 +47,9 @@ clrdy READY 0 20f
 .save i(vdd) v(READY) v(VDD) v(fin)
 
 .control
+* ngspice tightens the truncation-error tolerance from trtol 7 to 1 in any deck with an
+* XSPICE 'A' device; xtrtol keeps the analog benches' 7
+set xtrtol=7
 * a run whose READY never rises ends at 250 ns, and the measure of t_ready fails
 * steps of up to 50 ps while the fast start runs; the running tank sets its own, near 10 ps
 stop when v(fin) > 0.5

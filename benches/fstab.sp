@@ -47,7 +47,7 @@ xw_tank_trim TANK 0 cparasitic c=5f
 
 * frequency window
 * two isolated sines in quadrature, each on its own 1 pF, from 16 ns: their truncation error
-* holds gear to steps of 1.1 to 2.1 ps over each run's last 4 ns, where grebe.fstab reads the
+* holds gear to steps of 1.1 to 2.1 ps over each run's last 2.75 ns, where grebe.fstab reads the
 * frequency after 1 ns of settling (T1); they load no node of the circuit
 vpace1 pace1 0 sin(0 1 20g 16n 0 0)
 vpace2 pace2 0 sin(0 1 20g 16n 0 90)
@@ -61,11 +61,11 @@ rtemp temperature 0 1meg
 .save v(TANK) v(VDD) v(temperature)
 
 .control
-* six points, five runs of 20 ns at each corner: the corner's own point is the reference at tt,
+* six points, five runs of 18.75 ns at each corner: the corner's own point is the reference at tt,
 * the low-supply cold crossing at ss_cold and the high-supply hot one at ff_hot, and its run is
 * written for both; the frequency settles to within about 0.005 % by its window
 * the corner's own point
-tran 5p 20n 0 10p
+tran 5p 18.75n 0 10p
 write fstab0.raw v(vdd) v(tank)
 let own_is_reference = (abs(v(vdd)[0] - 1.2) lt 1e-6) & (abs(v(temperature)[0] - 27) lt 1e-6)
 let own_is_lc = (abs(v(vdd)[0] - 1.08) lt 1e-6) & (abs(v(temperature)[0] + 40) lt 1e-6)
@@ -103,7 +103,7 @@ else
   destroy all
   alter vdd dc=1.2
   option temp=27
-  tran 5p 20n 0 10p
+  tran 5p 18.75n 0 10p
   write fstab1.raw v(vdd) v(tank)
   destroy all
 end
@@ -112,7 +112,7 @@ end
 if $own_lc = 0
   alter vdd dc=1.08
   option temp=-40
-  tran 5p 20n 0 10p
+  tran 5p 18.75n 0 10p
   write fstab2.raw v(vdd) v(tank)
   destroy all
 end
@@ -121,7 +121,7 @@ end
 if $own_lh = 0
   alter vdd dc=1.08
   option temp=105
-  tran 5p 20n 0 10p
+  tran 5p 18.75n 0 10p
   write fstab3.raw v(vdd) v(tank)
   destroy all
 end
@@ -130,7 +130,7 @@ end
 if $own_hc = 0
   alter vdd dc=1.32
   option temp=-40
-  tran 5p 20n 0 10p
+  tran 5p 18.75n 0 10p
   write fstab4.raw v(vdd) v(tank)
   destroy all
 end
@@ -139,7 +139,7 @@ end
 if $own_hh = 0
   alter vdd dc=1.32
   option temp=105
-  tran 5p 20n 0 10p
+  tran 5p 18.75n 0 10p
   write fstab5.raw v(vdd) v(tank)
 end
 .endc

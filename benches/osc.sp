@@ -49,7 +49,7 @@ xw_tank_trim TANK 0 cparasitic c=5f
 
 * frequency window
 * two isolated sines in quadrature, each on its own 1 pF, from 26 ns: their truncation error
-* holds gear to steps of 1.1 to 2.1 ps over the run's last 4 ns, where grebe.osc reads the
+* holds gear to steps of 1.1 to 2.1 ps over the run's last 2.75 ns, where grebe.osc reads the
 * frequency after 1 ns of settling (T1); they load no node of the circuit
 vpace1 pace1 0 sin(0 1 20g 26n 0 0)
 vpace2 pace2 0 sin(0 1 20g 26n 0 90)
@@ -61,13 +61,13 @@ cpace2 pace2 0 1p
 .save v(xbank.d0) v(xbank.d1) v(xbank.d2) v(xbank.d3) v(xbank.d4) v(xbank.d5) v(s0) v(s1) v(s2) v(s3) v(s4) v(s5)
 
 .control
-tran 5p 30n 0 10p
-* swing over the last quarter, frequency over the last 3 ns: grebe.osc
+tran 5p 28.75n 0 10p
+* swing over the last quarter, frequency over the last 1.75 ns: grebe.osc
 write osc.raw v(vdd) v(tank)
 * M2 stress
 let t = time
 * the last quarter, where the stress and headroom figures are read
-let wq = (t ge 22.5n) & (t le 30n)
+let wq = (t ge 21.56n) & (t le 28.75n)
 let vds2 = v(TANK) - v(xcore.xloop.tail)
 let vgd2 = v(TANK) - v(xcore.xloop.g2)
 let vdsmax = vecmax(vds2*wq)

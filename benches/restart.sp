@@ -80,6 +80,9 @@ clrdy READY 0 20f
 .save v(VDD) v(PD_N) v(TANK) v(READY) v(CLK_OUT) v(fin) v(xdut.det) v(xdut.ck4) v(xdut.xcore.xloop.g2) v(npulses)
 
 .control
+* ngspice tightens the truncation-error tolerance from trtol 7 to 1 in any deck with an
+* XSPICE 'A' device; xtrtol keeps the analog benches' 7
+set xtrtol=7
 * a run that never reaches its third READY ends at 1.2 us, and grebe.restart says so;
 * steps of up to 0.1 ns in power-down, where nothing moves (the tank's own steps are near 4 ps)
 stop when v(fin) > 0.5

@@ -7,11 +7,12 @@ import numpy as np
 
 from .raw import RawError
 
-# An absolute frequency is read in the fine-stepped window at a run's end (T1): its last 3 ns,
-# at least 5 periods, at steps of at most 2.2 ps. At 2.2 ps throughout, gear reads the tank
+# An absolute frequency is read in the fine-stepped window at a run's end (T1): its last 1.75 ns,
+# at least 3 periods, at steps of at most 2.2 ps (over 72 runs the first 1.5 ns of the earlier
+# 3 ns window read within 0.0024 % of all of it). At 2.2 ps throughout, gear reads the tank
 # 0.04 % slow; the benches' paced windows take steps of 1.1 to 2.1 ps (0.02 % slow).
-FREQUENCY_WINDOW = 3e-9
-FREQUENCY_PERIODS = 5
+FREQUENCY_WINDOW = 1.75e-9
+FREQUENCY_PERIODS = 3
 SETTLED_STEP = 2.2e-12
 
 

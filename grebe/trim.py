@@ -30,11 +30,12 @@ PD_CODES = (0, -32, 31)
 # The swing at both extreme codes, on the 5 nH tank at the corner's own supply and temperature.
 EXTREME_CODES = (-32, 31)
 # Transistor runs start from the running operating point with a kick; the tank has settled
-# within 0.01 % of its converged frequency 14 ns after it (tt), and the window is paced at FP (T1).
+# within 0.01 % of its converged frequency 14 ns after it (tt), and the window is paced at FP (T1)
+# and read from 0.5 ns after its start: 2.25 ns, at least 4 periods.
 KICK_NS = 0.5
-WINDOW_NS = (16.0, 22.5)
+WINDOW_NS = (16.0, 18.75)
 PACE_HZ = 20e9
-LEAST_PERIODS = 12
+LEAST_PERIODS = 4
 
 
 class TrimError(SpiceError):

@@ -58,23 +58,23 @@ def test_window_over_the_settled_step_fails(tmp_path, capsys, step):
 def test_one_coarse_step_in_the_window_fails(tmp_path):
     record = sine_record(case("sine_tank"))
     time = record["time"]
-    # drop three points in the middle of the window: one step of 6 ps
+    # drop three points in the middle of the 1.75 ns window (1167 steps of 1.5 ps): one step of 6 ps
     keep = np.ones(len(time), dtype=bool)
-    keep[len(time) - 1500:len(time) - 1497] = False
+    keep[len(time) - 600:len(time) - 597] = False
     record = {name: vector[keep] for name, vector in record.items()}
     with pytest.raises(MeasureError, match="step of 6.00 ps"):
         osc.figures(raw.read(write(tmp_path / "osc.raw", record)))
 
 
 def test_window_opened_too_late_fails(tmp_path):
-    # the paced window covers only the last 2 ns of the 3 ns read; steps of 10 ps before it
-    spec = dict(case("sine_tank"), window_s=2e-9)
+    # the paced window covers only the last 1 ns of the 1.75 ns read; steps of 10 ps before it
+    spec = dict(case("sine_tank"), window_s=1e-9)
     with pytest.raises(MeasureError, match="step"):
         osc.figures(raw.read(write(tmp_path / "osc.raw", sine_record(spec))))
 
 
 def test_window_with_too_few_periods_fails(tmp_path, capsys):
-    # 1.2 GHz gives 3 or 4 periods in the 3 ns window, under the 5 needed
+    # 1.2 GHz gives 1 or 2 periods in the 1.75 ns window, under the 3 needed
     spec = dict(case("sine_tank"), frequency_hz=1.2e9)
     path = write(tmp_path / "osc.raw", sine_record(spec))
     with pytest.raises(MeasureError, match="periods"):
