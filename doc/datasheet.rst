@@ -19,7 +19,7 @@ drawn core and trim bank extracted, the other blocks schematic), "extracted core
 alone or with schematic blocks), "schematic" (no core in the bench), "model"
 (the Verilog-A core model), or the sequencer's RTL, netlist or routed layout. Unless a
 figure says otherwise, it is from the run of ``signoff run`` inside ``.ci/run`` on commit
-f1d9181 (the run named in the README's table).
+a928a99 (the run named in the README's table).
 
 Operating conditions
 --------------------
@@ -81,30 +81,30 @@ and each release wakes as the first one did.
      - ss_cold
      - ff_hot
    * - Supply ramp, PD_N held low (wake)
-     - 102.2 ns
-     - 118.5 ns
-     - 91.9 ns
+     - 102.6 ns
+     - 119.8 ns
+     - 92.1 ns
    * - 0.5 ns while running (restart)
-     - 100.8 ns
-     - 118.1 ns
-     - 89.9 ns
-   * - 2 ns while running (restart)
-     - 100.8 ns
-     - 118.3 ns
-     - 90.0 ns
-   * - 15 ns while running (restart)
-     - 100.9 ns
-     - 117.9 ns
-     - 90.2 ns
-   * - 300 ns while running (restart)
      - 101.1 ns
-     - 118.0 ns
+     - 120.4 ns
+     - 90.0 ns
+   * - 2 ns while running (restart)
+     - 101.1 ns
+     - 120.6 ns
+     - 90.2 ns
+   * - 15 ns while running (restart)
+     - 101.2 ns
+     - 120.6 ns
      - 90.3 ns
+   * - 300 ns while running (restart)
+     - 101.4 ns
+     - 120.7 ns
+     - 90.4 ns
 
 Power-down cuts CLK_OUT's last high pulse short when it comes while ck4 is high. The restart
 bench takes its first power-down just after a rising ck4 edge (its bench logic adds 10 ps
-between the edge and PD_N) and reads the cut pulse as 0.58, 0.72 and 0.43 ns at tt, ss_cold and
-ff_hot, against 0.76, 0.74 and 0.76 ns for a whole pulse (extracted core and bank).
+between the edge and PD_N) and reads the cut pulse as 0.59, 0.73 and 0.43 ns at tt, ss_cold and
+ff_hot, against 0.76, 0.75 and 0.76 ns for a whole pulse (extracted core and bank).
 If logic that CLK_OUT clocks cannot take a pulse that short, stop using the clock before you
 lower PD_N.
 
@@ -159,9 +159,9 @@ while the bit is off.
      - 172.6 fF
      -
    * - Error after the search at 1.2 V, 27 C, worst of 4.9, 5.0 and 5.1 nH (trim_error)
-     - 0.068 %
-     - 0.062 %
-     - 0.045 %
+     - 0.065 %
+     - 0.058 %
+     - 0.046 %
      - at most 0.15 %
    * - Codes found for 4.9, 5.0 and 5.1 nH (trim)
      - 7, 0, -7
@@ -210,12 +210,12 @@ and a floating pin would leave its input floating. Each pin drives one pass gate
 NMOS and 0.3 um of PMOS) into the latch's minimum inverter while the latch is transparent, and
 only the pass gate's diffusions while it holds.
 
-At the extreme codes the macro keeps its rows: the tank swing lies between 0.421 and 0.436 V
+At the extreme codes the macro keeps its rows: the tank swing lies between 0.420 and 0.436 V
 over codes -32 and +31 at the three corners (trim bench; 0.30 to 0.50 V), the start-up loop
 gain is at least 2.56, at ff_hot and code -32 (loop; at least 2), the frequency drift at
 ff_hot, where the drift is largest, is at most 0.59 % (fstab; 1 %), the power-down current
 at ff_hot at most 1.19 uA (pd; 2 uA), and the wake-up at ss_cold at code +31, the slowest
-start, 121.2 ns (wake; 150 ns).
+start, 122.1 ns (wake; 150 ns).
 
 Reference current
 -----------------
@@ -275,9 +275,9 @@ Characteristics
      - Limit
      - Source
    * - Tank swing, peak (osc)
-     - 0.422 V
-     - 0.419 V
-     - 0.428 V
+     - 0.421 V
+     - 0.418 V
+     - 0.427 V
      - 0.30 to 0.50 V
      - extracted core and bank
    * - Tank frequency (osc)
@@ -305,21 +305,21 @@ Characteristics
      - 0.145 V over the tt mismatch samples
      - extracted core and bank
    * - Wake-up, PD_N release to READY (wake)
-     - 102.2 ns
-     - 118.5 ns
-     - 91.9 ns
+     - 102.6 ns
+     - 119.8 ns
+     - 92.1 ns
      - 150 ns
      - extracted core and bank
    * - Output period at READY against its final value (wake)
-     - 0.013 %
-     - 0.015 %
-     - 0.009 %
+     - 0.014 %
+     - 0.025 %
+     - 0.006 %
      - 1 %
      - extracted core and bank
    * - Tank over CLK_OUT frequency (wake)
-     - 4.0000
-     - 4.0000
      - 4.0001
+     - 4.0001
+     - 4.0002
      - 3.98 to 4.02
      - extracted core and bank
    * - CLK_OUT edges while READY is low (wake)
@@ -329,9 +329,9 @@ Characteristics
      - 0
      - extracted core and bank
    * - Worst wake-up after 0.5, 2, 15 and 300 ns of power-down (restart)
-     - 101.1 ns
-     - 118.3 ns
-     - 90.3 ns
+     - 101.4 ns
+     - 120.7 ns
+     - 90.4 ns
      - 150 ns
      - extracted core and bank
    * - CLK_OUT edges while READY is low, four restarts (restart)
@@ -341,9 +341,9 @@ Characteristics
      - 0
      - extracted core and bank
    * - Swing at each READY against the settled swing (restart)
-     - 0.36 %
-     - 0.19 %
-     - 0.62 %
+     - 0.25 %
+     - 0.02 %
+     - 0.59 %
      - 5 %
      - extracted core and bank
    * - Supply current in power-down, IREF source off (pd)
@@ -359,7 +359,7 @@ Characteristics
      - 0.05 uA
      - extracted core and bank
    * - Active supply current, READY high (active)
-     - 1.89 mA
+     - 1.91 mA
      - 
      - 
      - 4 mA at tt
@@ -407,9 +407,9 @@ Characteristics
      - 0.30 to 0.50 V
      - model
    * - Model swing against the extracted core's, same corner (model)
-     - 2.7 %
-     - 2.2 %
-     - 2.9 %
+     - 2.8 %
+     - 2.4 %
+     - 3.1 %
      - 10 %
      - model and extracted core and bank
    * - Phase noise at 1 MHz offset, an estimate (noise)
@@ -425,10 +425,10 @@ Characteristics
      - 0.3 uA
      - extracted core
 
-Over ten fixed-seed mismatch samples at tt the swing lies between 0.414 and 0.432 V, the
+Over ten fixed-seed mismatch samples at tt the swing lies between 0.413 and 0.431 V, the
 tail units' lowest Vds while running between 0.154 and 0.174 V, and the tank
 amplitude at the detector's first decision between 0.169 and 0.184 V; over six samples
-the wake-up lies between 100.7 and 109.0 ns. The swing spreads @swing_spread@ % over
+the wake-up lies between 101.1 and 109.3 ns. The swing spreads 2.2 % over
 the three corners, against the stretch target of 20 %.
 
 Supply and temperature
@@ -441,7 +441,7 @@ Supply and temperature
 
 At tt the tank moves by 57 MHz/V with the supply at -40 C and by 59 MHz/V at 105 C (from
 1.08 to 1.32 V), and by -18 ppm/C at 1.08 V and -16 ppm/C at 1.32 V with temperature (from
--40 to 105 C), from the fstab bench's five points. The swing stays between 0.410 and 0.431 V
+-40 to 105 C), from the fstab bench's five points. The swing stays between 0.409 and 0.430 V
 over the same points at every process corner. Before the frequency readings were settled
 (design notes, Frequency readings) these read 68 to 76 MHz/V and -20 to -25 ppm/C: the step
 error differed from point to point.
@@ -542,13 +542,13 @@ compared with (``grebe/model.py``):
      - 0.428 V
      - 0.441 V
    * - Swing, extracted core with its blocks (osc deck)
-     - 0.422 V
-     - 0.419 V
-     - 0.428 V
+     - 0.421 V
+     - 0.418 V
+     - 0.427 V
    * - Model's error (row model_amp, at most 10 %)
-     - 2.7 %
-     - 2.2 %
-     - 2.9 %
+     - 2.8 %
+     - 2.4 %
+     - 3.1 %
    * - Frequency, model / extracted core
      - 2.495 / 2.500 GHz
      - 2.455 / 2.461 GHz
@@ -771,13 +771,13 @@ rising crossings of TANK - VDD.
        from kit inverters) and the trim bank (extracted) with 5 fF more of route.
      - PD_N held high; the run starts from the running operating point, and 1 mA for
        0.2 ns into TANK at 0.5 ns starts the oscillation, which settles within 0.1 % by
-       15 ns (start-up from power-down is the wake and restart benches'). 30 ns, steps of
-       up to 10 ps, and of 1.1 to 2.1 ps over the last 4 ns, where two isolated 20 GHz
+       15 ns (start-up from power-down is the wake and restart benches'). 28.75 ns, steps of
+       up to 10 ps, and of 1.1 to 2.1 ps over the last 2.75 ns, where two isolated 20 GHz
        sines in quadrature, each on its own 1 pF, pace gear (T1).
-     - ``grebe.osc`` reads ``osc.raw``: swing_v, the mean swing over the last quarter (22.5
-       to 30 ns), and f_ghz, from the mean period of the rising crossings of TANK - VDD
-       over the last 3 ns, with no figure where a step there exceeds 2.2 ps or fewer than
-       five periods fit. Over the last quarter: M2's peak Vds (TANK - tail), Vgd (TANK -
+     - ``grebe.osc`` reads ``osc.raw``: swing_v, the mean swing over the last quarter (21.56
+       to 28.75 ns), and f_ghz, from the mean period of the rising crossings of TANK - VDD
+       over the last 1.75 ns, with no figure where a step there exceeds 2.2 ps or fewer than
+       three periods fit. Over the last quarter: M2's peak Vds (TANK - tail), Vgd (TANK -
        g2) and Vdb (TANK), tail_vds_min_v, the tail units' lowest Vds (tail - foot), and
        the trim switches' largest drain-gate and drain-bulk peaks over the six bits.
        The tail row also runs over ten mismatch samples at tt.
@@ -785,7 +785,7 @@ rising crossings of TANK - VDD.
      - As osc.
      - PD_N held high; each run starts from the operating point, so the gate bias is
        settled, and 1 mA for 0.2 ns into TANK at 0.5 ns (about 0.25 V of swing) starts
-       the oscillation. Six runs of 20 ns, each paced over its last 4 ns as in osc, at the
+       the oscillation. Six runs of 18.75 ns, each paced over its last 2.75 ns as in osc, at the
        corner's process and passives: the corner's own supply and temperature, then 1.2 V
        27 C (the reference), 1.08 V at -40 and 105 C, and 1.32 V at -40 and 105 C, which
        the deck sets itself. The corner's own point is the reference at tt, the 1.08 V
@@ -793,7 +793,7 @@ rising crossings of TANK - VDD.
        as both, and five runs are made at every corner. At ff_hot also at codes -32 and +31
        (row trim_f_stab).
      - ``grebe.fstab`` takes each frequency from the rising crossings of TANK - VDD over
-       the last 3 ns of its run (17 to 20 ns), as osc, and prints dev_pct, the worst
+       the last 1.75 ns of its run (17 to 18.75 ns), as osc, and prints dev_pct, the worst
        \|f - f(1.2 V, 27 C)\| / f(1.2 V, 27 C) of the other five runs, in percent, and
        each frequency.
    * - loop
@@ -821,7 +821,9 @@ rising crossings of TANK - VDD.
      - The whole macro, grebe_tank; core extracted, sequencer in d_cosim. CLK_OUT and
        READY each drive a kit inverter and 20 fF.
      - VDD rises from 0 over 2 ns with PD_N held low; release at 10 ns. The run stops
-       12 ns after READY (250 ns at most); steps of up to 50 ps. Power-down while running,
+       12 ns after READY (250 ns at most); steps of up to 50 ps, at the analog benches'
+       truncation-error tolerance (trtol 7, which ngspice would lower to 1 for the deck's
+       XSPICE devices; design notes, CI time). Power-down while running,
        and with ck4 high, is the restart bench's.
      - ``grebe.wake`` reads ``wake.raw``: t_ready_ns, PD_N rise to READY rise;
        period_err_pct, the first whole CLK_OUT period after READY against the mean over
@@ -840,7 +842,8 @@ rising crossings of TANK - VDD.
        (pair 1) or 15 ns (pair 2) at the first rising ck4 edge from 20 ns after the first
        READY, once the swing has settled, so ck4 is high when it comes; then for 2 ns (pair
        1) or 300 ns (pair 2), 3 ns after the READY that follows the first pulse. The run
-       stops 2 ns after the third READY (1.2 us at most); steps of up to 0.1 ns.
+       stops 2 ns after the third READY (1.2 us at most); steps of up to 0.1 ns, trtol 7 as
+       in wake.
      - ``grebe.restart`` reads ``restart.raw`` and checks its pulses against the count that
        the deck saves: t_ready_ns, the worst PD_N rise to READY after the run's pulses;
        early_edges, CLK_OUT rising edges while READY is low; swing_dev_pct, the worst swing at
@@ -897,7 +900,8 @@ rising crossings of TANK - VDD.
        200 to 400 ns. At ff_hot also at codes -32 and +31 (row trim_pd_current).
    * - active
      - As pd.
-     - Release at 5 ns; the run stops 20 ns after READY (250 ns at most).
+     - Release at 5 ns; the run stops 20 ns after READY (250 ns at most); trtol 7 as in
+       wake.
      - idd_ma: the macro's supply current averaged over 10 ns from 5 ns after READY, with
        the tank, the detector and the clock path running.
    * - model
@@ -910,7 +914,7 @@ rising crossings of TANK - VDD.
        the tank at steps of up to 2 ps (trapezoidal, as the deck has no header); and the osc
        deck at the corner's point.
      - swing_v and f_ghz of the model (``grebe.osc``'s measurement on its record: the
-       swing over the last quarter, the frequency over the last 3 ns), amp_err_pct,
+       swing over the last quarter, the frequency over the last 1.75 ns), amp_err_pct,
        \|swing_v - the osc deck's swing\| over the latter, and the fitted parameters at the
        corner's point. Writes ``grebe_core.mod`` and the points' parameters.
    * - noise
@@ -946,7 +950,8 @@ rising crossings of TANK - VDD.
        on the model with the bank's capacitances from the AC runs, for 4.9, 5.0 and 5.1
        nH; transistor runs at the chosen codes (1.2 V, 27 C); transistor runs at codes
        -32 and +31 at the corner's own supply and temperature. Each transistor run starts
-       from the running operating point with a kick, 22.5 ns, paced over its last 6.5 ns.
+       from the running operating point with a kick, 18.75 ns, paced over its last 2.75 ns
+       and read over its last 2.25 ns.
      - error_pct, the worst \|f - 2.5 GHz\| / 2.5 GHz of the three confirmed codes; the
        codes and their frequencies on the model and on transistors; extreme_swing_min_v
        and extreme_swing_max_v over the two extreme codes (rows trim_swing_min and

@@ -1242,3 +1242,39 @@ CI took 40 minutes, the restart bench its longest run
    1863 s and 192.8 CPU-minutes: the spec check 1362 s and the faults 460 s, the machine about
    6 % slower than on the run before. The wall time therefore sits at its 30 minutes, above it
    on this run, and stands in ``signoff/pending`` (ci_wall_seconds) beside the CPU time.
+
+CI took 42 minutes on a slower day: ngspice's trtol in mixed decks
+   ``.ci/run`` in a fresh clone of 1587050 (empty HOME, this machine, the code of f1d9181 but
+   for documents and the shared deck text) took 2530 s of wall time and 265.2 CPU-minutes,
+   where f1d9181 had taken 1742 s and 181.7 the day before; the values table was the same to
+   the last digit, so the machine, not the code, was slower. By the points in the runs' raw
+   files, the whole-circuit benches took 4.4 ps steps on the running tank where the osc deck
+   takes 9 ps at the same tolerances. Taking blocks out of the wake deck (comparator, divider,
+   converter, each alone, 100 ns at tt) left the step at 4.3 to 6.4 ps, and adding one XSPICE
+   adc_bridge on a static node to the osc deck halved its step (2634 points in 24 ns became
+   5547): ngspice lowers trtol from 7 to 1 in any deck that holds an XSPICE 'A' device (its
+   log says "Reducing trtol to 1 for xspice 'A' devices"), a truncation-error bound seven
+   times tighter. The wake, restart and active benches hold such devices (their bench logic
+   and the sequencer's d_cosim bridges) and now ``set xtrtol=7``, the analog benches' value.
+   ``signoff sim`` at tt: wake 102.23 -> 102.59 ns, period error 0.0130 -> 0.0139 %, the
+   swing at READY 0.4274 -> 0.4229 V (gear's numerical loss at 9 ps, as in Frequency
+   readings); restart pair 1, 100.83 -> 101.14 ns and swing at READY 0.354 -> 0.251 % of the
+   settled swing, both read in the same run; active 1.893 -> 1.914 mA; wake's time points
+   halved. Each wake-up moves later by 0.2 to 2.7 ns over the sign-off's runs, the
+   conservative side: the numerical loss slows the tank's growth a little.
+   Every absolute frequency is now read over the paced window's last 1.75 ns, at least three
+   periods, in place of 3 ns and five: over the 72 osc, fstab and trim runs of the sign-off
+   run of 1587050, the first 1.5 ns of each 3 ns window read within 0.0024 % of the whole
+   (within 0.0017 % for 2 ns). The osc and fstab runs end 1.25 ns sooner (28.75 and 18.75 ns)
+   and the trim bench's transistor runs 3.75 ns sooner (18.75 ns, read from 16.5 ns, at least
+   four periods). At tt: f_typ 2.50022 -> 2.50020 GHz, f_stab 0.4950 -> 0.4960 %, swing
+   0.4218 -> 0.4212 V, trim_error 0.068 -> 0.065 %.
+   ``.ci/run`` in a fresh clone of a928a99 (empty HOME, this machine, the same day): 1837 s of
+   wall time (spec check 1251 s, faults 541 s), 181.1 CPU-minutes, 179.5 minutes of bench
+   runs against 263.7 (restart 78.8 -> 41.4, wake 48.7 -> 27.6, active 10.8 -> 6.1, fstab
+   29.7 -> 22.1, trim 26.1 -> 16.2, osc 19.6 -> 16.0), SIGNOFF PASS on all three
+   configurations; the README, datasheet and review table quote it. The spec check keeps the
+   eight cores busy to its last minutes, so its wall time follows the CPU time; the faults
+   take two model runs in turn, since the tail fault's three runs share two cores. The wall
+   time stays 37 s over its 30 minutes and the CPU time over its 150 minutes
+   (``signoff/pending``).

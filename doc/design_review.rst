@@ -239,7 +239,7 @@ Review of the signed-off macro, and of the trim bank, the differential variant a
      - the step study in ``doc/design_notes.rst`` (Frequency readings); ``grebe.osc`` and
        ``grebe.fstab`` print no figure where the window holds a step over 2.2 ps or too few
        periods (tests/test_measure.py); rows f_typ and f_stab: 2.5002 GHz at tt and at most
-       0.53 % (ff_hot) in the sign-off run of f1d9181 (extracted core and bank)
+       0.53 % (ff_hot) in the sign-off run of a928a99 (extracted core and bank)
    * - T2
      - A five-bit bank reaching -3.5 % in 15 unit steps steps 0.27 to 0.30 %, over the step
        budget, and misses 0.15 % after the search.
@@ -248,9 +248,9 @@ Review of the signed-off macro, and of the trim bank, the differential variant a
        capacitance and the switches' parasitics re-derived on the extracted bank.
      - trimac bench, rows trim_down, trim_up, trim_step, trim_monotonic and trim_load_r at
        every corner; trim bench, row trim_error; signoff/trim_bank.toml, row bank_lsb_step;
-       the planted fault of a bit with the wrong unit count. In the sign-off run of f1d9181:
+       the planted fault of a bit with the wrong unit count. In the sign-off run of a928a99:
        steps of at most 0.162 % (ss_cold), -4.04 to -3.79 % and +4.46 to +4.79 % at the
-       extreme codes, every step the same way (extracted bank); 0.068 % after the search (tt,
+       extreme codes, every step the same way (extracted bank); 0.065 % after the search (tt,
        the model, confirmed on the extracted core and bank); the fault's steps 0.35 to
        0.37 %
    * - T3
@@ -263,7 +263,7 @@ Review of the signed-off macro, and of the trim bank, the differential variant a
        off.
      - trimac bench, row trim_pd_bank (bank and latch at TRIM 0, -32 and +31, ff_hot); pd
        bench at both extreme codes, row trim_pd_current; loop bench at both extreme codes, row
-       trim_startup_margin. In the sign-off run of f1d9181 at ff_hot: 0.035 uA for the bank and
+       trim_startup_margin. In the sign-off run of a928a99 at ff_hot: 0.035 uA for the bank and
        latch, 1.19 uA for the macro at either extreme code; loop margin at least 2.56
    * - T4
      - A transistor search over 64 codes, its fault rerun at every corner, and the variant's and
@@ -274,10 +274,9 @@ Review of the signed-off macro, and of the trim bank, the differential variant a
        extreme codes; the fault aimed at the AC bench; wake runs one release and det and clkpath
        run at settled coarser steps.
      - CI prints every bench run's time, the sum and the CPU time of all; ``doc/design_notes.rst``
-       (Sequencer and benches, Frequency trim) holds the savings' studies. ``.ci/run`` on f1d9181
-       and 7f7d4ec: 1742 and 1863 s of wall time against 1800, 181.7 and 192.8 CPU-minutes with
-       eight runs at once on 8 cores against 150 (``signoff/pending``, items ci_wall_seconds and
-       ci_cpu_minutes)
+       (Sequencer and benches, Frequency trim, CI time) holds the savings' studies. ``.ci/run``
+       on a928a99: 1837 s of wall time against 1800, 181.1 CPU-minutes with eight runs at once
+       on 8 cores against 150 (``signoff/pending``, items ci_wall_seconds and ci_cpu_minutes)
    * - T5
      - A probe at one gate of the differential core returns M/(2 - M), not the differential
        loop gain M, so a core with M = 1.33 passes a margin of two.

@@ -29,15 +29,15 @@ from its release is bounded.
 
 ## Results
 
-All figures come from the sign-off inside `.ci/run` in a fresh clone of commit f1d9181 on
-2026-12-26, with an empty HOME, on this machine (8 cores); the same in a fresh clone of
-7f7d4ec, the code of main since (fstab's shared point and the shared deck text), gave the same
-values table to the last digit. The two took 1742 s and 1863 s of wall time against the 30
-minutes budgeted, and `make test` took 181.7 and 192.8 CPU-minutes in all against the 150
+All figures come from the sign-off inside `.ci/run` in a fresh clone of commit a928a99 on
+2026-12-26, with an empty HOME, on this machine (8 cores). It took 1837 s of wall time against
+the 30 minutes budgeted, and `make test` took 181.1 CPU-minutes in all against the 150
 single-thread bench minutes budgeted (`signoff/pending`, items ci_wall_seconds and
-ci_cpu_minutes): with eight runs on eight cores each run takes 1.4 to 1.7 times its time alone,
-and the second run, with four fstab transients fewer, took 6 % more CPU time: the machine's own
-spread. All three configurations ended in SIGNOFF PASS: `signoff run signoff/grebe_tank.toml`,
+ci_cpu_minutes). The code before it, 1587050, took 2530 s and 265.2 CPU-minutes on the same
+machine the same day, where its equal f1d9181 had taken 1742 s and 181.7 CPU-minutes the day
+before: the machine's speed moves by up to half from day to day. a928a99 runs the wake,
+restart and active benches at the analog benches' truncation-error tolerance and reads each
+absolute frequency over a shorter paced window (`doc/design_notes.rst`, CI time). All three configurations ended in SIGNOFF PASS: `signoff run signoff/grebe_tank.toml`,
 every row of the specification and every project row met and all four planted faults caught;
 `signoff run signoff/osc_loop.toml`, the drawn core alone, DRC and LVS clean with its planted
 layout fault caught; and `signoff run signoff/trim_bank.toml`, the drawn trim bank alone, DRC
@@ -50,21 +50,21 @@ blocks.
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
-| swing_min | at least 0.30 V | 0.419 V | ss_cold | extracted core and bank |
-| swing_max | at most 0.50 V | 0.428 V | ff_hot | extracted core and bank |
+| swing_min | at least 0.30 V | 0.418 V | ss_cold | extracted core and bank |
+| swing_max | at most 0.50 V | 0.427 V | ff_hot | extracted core and bank |
 | f_typ | 2.425 to 2.575 GHz | 2.5002 GHz | tt | extracted core and bank |
 | f_stab | at most 1 % | 0.53 % | ff_hot | extracted core and bank |
-| wake_time | at most 150 ns | 118.5 ns | ss_cold | extracted core and bank |
-| wake_period | at most 1 % | 0.015 % | ss_cold | extracted core and bank |
+| wake_time | at most 150 ns | 119.8 ns | ss_cold | extracted core and bank |
+| wake_period | at most 1 % | 0.025 % | ss_cold | extracted core and bank |
 | pd_current | at most 2 uA | 1.19 uA | ff_hot | extracted core and bank |
-| active_current | at most 4 mA | 1.89 mA | tt | extracted core and bank |
-| model_amp | at most 10 % | 2.9 % | ff_hot | model against extracted core and bank |
-| main_tt | 3.98 to 4.02 | 4.0000 | tt | extracted core and bank |
-| main_all | 3.98 to 4.02 | 4.0001 | all | extracted core and bank |
+| active_current | at most 4 mA | 1.91 mA | tt | extracted core and bank |
+| model_amp | at most 10 % | 3.1 % | ff_hot | model against extracted core and bank |
+| main_tt | 3.98 to 4.02 | 4.0001 | tt | extracted core and bank |
+| main_all | 3.98 to 4.02 | 4.0002 | all | extracted core and bank |
 | clock_held | 0 edges | 0 | all | extracted core and bank |
 | startup_margin | at least 2 | 2.54 | ff_hot | extracted core and bank |
-| swing_mc | 0.30 to 0.50 V | 0.414 to 0.432 V | tt, 10 samples | extracted core and bank |
-| wake_mc | at most 150 ns | 109.0 ns | tt, 6 samples | extracted core and bank |
+| swing_mc | 0.30 to 0.50 V | 0.413 to 0.431 V | tt, 10 samples | extracted core and bank |
+| wake_mc | at most 150 ns | 109.3 ns | tt, 6 samples | extracted core and bank |
 | logic_bench | 0 failures | 0 | one run | RTL and kit-cell netlist |
 | logic_reset | 0 unknowns | 0 | one run | RTL and kit-cell netlist |
 | flow_setup | at least 0 ns | 0.148 ns | slow (1.08 V, 125 C) | routed layout |
@@ -85,18 +85,18 @@ codes -32 and +31; the worst figure and where it fell):
 | trim_load_r | at least 15 kohm | 17.9 kohm | ss_cold | extracted bank (AC) |
 | trim_latch | 0 errors | 0 | all | extracted bank, latch schematic |
 | trim_pd_bank | at most 0.1 uA | 0.0352 uA | ff_hot | extracted bank, latch schematic |
-| trim_error | at most 0.15 % | 0.068 % | tt | model, confirmed on extracted core and bank |
-| trim_swing_min | at least 0.30 V | 0.421 V | ss_cold | extracted core and bank |
+| trim_error | at most 0.15 % | 0.065 % | tt | model, confirmed on extracted core and bank |
+| trim_swing_min | at least 0.30 V | 0.420 V | ss_cold | extracted core and bank |
 | trim_swing_max | at most 0.50 V | 0.436 V | ff_hot | extracted core and bank |
 | trim_startup_margin | at least 2 | 2.56 | ff_hot trim=-32 | extracted core and bank |
 | trim_f_stab | at most 1 % (ff_hot) | 0.59 % | ff_hot trim=-32 | extracted core and bank |
 | trim_pd_current | at most 2 uA (ff_hot) | 1.19 uA | ff_hot trim=-32 | extracted core and bank |
-| trim_wake | at most 150 ns (ss_cold, code +31) | 121.2 ns | ss_cold trim=31 | extracted core and bank |
+| trim_wake | at most 150 ns (ss_cold, code +31) | 122.1 ns | ss_cold trim=31 | extracted core and bank |
 
 The project's own rows, from the same run, worst corner first: the model's own swing 0.30 to
 0.50 V (0.441 V at ff_hot); restart after 0.5, 2, 15 and 300 ns of power-down within 150 ns
-(118.3 ns at ss_cold), with no early CLK_OUT edge and the swing at READY within 5 % of its
-settled value (0.62 % at ff_hot); converter and detector load on TANK at least 10 kohm (17.6
+(120.7 ns at ss_cold), with no early CLK_OUT edge and the swing at READY within 5 % of its
+settled value (0.59 % at ff_hot); converter and detector load on TANK at least 10 kohm (17.6
 kohm at ff_hot) and the converter's capacitance there at most 20 fF (12.9 fF); detection
 amplitude 0.15 to 0.22 V (0.169 to 0.192 V, and 0.169 to 0.184 V over ten mismatch samples at
 tt); the tail units' lowest Vds while running at least 0.145 V over ten mismatch samples at tt
