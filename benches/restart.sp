@@ -84,7 +84,7 @@ clrdy READY 0 20f
 * XSPICE 'A' device; xtrtol keeps the analog benches' 7
 set xtrtol=7
 * a run that never reaches its third READY ends at 1.2 us, and grebe.restart says so;
-* steps of up to 0.1 ns in power-down, where nothing moves (the tank's own steps are near 4 ps)
+* steps of up to 0.1 ns in power-down, where nothing moves (the running tank sets its own, near 9 ps)
 stop when v(fin) > 0.5
 tran 10p 1200n 0 100p
 let det = v(xdut.det)
