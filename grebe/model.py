@@ -345,11 +345,18 @@ def run_model(folder, card, vdd, temp):
     return figures
 
 
+def deck_transistors(vdd, temp):
+    """The osc bench's deck at a point, under this run's header. The deck's own defaults of trim
+    and iref are left out: they would follow the header and override the run's values, and
+    header() already gives the same defaults where the run sets none."""
+    body = [line for line in Path(ROOT / "benches/osc.sp").read_text().splitlines()[1:]
+            if not re.match(r"\s*\.param\s+(trim|iref)\s*=", line, re.I)]
+    return f"* Core oscillation on transistors\n{header(vdd, temp)}" + "\n".join(body) + "\n"
+
+
 def run_transistors(folder, vdd, temp):
     """The free-running extracted core with its blocks: the osc bench's deck."""
-    body = Path("benches/osc.sp").read_text().splitlines()[1:]
-    deck = f"* Core oscillation on transistors\n{header(vdd, temp)}" + "\n".join(body) + "\n"
-    run(folder, "osc", deck)
+    run(folder, "osc", deck_transistors(vdd, temp))
     try:
         return osc_figures(raw.read(folder / "osc.raw"))
     except (raw.RawError, MeasureError) as error:

@@ -135,3 +135,17 @@ def test_verilog_a_agrees_with_the_describing_function(tmp_path, monkeypatch):
     # the deck's settled step reads within 0.02 % of the tank's own frequency (0.034 % low at 4 ps)
     assert figures["f_ghz"] == pytest.approx(f_lc, rel=2e-4)
     assert figures["idd_ma"] == pytest.approx(1.02, rel=1e-2)
+
+
+def test_comparison_deck_takes_the_runs_reference_current(tmp_path, monkeypatch):
+    # a run that sets iref (signoff sim --at iref=55u) must reach the osc deck's transistors too
+    header = tmp_path / "header.spice"
+    header.write_text("* run at tt\n.temp 27\n.param vdd=1.2\n.param iref=55u\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    deck = model.deck_transistors(1.2, 27.0).splitlines()
+    irefs = [line for line in deck if line.strip().lower().startswith(".param iref")]
+    trims = [line for line in deck if line.strip().lower().startswith(".param trim")]
+    assert irefs[-1].replace(" ", "").lower() == ".paramiref=55u"
+    assert trims == [".param trim=0"]
+    assert any(line.startswith("iref VDD IREF dc {iref}") for line in deck)
