@@ -1278,3 +1278,13 @@ CI took 42 minutes on a slower day: ngspice's trtol in mixed decks
    take two model runs in turn, since the tail fault's three runs share two cores. The wall
    time stays 37 s over its 30 minutes and the CPU time over its 150 minutes
    (``signoff/pending``).
+
+The model bench compared a fit at the run's IREF with transistors at 50 uA
+   Rerunning the model bench with IREF off 50 uA (``signoff sim --at iref=55u``, for the
+   datasheet's reference-current range) gave model_amp 12.8 % at tt: the fit followed the
+   run's 55 uA (model swing 0.475 V), but the comparison run still read 0.421 V, the 50 uA
+   swing. The comparison deck is the osc bench's body under the run's header, and the body's
+   own ``.param iref=50u`` (and ``.param trim=0``) came after the header and overrode the
+   run's value. The sign-off runs at 50 uA and code 0, so its figures were right. The model
+   bench now leaves those two default lines out of the body, as the header already gives
+   them (tests/test_model.py checks the deck's last iref).
