@@ -254,13 +254,82 @@ and, for the loop and wake rows, the extreme codes as their rows ask; build/iref
      - 109.6 ns (ss_cold)
      - 2.5014 GHz
 
-Every row that these benches judge holds from 40 to 55 uA at every corner; at 60 uA the swing
-passes its 0.50 V at tt (0.505 V) and ff_hot (0.513 V). Feed IREF within 45 to 55 uA (50 uA
-within 10 %): that keeps the swing within 0.38 to 0.47 V, under the 0.47 V that bounds the
-device stress below, and the start-up margin above 2.3. The frequency moves by about 0.2 MHz
-per uA of IREF at tt (0.008 % per uA), about one trim step from 40 to 55 uA; trim with
-the reference that the system will run with. The rows of the other benches (f_stab, the
-power-down current, detection and the clock path) were not run off 50 uA.
+The same script ran every other bench that takes the reference current at each corner with
+IREF at 45 and 55 uA (``BENCHES="restart fstab trim model active vbgbuf pd noise" IREFS="45u
+55u"``, on a928a99, the model bench with its comparison run fixed to take the run's IREF,
+a4b8607; build/iref and build/iref_model). Each row's worst figure over tt, ss_cold and
+ff_hot, and where it fell:
+
+.. list-table:: The other benches' rows at 45 and 55 uA
+   :header-rows: 1
+
+   * - Row (bench)
+     - 45 uA
+     - 55 uA
+     - Limit
+   * - restart_wake (restart)
+     - 131.6 ns (ss_cold)
+     - 114.4 ns (ss_cold)
+     - at most 150 ns
+   * - restart_swing (restart)
+     - 0.64 % (ff_hot)
+     - 0.62 % (ff_hot)
+     - at most 5 %
+   * - restart_clock_held (restart)
+     - 0
+     - 0
+     - 0
+   * - f_stab (fstab)
+     - 0.52 % (ff_hot)
+     - 0.54 % (ff_hot)
+     - at most 1 %
+   * - trim_f_stab, codes -32 and +31 (fstab)
+     - 0.58 % (ff_hot)
+     - 0.60 % (ff_hot)
+     - at most 1 %
+   * - trim_error (trim)
+     - 0.077 % (ff_hot)
+     - 0.064 % (ss_cold)
+     - at most 0.15 %
+   * - trim_swing_min and trim_swing_max (trim)
+     - 0.379 to 0.392 V
+     - 0.461 to 0.479 V
+     - 0.30 to 0.50 V
+   * - model_swing (model)
+     - 0.386 to 0.398 V
+     - 0.469 to 0.484 V
+     - 0.30 to 0.50 V
+   * - model_amp (model)
+     - 3.5 % (ff_hot)
+     - 3.1 % (ff_hot)
+     - at most 10 %
+   * - active_current at tt (active)
+     - 1.79 mA
+     - 2.04 mA
+     - at most 4 mA
+   * - vbg_buffer_pm and vbg_buffer_pm_fs (vbgbuf)
+     - 79 and 80 deg (ss_cold, ff_hot)
+     - 77 and 80 deg (ss_cold, ff_hot)
+     - at least 45 deg
+   * - phase_noise at tt, an estimate (noise)
+     - -111.4 dBc/Hz
+     - -112.5 dBc/Hz
+     - at most -110 dBc/Hz, a stretch target
+
+Every row of the osc, loop and wake benches holds from 40 to 55 uA at every corner, and every
+row of the other benches that take the reference current holds at 45 and 55 uA; at 60 uA the
+swing passes its 0.50 V at tt (0.505 V) and ff_hot (0.513 V). Feed IREF within 45 to 55 uA
+(50 uA within 10 %): that keeps the swing within 0.38 to 0.48 V, under the 0.50 V of its row,
+and the start-up margin above 2.3. Near 55 uA the swing passes the 0.47 V under which Device
+stress below bounds its figures (0.471 V in osc, 0.479 V at code +31 at ff_hot): M2's and the
+trim switches' drain-bulk peaks then rise by about the swing's excess, some 50 mV at ff_hot
+(an estimate: M2's to about 1.81 V, under the 2.0 V BVDSS), and the follower's peaks are already
+given at 0.5 V of swing. The frequency moves by about 0.2 MHz per uA of IREF at tt
+(0.008 % per uA), about one trim step from 40 to 55 uA; trim with the reference that the
+system will run with. The pd bench takes no reference current (its source is off, and
+``signoff sim`` refuses to set iref on a deck that does not use it), and the det, clkpath and
+trimac benches drive their blocks from ideal sources, so IREF does not enter them; the
+detector's bias follows IREF inside the macro, where the wake and restart rows above hold.
 
 Characteristics
 ---------------

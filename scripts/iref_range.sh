@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
-# The reference current's range: the osc, loop and wake benches at each corner with IREF set
-# off its 50 uA (signoff sim --at iref=...), one ngspice thread a run, JOBS runs at a time.
+# The reference current's range: the osc, loop and wake benches (or those that BENCHES names) at
+# each corner with IREF set off its 50 uA (signoff sim --at iref=...), one ngspice thread a run,
+# JOBS runs at a time.
 # Outside CI; prints each run's rows and the table in build/iref/summary.txt.
 set -uo pipefail
 cd "$(dirname "$0")/.."

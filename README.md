@@ -124,8 +124,8 @@ GDS of the core and of the trim bank into `build/layout/`, `make model` compiles
 `build/model/`, `make flow` takes the sequencer through the kit's OpenROAD flow, `make
 sweeps` runs the model over supply and temperature at each corner from the last sign-off
 run's fitted cards, `make crossings` runs each block's shortest bench at the crossings of the
-ranges (outside CI), `scripts/iref_range.sh` runs the osc, loop and wake benches at each
-corner with IREF off its 50 uA (outside CI), and `make plots` redraws the datasheet's pictures
+ranges (outside CI), `scripts/iref_range.sh` runs the osc, loop and wake benches (or those
+that BENCHES names) at each corner with IREF off its 50 uA (outside CI), and `make plots` redraws the datasheet's pictures
 and the trim code table from the last sign-off run. The benches are plain
 ngspice decks in `benches/`, the blocks hand-written subcircuits in `cells/`, the sequencer
 synthesisable SystemVerilog in `rtl/` with its benches in `rtl/tb/`, the model in `model/`,
