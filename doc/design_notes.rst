@@ -1277,7 +1277,10 @@ CI took 42 minutes on a slower day: ngspice's trtol in mixed decks
    eight cores busy to its last minutes, so its wall time follows the CPU time; the faults
    take two model runs in turn, since the tail fault's three runs share two cores. The wall
    time stays 37 s over its 30 minutes and the CPU time over its 150 minutes
-   (``signoff/pending``).
+   (``signoff/pending``). ``.ci/run`` in a fresh clone of a468c58 (the model bench's fix
+   below, a deck comment and documents) gave the same values table to the last digit in
+   1753 s (spec check 1208 s, faults 500 s) and 172.4 CPU-minutes: the same code moves by
+   about 5 % from run to run.
 
 The model bench compared a fit at the run's IREF with transistors at 50 uA
    Rerunning the model bench with IREF off 50 uA (``signoff sim --at iref=55u``, for the

@@ -275,8 +275,9 @@ Review of the signed-off macro, and of the trim bank, the differential variant a
        run at settled coarser steps.
      - CI prints every bench run's time, the sum and the CPU time of all; ``doc/design_notes.rst``
        (Sequencer and benches, Frequency trim, CI time) holds the savings' studies. ``.ci/run``
-       on a928a99: 1837 s of wall time against 1800, 181.1 CPU-minutes with eight runs at once
-       on 8 cores against 150 (``signoff/pending``, items ci_wall_seconds and ci_cpu_minutes)
+       on a928a99 and a468c58 (the same values): 1837 and 1753 s of wall time against 1800,
+       181.1 and 172.4 CPU-minutes with eight runs at once on 8 cores against 150
+       (``signoff/pending``, items ci_wall_seconds and ci_cpu_minutes)
    * - T5
      - A probe at one gate of the differential core returns M/(2 - M), not the differential
        loop gain M, so a core with M = 1.33 passes a margin of two.
