@@ -64,8 +64,10 @@ rtemp temperature 0 1meg
 * six points, five runs of 18.75 ns at each corner: the corner's own point is the reference at tt,
 * the low-supply cold crossing at ss_cold and the high-supply hot one at ff_hot, and its run is
 * written for both; the frequency settles to within about 0.005 % by its window
+* every run's length: the kick, 16 ns of settling, then the paced window
+set tstop = 18.75n
 * the corner's own point
-tran 5p 18.75n 0 10p
+tran 5p $tstop 0 10p
 write fstab0.raw v(vdd) v(tank)
 let own_is_reference = (abs(v(vdd)[0] - 1.2) lt 1e-6) & (abs(v(temperature)[0] - 27) lt 1e-6)
 let own_is_lc = (abs(v(vdd)[0] - 1.08) lt 1e-6) & (abs(v(temperature)[0] + 40) lt 1e-6)
@@ -103,7 +105,7 @@ else
   destroy all
   alter vdd dc=1.2
   option temp=27
-  tran 5p 18.75n 0 10p
+  tran 5p $tstop 0 10p
   write fstab1.raw v(vdd) v(tank)
   destroy all
 end
@@ -112,7 +114,7 @@ end
 if $own_lc = 0
   alter vdd dc=1.08
   option temp=-40
-  tran 5p 18.75n 0 10p
+  tran 5p $tstop 0 10p
   write fstab2.raw v(vdd) v(tank)
   destroy all
 end
@@ -121,7 +123,7 @@ end
 if $own_lh = 0
   alter vdd dc=1.08
   option temp=105
-  tran 5p 18.75n 0 10p
+  tran 5p $tstop 0 10p
   write fstab3.raw v(vdd) v(tank)
   destroy all
 end
@@ -130,7 +132,7 @@ end
 if $own_hc = 0
   alter vdd dc=1.32
   option temp=-40
-  tran 5p 18.75n 0 10p
+  tran 5p $tstop 0 10p
   write fstab4.raw v(vdd) v(tank)
   destroy all
 end
@@ -139,7 +141,7 @@ end
 if $own_hh = 0
   alter vdd dc=1.32
   option temp=105
-  tran 5p 18.75n 0 10p
+  tran 5p $tstop 0 10p
   write fstab5.raw v(vdd) v(tank)
 end
 .endc

@@ -66,8 +66,8 @@ tran 5p 28.75n 0 10p
 write osc.raw v(vdd) v(tank)
 * M2 stress
 let t = time
-* the last quarter, where the stress and headroom figures are read
-let wq = (t ge 21.56n) & (t le 28.75n)
+* the last quarter of the run, as grebe.osc's swing, where the stress and headroom figures are read
+let wq = t ge 0.75 * vecmax(t)
 let vds2 = v(TANK) - v(xcore.xloop.tail)
 let vgd2 = v(TANK) - v(xcore.xloop.g2)
 let vdsmax = vecmax(vds2*wq)

@@ -349,7 +349,7 @@ def deck_transistors(vdd, temp):
     """The osc bench's deck at a point, under this run's header. The deck's own defaults of trim
     and iref are left out: they would follow the header and override the run's values, and
     header() already gives the same defaults where the run sets none."""
-    body = [line for line in Path(ROOT / "benches/osc.sp").read_text().splitlines()[1:]
+    body = [line for line in (ROOT / "benches/osc.sp").read_text().splitlines()[1:]
             if not re.match(r"\s*\.param\s+(trim|iref)\s*=", line, re.I)]
     return f"* Core oscillation on transistors\n{header(vdd, temp)}" + "\n".join(body) + "\n"
 
