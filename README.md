@@ -29,13 +29,14 @@ from its release is bounded.
 
 ## Results
 
-All figures come from the sign-off inside `.ci/run` in a fresh clone of commit a928a99 on
-2026-12-26, with an empty HOME, on this machine (8 cores). It took 1837 s of wall time against
-the 30 minutes budgeted, and `make test` took 181.1 CPU-minutes in all against the 150
-single-thread bench minutes budgeted (`signoff/pending`, items ci_wall_seconds and
-ci_cpu_minutes); the same in a fresh clone of a468c58 (a fix to the model bench's comparison
-off 50 uA, a deck comment and documents since) gave the same values table to the last digit
-in 1753 s and 172.4 CPU-minutes. The code before it, 1587050, took 2530 s and 265.2 CPU-minutes on the same
+All figures come from the sign-off inside `.ci/run` in a fresh clone of commit bef2629 (the
+code of main since) on 2026-12-26, with an empty HOME, on this machine (8 cores). It took
+1629 s of wall time against the 30 minutes budgeted, and `make test` took 159.6 CPU-minutes
+in all against the 150 single-thread bench minutes budgeted (`signoff/pending`, items
+ci_wall_seconds and ci_cpu_minutes). Its values table is the same to the last digit as those
+of a928a99 (1837 s, 181.1 CPU-minutes), which the datasheet and review table name, and of
+a468c58 (1753 s, 172.4 CPU-minutes); its clone sat outside the project's folder, so the lock
+comparison had no ../shared/lock to read there (`signoff lock` in the project: LOCK PASS). The code before it, 1587050, took 2530 s and 265.2 CPU-minutes on the same
 machine the same day, where its equal f1d9181 had taken 1742 s and 181.7 CPU-minutes the day
 before: the machine's speed moves by up to half from day to day. a928a99 runs the wake,
 restart and active benches at the analog benches' truncation-error tolerance and reads each
