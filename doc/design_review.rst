@@ -75,8 +75,8 @@ First review
      - CI prints the wall time of every ngspice run, which is its CPU time where the run had
        a core, and the wall time of the whole run
    * - R8
-     - TANK peaks at VDD + A, above the lv devices' nominal 1.2 V, on M2 and on the follower.
-       The 1.6 V rating first quoted here is not confirmed by the kit's documents.
+     - TANK peaks at VDD + A, above the lv devices' nominal 1.2 V, on M2, the off trim switches
+       and the follower.
      - medium
      - A is kept at or below 0.47 V at ff_hot, and the peak stress is stated.
      - osc bench stress figures; datasheet
@@ -173,8 +173,9 @@ Review of the first circuit, and of the corners, layout and model plans
    * - V6
      - The 1.6 V stress rating quoted for the lv devices had no source.
      - low
-     - The datasheet cites what the kit's process specification gives and states that it
-       gives no drain-voltage rating for the lv devices.
+     - The datasheet cites the kit's process specification, section 2.1, for BVDSS and the
+       1.65 V gate condition, and the kit's lv MOS model files for the 1.5 V maximum
+       drain-source voltage.
      - datasheet, device stress
    * - V7
      - The paper's model neglects ro2 and prints a cos(theta)/2 that steps the current at the
@@ -296,6 +297,12 @@ Review of the signed-off macro, and of the trim bank, the differential variant a
      - Leaves follow the benches that open them: bias_ref with VFB as a port, the stretcher and
        timer as a second leaf, bias the level above.
      - the drawing of the other blocks (step 6, not built yet; item extracted_loads)
+   * - T8
+     - The datasheet said the kit gives lv devices no drain-voltage limit; its model files give
+       1.5 V drain-source, which the off trim switches pass at ff_hot (1.56 V).
+     - low
+     - Stated, with the excess.
+     - datasheet, Device stress
 
 Also raised and folded in: a code changed while running would move the frequency with READY
 high, so the code passes a latch that is transparent in power-down and holds while running
