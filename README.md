@@ -29,19 +29,20 @@ from its release is bounded.
 
 ## Results
 
-All figures come from the sign-off inside `.ci/run` in a fresh clone of commit bef2629 (the
-code of main since) on 2026-12-26, with an empty HOME, on this machine (8 cores). It took
-1629 s of wall time against the 30 minutes budgeted, and `make test` took 159.6 CPU-minutes
-in all against the 150 single-thread bench minutes budgeted (`signoff/pending`, items
-ci_wall_seconds and ci_cpu_minutes). Its values table is the same to the last digit as those
-of a928a99 (1837 s, 181.1 CPU-minutes), which the datasheet and review table name, and of
-a468c58 (1753 s, 172.4 CPU-minutes); its clone sat outside the project's folder, so the lock
-comparison had no ../shared/lock to read there (`signoff lock` in the project: LOCK PASS). The code before it, 1587050, took 2530 s and 265.2 CPU-minutes on the same
-machine the same day, where its equal f1d9181 had taken 1742 s and 181.7 CPU-minutes the day
-before: the machine's speed moves by up to half from day to day. a928a99 runs the wake,
-restart and active benches at the analog benches' truncation-error tolerance and reads each
-absolute frequency over a shorter paced window (`doc/design_notes.rst`, CI time). All three configurations ended in SIGNOFF PASS: `signoff run signoff/grebe_tank.toml`,
-every row of the specification and every project row met and all four planted faults caught;
+All figures come from the sign-off inside `.ci/run` in a fresh clone of commit 862f537 (the
+code of bef2629; only documents changed) on 2026-12-26, with an empty HOME, on this machine (8
+cores). It took 1371 s of wall time against the 30 minutes budgeted, and `make test` took 127.3
+CPU-minutes in all (125.8 bench-minutes) against the 150 single-thread bench minutes budgeted;
+the lock comparison passed. Its values table is the same to the last digit as those of bef2629
+earlier the same day (1629 s, 159.6 CPU-minutes) and of a928a99 (1837 s, 181.1 CPU-minutes),
+which the datasheet and review table name. The machine's speed moves by up to half from day
+to day (1587050 took 2530 s and 265.2 CPU-minutes, where its equal f1d9181 had taken 1742 s and
+181.7 a day before), so `signoff/pending` keeps the items ci_wall_seconds and ci_cpu_minutes
+until they hold with a margin over that spread. a928a99 runs the wake, restart and active
+benches at the analog benches' truncation-error tolerance and reads each absolute frequency
+over a shorter paced window (`doc/design_notes.rst`, CI time).
+All three configurations ended in SIGNOFF PASS: `signoff run signoff/grebe_tank.toml`, every
+row of the specification and every project row met and all four planted faults caught;
 `signoff run signoff/osc_loop.toml`, the drawn core alone, DRC and LVS clean with its planted
 layout fault caught; and `signoff run signoff/trim_bank.toml`, the drawn trim bank alone, DRC
 and LVS clean and its LSB step within its row. The oscillator core (osc_loop) and the trim bank
