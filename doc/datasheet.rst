@@ -323,14 +323,14 @@ swing passes its 0.50 V at tt (0.505 V) and ff_hot (0.513 V). Feed IREF within 4
 and the start-up margin above 2.3. Near 55 uA the swing passes the 0.47 V under which Device
 stress below bounds its figures (0.471 V in osc, 0.479 V at code +31 at ff_hot): M2's and the
 trim switches' drain-bulk peaks then rise by about the swing's excess, some 50 mV at ff_hot
-(an estimate: M2's to about 1.81 V, under the 2.0 V BVDSS, and the off switches', which is also
-their drain-source peak, from 1.56 V, already over the kit's 1.5 V, to about 1.61 V), and the
-follower's peaks are already given at 0.5 V of swing. The frequency moves by about 0.2 MHz per
-uA of IREF at tt (0.008 % per uA), about one trim step from 40 to 55 uA; trim with the
-reference that the system will run with. The pd bench takes no reference current (its source
-is off, and ``signoff sim`` refuses to set iref on a deck that does not use it), and the det,
-clkpath and trimac benches drive their blocks from ideal sources, so IREF does not enter them;
-the detector's bias follows IREF inside the macro, where the wake and restart rows above hold.
+(an estimate: M2's to about 1.81 V, under the 2.0 V BVDSS, and the off switches' to about
+1.61 V, further over the drain-source limit in Device stress), and the follower's peaks are
+already given at 0.5 V of swing. The frequency moves by about 0.2 MHz per uA of IREF at tt
+(0.008 % per uA), about one trim step from 40 to 55 uA; trim with the reference that the
+system will run with. The pd bench takes no reference current (its source is off, and
+``signoff sim`` refuses to set iref on a deck that does not use it), and the det, clkpath and
+trimac benches drive their blocks from ideal sources, so IREF does not enter them; the
+detector's bias follows IREF inside the macro, where the wake and restart rows above hold.
 
 Characteristics
 ---------------
@@ -756,9 +756,9 @@ TANK peaks at VDD plus the swing, so M2's drain, the drains of the trim bank's o
 the detector follower's gate see more than the supply. M2's and the switches' figures are the
 peaks over the settled window of the osc bench (extracted core and bank, code 0, where five of
 the six bits are off); an off switch's drain sits at VDD through its pull-up and carries the
-part of TANK's swing that its units pass, its gate is at 0 V, and its source and bulk are on
-VSS, so its drain-source peak is the bench's drain-bulk reading. The follower's come from the
-det bench, which drives TANK to 0.5 V of swing (schematic).
+part of TANK's swing that its units pass; its gate is at 0 V and its source and bulk are on
+VSS, so its drain-source, drain-gate and drain-bulk peaks are one figure. The follower's come
+from the det bench, which drives TANK to 0.5 V of swing (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -783,22 +783,12 @@ det bench, which drives TANK to 0.5 V of swing (schematic).
      - 1.51 V
      - 1.76 V
      - BVDSS at least 2.0 V (10 x 0.13 um NMOS), a breakdown figure
-   * - Trim switch drain-source, worst off bit (osc)
+   * - Trim switch drain-source, drain-gate and drain-bulk, worst off bit (osc)
      - 1.44 V
      - 1.31 V
      - 1.56 V
-     - 1.5 V maximum drain-source voltage (the kit's lv MOS model files)
-   * - Trim switch drain-gate, worst off bit (osc)
-     - 1.44 V
-     - 1.31 V
-     - 1.56 V
-     - no drain-gate limit stated; gate and source are both at 0 V, so this is the
-       drain-source peak above
-   * - Trim switch drain-bulk, worst off bit (osc)
-     - 1.44 V
-     - 1.31 V
-     - 1.56 V
-     - BVDSS at least 2.0 V (10 x 0.13 um NMOS), a breakdown figure
+     - 1.5 V maximum drain-source voltage (the kit's lv MOS model files); BVDSS at least
+       2.0 V
    * - Follower gate-bulk (det)
      - 1.70 V
      - 1.58 V
@@ -811,17 +801,17 @@ det bench, which drives TANK to 0.5 V of swing (schematic).
      - lv NMOS parameters given at VGS up to 1.65 V
 
 The kit's lv MOS model files give a maximum drain-source voltage of 1.5 V. The off trim
-switches exceed it at ff_hot, at 1.32 V of supply (1.56 V at the crest of each cycle), and M2
-stays under it (1.32 V at ff_hot); at tt and ss_cold both stay under it. The BVDSS and the gate
-figures come from the kit's "SG13G2 Process Specification" (Rev. 1.2), section 2.1, which heads
-the lv NMOS parameters with VGS up to 1.65 V and states no drain voltage limit: M2's and the
-trim switches' drain-bulk peaks stay under the 2.0 V BVDSS, the follower's gate-source peak
-under the 1.65 V of the parameter tables, and the swing is held under 0.47 V at ff_hot to bound
-every figure. The model cards also carry 1.6 V thresholds on every terminal pair for the
-simulator's safe-operating-area check, which the benches do not switch on (the kit's SWSOA is
-0, and no bench sets it); M2's drain-bulk and the follower's gate-bulk peaks pass 1.6 V at tt
-and ff_hot. Where your reliability rules set limits of their own, check the follower's
-gate-bulk peak at ff_hot first: it is the largest in the table.
+switches exceed it at ff_hot, at 1.32 V of supply, for the crest of each cycle; M2 stays under
+it, and at tt and ss_cold both do. The BVDSS and the gate figures come from the kit's "SG13G2
+Process Specification" (Rev. 1.2), section 2.1, which heads the lv NMOS parameters with VGS up
+to 1.65 V and states no drain voltage limit: M2's and the trim switches' drain-bulk peaks stay
+under the 2.0 V BVDSS, the follower's gate-source peak under the 1.65 V of the parameter
+tables, and the swing is held under 0.47 V at ff_hot to bound every figure. The model cards
+also carry 1.6 V thresholds on every terminal pair for the simulator's safe-operating-area
+check, which the benches do not switch on (the kit's SWSOA is 0, and no bench sets it); M2's
+drain-bulk and the follower's gate-bulk peaks pass 1.6 V at tt and ff_hot. Where your
+reliability rules set limits of their own, check the follower's gate-bulk peak at ff_hot first:
+it is the largest in the table.
 
 Benches
 -------
@@ -862,8 +852,7 @@ rising crossings of TANK - VDD.
        over the last 1.75 ns, with no figure where a step there exceeds 2.2 ps or fewer than
        three periods fit. Over the last quarter: M2's peak Vds (TANK - tail), Vgd (TANK -
        g2) and Vdb (TANK), tail_vds_min_v, the tail units' lowest Vds (tail - foot), and
-       the trim switches' largest drain-gate and drain-bulk peaks over the six bits (the
-       drain-bulk peak is also the drain-source peak: source and bulk on VSS).
+       the trim switches' largest drain-gate and drain-bulk peaks over the six bits.
        The tail row also runs over ten mismatch samples at tt.
    * - fstab
      - As osc.
