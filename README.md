@@ -29,16 +29,19 @@ from its release is bounded.
 
 ## Results
 
-All figures come from the sign-off inside `.ci/run` in a fresh clone of commit 862f537 (the
+All figures come from the sign-off inside `.ci/run` in a fresh clone of commit 03b7524 (the
 code of bef2629; only documents changed) on 2026-12-26, with an empty HOME, on this machine (8
-cores). It took 1371 s of wall time against the 30 minutes budgeted, and `make test` took 127.3
-CPU-minutes in all (125.8 bench-minutes) against the 150 single-thread bench minutes budgeted;
-the lock comparison passed. Its values table is the same to the last digit as those of bef2629
-earlier the same day (1629 s, 159.6 CPU-minutes) and of a928a99 (1837 s, 181.1 CPU-minutes),
-which the datasheet and review table name. The machine's speed moves by up to half from day
-to day (1587050 took 2530 s and 265.2 CPU-minutes, where its equal f1d9181 had taken 1742 s and
-181.7 a day before), so `signoff/pending` keeps the items ci_wall_seconds and ci_cpu_minutes
-until they hold with a margin over that spread. a928a99 runs the wake, restart and active
+cores). It took 1226 s of wall time against the 30 minutes budgeted, and `make test` took 114.9
+CPU-minutes in all (113.6 bench-minutes) against the 150 single-thread bench minutes budgeted.
+Its clone sat outside the project's folder, so the lock comparison had no ../shared/lock to
+read there; the run of 862f537 (1371 s, 127.3 CPU-minutes), in a clone beside the project,
+passed it, and `signoff lock` in the project gives LOCK PASS. Its values table is the same to
+the last digit as those of 862f537, of bef2629 earlier the same day (1629 s, 159.6 CPU-minutes)
+and of a928a99 (1837 s, 181.1 CPU-minutes), which the datasheet and review table name.
+The machine's speed moves by up to half from day to day (1587050 took 2530 s and 265.2
+CPU-minutes, where its equal f1d9181 had taken 1742 s and 181.7 a day before), so
+`signoff/pending` keeps the items ci_wall_seconds and ci_cpu_minutes until they hold with a
+margin over that spread. a928a99 runs the wake, restart and active
 benches at the analog benches' truncation-error tolerance and reads each absolute frequency
 over a shorter paced window (`doc/design_notes.rst`, CI time).
 All three configurations ended in SIGNOFF PASS: `signoff run signoff/grebe_tank.toml`, every
